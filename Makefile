@@ -1,0 +1,50 @@
+# beckon-lux
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG := signoff/beckon_lux.toml
+CORNER := tt_1p20V_27C
+
+.PHONY: all venv gmid sim bench flash pytest signoff test clean
+
+all: test
+
+# set up the Python environment
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+# remake the gm/ID tables
+gmid: venv
+	$(PYTHON) gmid/gmid.py
+
+# run the main job: the step bench at the typical corner
+sim: venv
+	signoff sim $(CONFIG) step_1n --corner $(CORNER) --samples 0
+
+# run one bench at one corner: make bench BENCH=ac_1n CORNER=ss_1p14V_0C
+bench: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# run the flash-recovery bench, which no row uses, at every corner
+flash: venv
+	for corner in tt_1p20V_27C ss_1p14V_0C ff_1p32V_70C; do \
+		signoff sim $(CONFIG) flash --corner $$corner --samples 0 || exit 1; \
+	done
+
+pytest: venv
+	$(PYTHON) -m pytest -v tests
+
+signoff: venv
+	signoff run $(CONFIG)
+
+test: pytest signoff
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

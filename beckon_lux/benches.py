@@ -1,0 +1,317 @@
+# Bench measurements
+
+import numpy as np
+
+from .errors import MeasurementError
+from .waveform import (check_time, find_edges, integrate_density, loop_margins, midband_and_bandwidth,
+                       settle_time, window_mean)
+
+CHANNELS = (1, 2, 3, 4)
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+CELSIUS_ZERO = 273.15
+SPREAD_SCALE = np.sqrt(4 / 3)
+
+
+def channel_names(*prefixes):
+    return [f"{prefix}{k}" for prefix in prefixes for k in CHANNELS]
+
+
+def pick_plots(plots, names, complex_data=False, single_point=None):
+    matches = []
+    for plot in plots:
+        if plot.is_complex != complex_data:
+            continue
+        if single_point is not None and (plot.points == 1) != single_point:
+            continue
+        if all(plot.has(name) for name in names):
+            matches.append(plot)
+    if matches:
+        return matches
+
+    kind = "complex" if complex_data else "real"
+    closest = max(plots, key=lambda plot: sum(plot.has(name) for name in names))
+    missing = [name for name in names if not closest.has(name)]
+    if missing:
+        raise MeasurementError(f"no {kind} plot holds {' '.join(missing)} (closest is '{closest.name}')")
+    raise MeasurementError(f"no {kind} plot of the right length holds {' '.join(names)}")
+
+
+def pick_plot(plots, names, complex_data=False, single_point=None):
+    return pick_plots(plots, names, complex_data, single_point)[0]
+
+
+def thermal_voltage(temperature):
+    if temperature is None:
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    return BOLTZMANN * (temperature + CELSIUS_ZERO) / CHARGE
+
+
+def step_response(plots, temperature):
+    plot = pick_plot(plots, ["time"] + channel_names("out", "light"))
+    time = check_time(plot.real("time"))
+    gains = {k: [] for k in CHANNELS}
+    overshoots = []
+
+    for k in CHANNELS:
+        out = plot.real(f"out{k}")
+        light = plot.real(f"light{k}")
+        edges = find_edges(time, light, f"light{k}")
+        if len(edges) < 2:
+            raise MeasurementError(f"light{k} has {len(edges)} edge, at least 2 are needed")
+
+        for number, edge in enumerate(edges):
+            label = f"out{k} at the edge at {edge.start * 1e6:.3f} us"
+            start = edge.start
+
+            # Keep neighbouring edges out of the reading windows
+            if number > 0 and edges[number - 1].end > start - 10e-6:
+                raise MeasurementError(f"light{k} moves less than 10 us before the edge at {start * 1e6:.3f} us")
+            if number + 1 < len(edges) and edges[number + 1].start < start + 40e-6:
+                raise MeasurementError(f"light{k} moves again less than 40 us after the edge at {start * 1e6:.3f} us")
+
+            # Read levels before and after the edge
+            before = window_mean(time, out, start - 10e-6, start, label)
+            settled = window_mean(time, out, start + 30e-6, start + 40e-6, label)
+            current_before = window_mean(time, light, start - 10e-6, start, f"light{k}")
+            current_after = window_mean(time, light, start + 30e-6, start + 40e-6, f"light{k}")
+            if not (current_before > 0 and current_after > 0 and current_after != current_before):
+                raise MeasurementError(f"light{k} does not step between positive levels at {start * 1e6:.3f} us")
+            change = settled - before
+            if change == 0:
+                raise MeasurementError(f"{label} does not move")
+            gains[k].append(1e3 * change / np.log10(current_after / current_before))
+
+            # Measure the peak beyond the settled level
+            direction = np.sign(change)
+            window = (time >= start) & (time <= start + 40e-6)
+            peak = np.max(direction * (out[window] - settled))
+            overshoots.append(100 * max(0.0, peak) / abs(change))
+
+    channel_gains = np.array([np.mean(gains[k]) for k in CHANNELS])
+    mean_gain = np.mean(channel_gains)
+    if mean_gain == 0:
+        raise MeasurementError("the mean transient gain is zero")
+    figures = [("gain_mv_dec", min(min(gains[k]) for k in CHANNELS))]
+    figures += [(f"gain{k}_mv_dec", gain) for k, gain in zip(CHANNELS, channel_gains)]
+    figures.append(("overshoot_pct", max(overshoots)))
+    figures.append(("gain_dev_pct", 100 * (channel_gains[0] - mean_gain) / mean_gain * SPREAD_SCALE))
+    return figures
+
+
+def dc_sweep(plots, temperature):
+    thermal = thermal_voltage(temperature)
+    plot = pick_plot(plots, ["light1", "vrail", "vdd"] + channel_names("out", "vo", "pd", "vf", "fold"), single_point=False)
+    light = plot.real("light1")
+
+    # Order the sweep by photocurrent
+    if np.all(np.diff(light) < 0):
+        order = np.arange(light.size)[::-1]
+    elif np.all(np.diff(light) > 0):
+        order = np.arange(light.size)
+    else:
+        raise MeasurementError("light1 is not monotonic over the sweep")
+    light = light[order]
+    if light[0] > 1.0 * (1 + 1e-6) or light[-1] < 100.0 * (1 - 1e-6):
+        raise MeasurementError(f"the sweep covers {light[0]:g} to {light[-1]:g} nA, not 1 to 100 nA")
+
+    def vector(name):
+        return plot.real(name)[order]
+
+    def at(name, current):
+        return float(np.interp(current, light, vector(name)))
+
+    out = np.array([vector(f"out{k}") for k in CHANNELS])
+    vo = np.array([vector(f"vo{k}") for k in CHANNELS])
+    fold = np.array([vector(f"fold{k}") for k in CHANNELS])
+    rail = vector("vrail")
+    supply = vector("vdd")
+    static = [(at(f"out{k}", 100.0) - at(f"out{k}", 1.0)) / 2 for k in CHANNELS]
+
+    # Take each folded-cascode device's drain-source voltage less 4 VT
+    saturation = {
+        "qn_sat_mv": fold - rail,
+        "qp_sat_mv": supply - fold,
+        "qcas_sat_mv": fold - vo,
+        "qsink_sat_mv": vo,
+    }
+    saturation = {name: 1e3 * np.min(voltage - 4 * thermal) for name, voltage in saturation.items()}
+
+    figures = [
+        ("static_mv_dec", 1e3 * max(static)),
+        ("follow_err_mv", 1e3 * np.max(np.abs(out - vo))),
+        ("vo_min_mv", 1e3 * np.min(vo)),
+        ("vo_max_mv", 1e3 * np.max(vo)),
+        ("cascode_margin_mv", min(saturation.values())),
+    ]
+    figures += list(saturation.items())
+    figures.append(("vrail_mv", 1e3 * float(np.mean(rail))))
+    for k in CHANNELS:
+        figures += [(f"{prefix}{k}_mv", 1e3 * at(f"{prefix}{k}", 1.0)) for prefix in ("pd", "vf", "vo", "out")]
+    return figures
+
+
+ADAPTED_LIMIT = 0.1
+
+
+def check_adapted(plots):
+    # Refuse an operating point whose feedback gate is far from its amplifier output:
+    # ngspice's transient fallback can leave vf floating where the open element holds it.
+    plot = pick_plot(plots, channel_names("vo", "vf"), single_point=True)
+    for k in CHANNELS:
+        gap = plot.real(f"vf{k}")[0] - plot.real(f"vo{k}")[0]
+        if abs(gap) > ADAPTED_LIMIT:
+            raise MeasurementError(f"channel {k} is not adapted at the operating point: vf - vo = {1e3 * gap:.1f} mV")
+
+
+def channel_bandwidth(plot, k):
+    light = plot.vector(f"light{k}")
+    if np.any(light == 0):
+        raise MeasurementError(f"light{k} of plot '{plot.name}' carries no AC drive")
+    response = plot.vector(f"out{k}") / light
+    return midband_and_bandwidth(plot.real("frequency"), response, f"out{k}/light{k} of plot '{plot.name}'")
+
+
+def ac_response(plots, temperature):
+    check_adapted(plots)
+    sweeps = [plot for plot in plots if plot.is_complex and plot.has("frequency")]
+    if len(sweeps) != len(CHANNELS):
+        raise MeasurementError(f"found {len(sweeps)} AC plots, one per channel is needed")
+
+    results = [channel_bandwidth(plot, k) for plot, k in zip(sweeps, CHANNELS)]
+    bandwidths = [bandwidth for _, _, bandwidth in results]
+    figures = [("bw_khz", 1e-3 * min(bandwidths))]
+    figures += [(f"bw{k}_khz", 1e-3 * bandwidth) for k, bandwidth in zip(CHANNELS, bandwidths)]
+    figures.append(("midband_db", results[0][1]))
+    return figures
+
+
+def spread(plots, temperature):
+    plot = pick_plot(plots, channel_names("out"), single_point=True)
+    out = np.array([plot.real(f"out{k}")[0] for k in CHANNELS])
+    mean = np.mean(out)
+    return [
+        ("offset_dev_mv", 1e3 * (out[0] - mean) * SPREAD_SCALE),
+        ("out_mean_mv", 1e3 * mean),
+    ]
+
+
+def buffer_loop(plots, temperature):
+    sweeps = pick_plots(plots, ["frequency", "loop"], complex_data=True)
+    results = [loop_margins(plot.real("frequency"), plot.vector("loop"), f"loop of plot {number + 1}")
+               for number, plot in enumerate(sweeps)]
+    return [
+        ("pm_deg", min(margin for margin, _, _ in results)),
+        ("ugf_mhz", 1e-6 * min(unity for _, unity, _ in results)),
+        ("dc_gain_db", min(gain for _, _, gain in results)),
+    ]
+
+
+def supply(plots, temperature):
+    plot = pick_plot(plots, ["time", "idd"] + channel_names("light"), single_point=False)
+    time = check_time(plot.real("time"))
+    start = (time[0] + time[-1]) / 2
+    current = window_mean(time, plot.real("idd"), start, time[-1], "idd")
+    photocurrent = sum(window_mean(time, plot.real(f"light{k}"), start, time[-1], f"light{k}") for k in CHANNELS)
+    return [("idd_ua", 1e6 * (current - 1e-9 * photocurrent) / len(CHANNELS))]
+
+
+def startup(plots, temperature):
+    plot = pick_plot(plots, ["time", "vdd"] + channel_names("pd", "vo", "out"), single_point=False)
+    time = check_time(plot.real("time"))
+    supply_voltage = plot.real("vdd")
+    if not supply_voltage[-1] > 0:
+        raise MeasurementError(f"vdd ends at {supply_voltage[-1]:g} V")
+
+    # Find the end of the supply ramp
+    reached = np.nonzero(supply_voltage >= 0.999 * supply_voltage[-1])[0]
+    first = reached[0]
+    if first == 0:
+        ramp_end = time[0]
+    else:
+        low, high = supply_voltage[first - 1], supply_voltage[first]
+        fraction = (0.999 * supply_voltage[-1] - low) / (high - low)
+        ramp_end = time[first - 1] + fraction * (time[first] - time[first - 1])
+
+    # Take the latest settling over every condition
+    lock = ramp_end
+    for k in CHANNELS:
+        pd = plot.real(f"pd{k}")
+        lock = max(lock, settle_time(time, pd - pd[-1], 10e-3, ramp_end, f"pd{k}"))
+        lock = max(lock, settle_time(time, plot.real(f"out{k}") - plot.real(f"vo{k}"), 10e-3, ramp_end, f"out{k} against vo{k}"))
+    return [("lock_us", 1e6 * (lock - ramp_end))]
+
+
+def noise(plots, temperature):
+    check_adapted(plots)
+    operating = pick_plot(plots, ["light1"], single_point=True)
+    sweep = pick_plot(plots, ["frequency", "out1", "light1"], complex_data=True)
+    spectrum = pick_plot(plots, ["frequency", "onoise_spectrum"])
+
+    current = operating.real("light1")[0]
+    if not current > 0:
+        raise MeasurementError(f"light1 of the operating point is {current:g} nA")
+    _, middle_gain, bandwidth = channel_bandwidth(sweep, 1)
+    contrast_gain = 10 ** (middle_gain / 20) * current
+    power = integrate_density(spectrum.real("frequency"), spectrum.real("onoise_spectrum"), 1.0, 10 * bandwidth, "onoise_spectrum")
+    return [
+        ("noise_pct", 100 * np.sqrt(power) / contrast_gain),
+        ("bw_khz", 1e-3 * bandwidth),
+    ]
+
+
+SETTLED_SHARE = 0.8
+
+
+def flash(plots, temperature):
+    # Judge recovery against each output's final level: after the fast-adapt pulse the
+    # level before the flash need not be the element's own equilibrium.
+    plot = pick_plot(plots, ["time"] + channel_names("out", "light"), single_point=False)
+    time = check_time(plot.real("time"))
+    latest = time[0] + SETTLED_SHARE * (time[-1] - time[0])
+    recoveries, shifts = [], []
+    for k in CHANNELS:
+        out = plot.real(f"out{k}")
+        edges = find_edges(time, plot.real(f"light{k}"), f"light{k}")
+        if len(edges) != 2:
+            raise MeasurementError(f"light{k} has {len(edges)} edges, a flash has 2")
+        begin, end = edges[0].start, edges[1].start
+        level = window_mean(time, out, begin - 100e-6, begin, f"out{k} before the flash")
+        settled = settle_time(time, out - out[-1], 10e-3, end, f"out{k} after the flash")
+        if settled > latest:
+            raise MeasurementError(f"out{k} after the flash does not settle before the last fifth of the run")
+        recoveries.append(settled - end)
+        shifts.append(out[-1] - level)
+    return [
+        ("recover_ms", 1e3 * max(recoveries)),
+        ("recover1_ms", 1e3 * recoveries[0]),
+        ("recover3_ms", 1e3 * recoveries[2]),
+        ("shift_mv", 1e3 * max(shifts, key=abs)),
+    ]
+
+
+BENCHES = {
+    "step_1n": step_response,
+    "step_100n": step_response,
+    "dc_sweep": dc_sweep,
+    "ac_1n": ac_response,
+    "spread_1n": spread,
+    "buffer_loop": buffer_loop,
+    "supply": supply,
+    "startup": startup,
+    "startup_100n": startup,
+    "noise_1n": noise,
+    "flash": flash,
+}
+
+
+def measure(bench, plots, temperature=None):
+    if bench not in BENCHES:
+        raise MeasurementError(f"unknown bench '{bench}', known are {' '.join(sorted(BENCHES))}")
+    if not plots:
+        raise MeasurementError("the raw file holds no plot")
+    figures = BENCHES[bench](plots, temperature)
+    for name, value in figures:
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    return figures

@@ -1,0 +1,61 @@
+ac_1n: small-signal response at 1 nA, one channel at a time
+.include ../ip/core.sp
+.include ../ip/core4.sp
+.include ../ip/beckon_lux.sp
+.include models/photodiode.sp
+.include fixture.sp
+
+* the fast-adapt switch is open
+Vsup vsup 0 {vdd}
+Vadapt adapt_in 0 {vdd}
+Vl1 light1 0 dc 1 ac 1
+Vl2 light2 0 dc 1 ac 0
+Vl3 light3 0 dc 1 ac 0
+Vl4 light4 0 dc 1 ac 0
+
+.option gmin=1e-14
+.control
+* keep the operating point, so that an unadapted element is refused afterwards
+op
+let vo1 = v(xdut.vo1)
+let vo2 = v(xdut.vo2)
+let vo3 = v(xdut.vo3)
+let vo4 = v(xdut.vo4)
+let vf1 = v(xdut.xcores.xcore1.vf)
+let vf2 = v(xdut.xcores.xcore2.vf)
+let vf3 = v(xdut.xcores.xcore3.vf)
+let vf4 = v(xdut.xcores.xcore4.vf)
+write ac_1n.raw vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4
+set appendwrite
+ac dec 20 0.1 10meg
+let light1 = v(light1)
+let light2 = v(light2)
+let light3 = v(light3)
+let light4 = v(light4)
+write ac_1n.raw out1 out2 out3 out4 light1 light2 light3 light4
+alter vl1 acmag = 0
+alter vl2 acmag = 1
+ac dec 20 0.1 10meg
+let light1 = v(light1)
+let light2 = v(light2)
+let light3 = v(light3)
+let light4 = v(light4)
+write ac_1n.raw out1 out2 out3 out4 light1 light2 light3 light4
+alter vl2 acmag = 0
+alter vl3 acmag = 1
+ac dec 20 0.1 10meg
+let light1 = v(light1)
+let light2 = v(light2)
+let light3 = v(light3)
+let light4 = v(light4)
+write ac_1n.raw out1 out2 out3 out4 light1 light2 light3 light4
+alter vl3 acmag = 0
+alter vl4 acmag = 1
+ac dec 20 0.1 10meg
+let light1 = v(light1)
+let light2 = v(light2)
+let light3 = v(light3)
+let light4 = v(light4)
+write ac_1n.raw out1 out2 out3 out4 light1 light2 light3 light4
+.endc
+.end

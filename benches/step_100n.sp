@@ -1,0 +1,26 @@
+step_100n: 10% contrast steps at 100 nA on all four channels
+.include ../ip/core.sp
+.include ../ip/core4.sp
+.include ../ip/beckon_lux.sp
+.include models/photodiode.sp
+.include fixture.sp
+
+* supply, fast-adapt pulse released at 5 us, steps at 100 us and 300 us
+Vsup vsup 0 {vdd}
+Vadapt adapt_in 0 pwl(0 0 5u 0 6u {vdd})
+Vl1 light1 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
+Vl2 light2 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
+Vl3 light3 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
+Vl4 light4 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
+
+* the adaptive element conducts picosiemens, so gmin is lowered
+.option gmin=1e-14 method=gear reltol=1e-4
+.control
+tran 0.2u 400u
+let light1 = v(light1)
+let light2 = v(light2)
+let light3 = v(light3)
+let light4 = v(light4)
+write step_100n.raw out1 out2 out3 out4 light1 light2 light3 light4
+.endc
+.end

@@ -1,0 +1,26 @@
+supply: supply current at 1 nA
+.include ../ip/core.sp
+.include ../ip/core4.sp
+.include ../ip/beckon_lux.sp
+.include models/photodiode.sp
+.include fixture.sp
+
+* supply, fast-adapt pulse released at 5 us, 1 nA
+Vsup vsup 0 {vdd}
+Vadapt adapt_in 0 pwl(0 0 5u 0 6u {vdd})
+Vl1 light1 0 1
+Vl2 light2 0 1
+Vl3 light3 0 1
+Vl4 light4 0 1
+
+.option gmin=1e-14 method=gear reltol=1e-4
+.control
+tran 0.5u 200u
+let idd = -i(vsup)
+let light1 = v(light1)
+let light2 = v(light2)
+let light3 = v(light3)
+let light4 = v(light4)
+write supply.raw idd light1 light2 light3 light4
+.endc
+.end

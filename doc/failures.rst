@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each failure met while the first circuit was designed, with its cause and its fix. The runs named are single-block or single-corner runs made while designing, unless a bench is named.
+
+Telescopic cascode without headroom at ff 70 C
+   Cause: an area-matched lv nMOS carries 1 to 5 nA at a gate-source voltage of 0 to 0.07 V at ff 70 C, so V_GS,n + V_GS,fb stayed near 0.1 V against the 0.24 V of 8 VT, and no length choice lifted it far enough. Fix: a folded cascode, whose output need not sit above a cascode on Qn, with Qn's source on a shared rail.
+
+Input rail from rhigh
+   Cause: a rail set by 1 uA in rhigh read 0.70 V at ss 0 C and 0.46 V at ff 70 C, so the adapted window moved the wrong way for the buffer. Fix: 2 uA into rppd, which holds the rail at 0.23 V within 10 mV over the corners.
+
+Leakage into the feedback gate
+   Cause: with Qfb 0.8 um wide, gate tunnelling at its drain overlap pushed vf 0.12 V above vo at tt, because the element holds vf with picosiemens. Fix: Qfb 0.3 um wide and 1.3 um long, which keeps its area for matching. The remaining offset is tens of millivolts and is shown by the flash bench.
+
+Element too weak against leakage
+   Cause: a 0.3/1 um element conducted 0.09 pS at ss 0 C against femtoamperes of leakage into vf. Fix: 0.6/0.5 um, which conducts 0.42 pS at ss 0 C and still keeps C2/g at 0.81 ms at ff 70 C. The four-channel operating point at ss still fails, as the next note says.
+
+No operating point at ss with the element open
+   Cause: with four channels and the fast-adapt switch open, every Newton, gmin and source stepping attempt fails at ss 0 C, and ngspice's transient fallback leaves vf hundreds of millivolts from vo. Its AC result then read a bandwidth of 6.4 MHz, which passed the row. Fix: the fast-adapt switch is part of the first circuit, and the step, supply, DC and spread benches take their operating point with it closed. The AC and noise benches keep it open and refuse an operating point whose vf lies more than 100 mV from vo, so the ss figures stand as not measured in ``signoff/pending``.
+
+Transient benches slowed by abstol
+   Cause: abstol of 1e-15 A made a 20 us transient of the top take 59 s instead of 0.7 s. Fix: only gmin is lowered in the transient benches.
+
+Amplifier current set by nMOS ratios
+   Cause: a 0.15 um nMOS mirror and nMOS sinks of 1u/4u set the input current to 4.3 nA at ss, 10.9 nA at tt and 19.6 nA at ff, and the bandwidth at ss fell to 11.9 kHz. The gm/ID tables show why: the lv nMOS has gm/gds of 30 to 60, so its current rises 50 % from 0.1 V to 0.8 V of drain voltage. A 1u/40u nMOS carried 1/2.2 of a 1u/4u one, not 1/10. Fix: the ratios are carried by whole 1u/4u pMOS units, and the nMOS sink carries only a fifth of the load current.
+
+Overshoot at ff 70 C
+   Cause: with one MIM cell on vo the step overshoot at ff 70 C reached 27 %. Fix: two unit cells on vo.
+
+Element conductance from a DC sweep
+   Cause: a 2 mV DC sweep read femtoampere currents below ngspice's abstol and gave noise of either sign. Fix: the ``element`` bench reads the conductance as the real part of the admittance at 1 kHz.
+
+Flash recovery judged against the level before the flash
+   Cause: at ss 0 C the outputs settle about 70 mV above the level that the fast-adapt pulse leaves, because leakage into vf sets the element's equilibrium, so no output came back to its earlier level. Fix: the flash measurement judges recovery against the output's final level and prints the shift.

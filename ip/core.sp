@@ -1,0 +1,11 @@
+* Receptor core, one channel
+
+.subckt core vp vo vrail vpr vcas vsink adapt_n vdd vss
+Xfront vdd vf vp vss frontend
+Xamp vp vo vrail vpr vcas vsink vdd vss amp
+Xdiv vo vf adapt_n vdd vss divider
+* estimated wire loads
+Cwvp vp vss 3f
+Cwvf vf vss 2f
+Cwvo vo vss 5f
+.ends core
