@@ -26,7 +26,9 @@ XCl2 out2 0 cap_cmim w=36.5u l=36.5u
 XCl3 out3 0 cap_cmim w=36.5u l=36.5u
 XCl4 out4 0 cap_cmim w=36.5u l=36.5u
 
-.option gmin=1e-14
+* The open element conducts picosiemens, so gmin is lowered, and abstol with it,
+* because currents under the default abstol leave vf unresolved.
+.option gmin=1e-14 abstol=1e-15
 .control
 op
 let light1 = v(light1)

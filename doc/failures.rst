@@ -16,10 +16,10 @@ Element too weak against leakage
    Cause: a 0.3/1 um element conducted 0.09 pS at ss 0 C against femtoamperes of leakage into vf. Fix: 0.6/0.5 um, which conducts 0.42 pS at ss 0 C and still keeps C2/g at 0.81 ms at ff 70 C. The four-channel operating point at ss still fails, as the next note says.
 
 No operating point at ss with the element open
-   Cause: with four channels and the fast-adapt switch open, every Newton, gmin and source stepping attempt fails at ss 0 C, and ngspice's transient fallback leaves vf hundreds of millivolts from vo. Its AC result then read a bandwidth of 6.4 MHz, which passed the row. Fix: the fast-adapt switch is part of the first circuit, and the step, supply, DC and spread benches take their operating point with it closed. The AC and noise benches keep it open and refuse an operating point whose vf lies more than 100 mV from vo, so the ss figures stand as not measured in ``signoff/pending``.
+   Cause: with four channels and the fast-adapt switch open, every Newton, gmin and source stepping attempt fails at ss 0 C, and ngspice's transient fallback leaves vf hundreds of millivolts from vo. Its AC result then read a bandwidth of 6.4 MHz, which passed the row. Fix: the fast-adapt switch is part of the first circuit, and the step, supply, DC and spread benches take their operating point with it closed. The AC and noise benches keep it open, lower abstol to 1e-15 A so that Newton resolves vf at tt and ff (it had failed at tt after a 10 % change of junction areas), and refuse an operating point whose vf lies more than 100 mV from vo, so the ss figures stand as not measured in ``signoff/pending``.
 
 Transient benches slowed by abstol
-   Cause: abstol of 1e-15 A made a 20 us transient of the top take 59 s instead of 0.7 s. Fix: only gmin is lowered in the transient benches.
+   Cause: abstol of 1e-15 A made a 20 us transient of the top take 59 s instead of 0.7 s. Fix: only gmin is lowered in the transient benches, and abstol only in the AC and noise benches.
 
 Amplifier current set by nMOS ratios
    Cause: a 0.15 um nMOS mirror and nMOS sinks of 1u/4u set the input current to 4.3 nA at ss, 10.9 nA at tt and 19.6 nA at ff, and the bandwidth at ss fell to 11.9 kHz. The gm/ID tables show why: the lv nMOS has gm/gds of 30 to 60, so its current rises 50 % from 0.1 V to 0.8 V of drain voltage. A 1u/40u nMOS carried 1/2.2 of a 1u/4u one, not 1/10. Fix: the ratios are carried by whole 1u/4u pMOS units, and the nMOS sink carries only a fifth of the load current.
