@@ -41,7 +41,7 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
      - Qn's mismatch reaches vo multiplied by n_fb.
      - serious
      - Qn is 0.6 um2 and Qfb 0.39 um2. The load and sink are long pMOS-ratioed units.
-     - ``offset_spread``, 30 samples: 7.68 mV at tt, 7.76 mV at ss and 7.54 mV at ff.
+     - ``offset_spread``, 30 samples: 7.68 mV at tt, 7.76 mV at ss and 7.54 mV at ff, taken with the fast-adapt switch closed. The spread after the element's leakage has settled is not measured yet (``signoff/pending``).
    * - R7
      - The start-up figure could not see the output.
      - minor

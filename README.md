@@ -35,7 +35,7 @@ All figures are from the schematic (estimated wire loads, no layout yet), in the
 | transient gain sigma, 16 samples (gain_spread, stretch) | at most 2 % | 0.37 | typical only | met |
 | input noise at 1 nA (input_noise_1n, stretch) | at most 1 % | 1.31 | 1.18 at ff, not measured at ss | missed |
 
-The loop's damping is set by ratio: the bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. From the step bench at typical, an overshoot of 6.0 % gives Q = 0.75, and the AC bench gives a -3 dB bandwidth of 50.4 kHz. The project's own rows (start-up and gain at 100 nA, the follower error, the element's adaptation time) and the operating point at every corner are in `doc/operating_point.rst`.
+The loop's damping is set by ratio: the bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. From the step bench at typical, an overshoot of 6.0 % gives Q = 0.75, and the AC bench gives a -3 dB bandwidth of 50.4 kHz. The static gain and the spread are taken with the fast-adapt switch closed, as the part stands just after power-up. With the element open, leakage into the feedback gate moves each output by tens of millivolts, which is not yet in these two figures (`signoff/pending`). The project's own rows (start-up and gain at 100 nA, the follower error, the element's adaptation time) and the operating point at every corner are in `doc/operating_point.rst`.
 
 ## Using it
 
