@@ -36,7 +36,7 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
      - Nothing conducts when vf is above vo, so recovery after a flash takes tens of seconds.
      - serious
      - The second pMOS of the element conducts from vf to vo.
-     - ``make flash`` at ss 0 C: after a tenfold flash for 1 ms, the output settles within 10 mV of its final level 165 ms after a bright flash and 16 ms after a dark one.
+     - ``make flash`` at ss 0 C: after a tenfold flash for 1 ms, the output settles within 10 mV of its final level 165 ms after a bright flash and 16 ms after a dark one (13 and 18 ms at tt). At ss that final level lies 70 mV above the level before the flash, which stays open in ``signoff/pending``.
    * - R6
      - Qn's mismatch reaches vo multiplied by n_fb.
      - serious

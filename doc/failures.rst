@@ -31,4 +31,4 @@ Element conductance from a DC sweep
    Cause: a 2 mV DC sweep read femtoampere currents below ngspice's abstol and gave noise of either sign. Fix: the ``element`` bench reads the conductance as the real part of the admittance at 1 kHz.
 
 Flash recovery judged against the level before the flash
-   Cause: at ss 0 C the outputs settle about 70 mV above the level that the fast-adapt pulse leaves, because leakage into vf sets the element's equilibrium, so no output came back to its earlier level. Fix: the flash measurement judges recovery against the output's final level and prints the shift.
+   Cause: after the flash the outputs settle away from the level that the fast-adapt pulse left (25 mV below at tt, 70 mV above at ss), so no output came back to its earlier level. Fix: the flash measurement judges recovery against the output's final level and prints the shift. The shift at ss is not explained yet.

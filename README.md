@@ -53,7 +53,7 @@ Run the tests and the whole sign-off, as CI does:
 
 ## Power-up
 
-Hold `adapt_n` low while the supply and the bench current come up, then take it to vdd. While it is low, the fast-adapt switch ties each feedback gate to its amplifier output, so every channel starts adapted. The start-up benches ramp the supply in 10 us and release `adapt_n` 90 us after the ramp. After the release, leakage into the feedback gate moves each output by up to about 70 mV at ss 0 C, over a few adaptation times (the flash bench shows the same shift).
+Hold `adapt_n` low while the supply and the bench current come up, then take it to vdd. While it is low, the fast-adapt switch ties each feedback gate to its amplifier output, so every channel starts adapted. The start-up benches ramp the supply in 10 us and release `adapt_n` 90 us after the ramp. After a flash (`make flash`), the outputs settle 25 mV below their earlier level at tt, 39 mV below at ff and 70 mV above at ss, in both directions of the flash. Leakage into the feedback gate is the likely cause at tt and ff, while the shift at ss is not understood yet (`signoff/pending`).
 
 ## Layout of the project
 
