@@ -7,6 +7,7 @@ ac_1n: small-signal response at 1 nA, one channel at a time
 
 * the fast-adapt switch is open
 Vsup vsup 0 {vdd}
+Iref vdd irefin 1u
 Vadapt adapt_in 0 {vdd}
 Vl1 light1 0 dc 1 ac 1
 Vl2 light2 0 dc 1 ac 0
@@ -30,34 +31,18 @@ let vf4 = v(xdut.xcores.xcore4.vf)
 write ac_1n.raw vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4
 set appendwrite
 ac dec 20 0.1 10meg
-let light1 = v(light1)
-let light2 = v(light2)
-let light3 = v(light3)
-let light4 = v(light4)
 write ac_1n.raw out1 out2 out3 out4 light1 light2 light3 light4
 alter vl1 acmag = 0
 alter vl2 acmag = 1
 ac dec 20 0.1 10meg
-let light1 = v(light1)
-let light2 = v(light2)
-let light3 = v(light3)
-let light4 = v(light4)
 write ac_1n.raw out1 out2 out3 out4 light1 light2 light3 light4
 alter vl2 acmag = 0
 alter vl3 acmag = 1
 ac dec 20 0.1 10meg
-let light1 = v(light1)
-let light2 = v(light2)
-let light3 = v(light3)
-let light4 = v(light4)
 write ac_1n.raw out1 out2 out3 out4 light1 light2 light3 light4
 alter vl3 acmag = 0
 alter vl4 acmag = 1
 ac dec 20 0.1 10meg
-let light1 = v(light1)
-let light2 = v(light2)
-let light3 = v(light3)
-let light4 = v(light4)
 write ac_1n.raw out1 out2 out3 out4 light1 light2 light3 light4
 .endc
 .end

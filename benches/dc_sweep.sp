@@ -7,6 +7,7 @@ dc_sweep: adapted output from 1 nA to 100 nA
 
 * the fast-adapt switch stays closed, so vf equals vo at every point
 Vsup vsup 0 {vdd}
+Iref vdd irefin 1u
 Vadapt adapt_in 0 0
 Vlight light 0 1
 Vl1 light1 light 0
@@ -17,10 +18,6 @@ Vl4 light4 light 0
 .option gmin=1e-14
 .control
 dc Vlight 1 100 1
-let light1 = v(light1)
-let light2 = v(light2)
-let light3 = v(light3)
-let light4 = v(light4)
 let vo1 = v(xdut.vo1)
 let vo2 = v(xdut.vo2)
 let vo3 = v(xdut.vo3)
@@ -34,7 +31,6 @@ let fold2 = v(xdut.xcores.xcore2.xamp.fold)
 let fold3 = v(xdut.xcores.xcore3.xamp.fold)
 let fold4 = v(xdut.xcores.xcore4.xamp.fold)
 let vrail = v(xdut.vrail)
-let vdd = v(vdd)
 write dc_sweep.raw out1 out2 out3 out4 pd1 pd2 pd3 pd4 vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4 fold1 fold2 fold3 fold4 vrail vdd light1 light2 light3 light4
 .endc
 .end

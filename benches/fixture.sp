@@ -1,8 +1,7 @@
 * Top-level fixture of the benches
 
-* supply and bench current, each through a source impedance
+* source impedances of the supply, the bench current and adapt_n
 Rsup vsup vdd 1
-Iref vdd irefin 1u
 Rrefshunt irefin vdd 100meg
 Rref irefin iref 1k
 Radapt adapt_in adapt_n 1k

@@ -7,6 +7,7 @@ flash: recovery after a 1 ms flash of ten times the light, both directions
 
 * channels 1 and 2 see 1 nA rise to 10 nA, channels 3 and 4 see 10 nA fall to 1 nA
 Vsup vsup 0 {vdd}
+Iref vdd irefin 1u
 Vadapt adapt_in 0 pwl(0 0 5u 0 6u {vdd})
 Vl1 light1 0 pwl(0 1 200u 1 201u 10 1.2m 10 1.201m 1)
 Vl2 light2 0 pwl(0 1 200u 1 201u 10 1.2m 10 1.201m 1)
@@ -16,10 +17,6 @@ Vl4 light4 0 pwl(0 10 200u 10 201u 1 1.2m 1 1.201m 10)
 .option gmin=1e-14 method=gear reltol=1e-4
 .control
 tran 10u 1
-let light1 = v(light1)
-let light2 = v(light2)
-let light3 = v(light3)
-let light4 = v(light4)
 write flash.raw out1 out2 out3 out4 light1 light2 light3 light4
 .endc
 .end

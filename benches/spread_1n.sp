@@ -7,6 +7,7 @@ spread_1n: adapted outputs at 1 nA
 
 * the fast-adapt switch is closed, so vf equals vo as it does after the power-up pulse
 Vsup vsup 0 {vdd}
+Iref vdd irefin 1u
 Vadapt adapt_in 0 0
 Vl1 light1 0 1
 Vl2 light2 0 1
@@ -16,14 +17,6 @@ Vl4 light4 0 1
 .option gmin=1e-14
 .control
 op
-let vo1 = v(xdut.vo1)
-let vo2 = v(xdut.vo2)
-let vo3 = v(xdut.vo3)
-let vo4 = v(xdut.vo4)
-let vf1 = v(xdut.xcores.xcore1.vf)
-let vf2 = v(xdut.xcores.xcore2.vf)
-let vf3 = v(xdut.xcores.xcore3.vf)
-let vf4 = v(xdut.xcores.xcore4.vf)
-write spread_1n.raw out1 out2 out3 out4 vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4
+write spread_1n.raw out1 out2 out3 out4
 .endc
 .end

@@ -7,6 +7,7 @@ step_100n: 10% contrast steps at 100 nA on all four channels
 
 * supply, fast-adapt pulse released at 5 us, steps at 100 us and 300 us
 Vsup vsup 0 {vdd}
+Iref vdd irefin 1u
 Vadapt adapt_in 0 pwl(0 0 5u 0 6u {vdd})
 Vl1 light1 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
 Vl2 light2 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
@@ -17,10 +18,6 @@ Vl4 light4 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
 .option gmin=1e-14 method=gear reltol=1e-4
 .control
 tran 0.2u 400u
-let light1 = v(light1)
-let light2 = v(light2)
-let light3 = v(light3)
-let light4 = v(light4)
 write step_100n.raw out1 out2 out3 out4 light1 light2 light3 light4
 .endc
 .end

@@ -7,6 +7,7 @@ step_1n: 10% contrast steps at 1 nA on all four channels
 
 * supply, fast-adapt pulse released at 5 us, steps at 100 us and 300 us
 Vsup vsup 0 {vdd}
+Iref vdd irefin 1u
 Vadapt adapt_in 0 pwl(0 0 5u 0 6u {vdd})
 Vl1 light1 0 pwl(0 1 100u 1 101u 1.1 300u 1.1 301u 1)
 Vl2 light2 0 pwl(0 1 100u 1 101u 1.1 300u 1.1 301u 1)
@@ -17,10 +18,6 @@ Vl4 light4 0 pwl(0 1 100u 1 101u 1.1 300u 1.1 301u 1)
 .option gmin=1e-14 method=gear reltol=1e-4
 .control
 tran 0.2u 400u
-let light1 = v(light1)
-let light2 = v(light2)
-let light3 = v(light3)
-let light4 = v(light4)
 write step_1n.raw out1 out2 out3 out4 light1 light2 light3 light4
 .endc
 .end

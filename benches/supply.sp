@@ -7,6 +7,7 @@ supply: supply current at 1 nA
 
 * supply, fast-adapt pulse released at 5 us, 1 nA
 Vsup vsup 0 {vdd}
+Iref vdd irefin 1u
 Vadapt adapt_in 0 pwl(0 0 5u 0 6u {vdd})
 Vl1 light1 0 1
 Vl2 light2 0 1
@@ -17,10 +18,6 @@ Vl4 light4 0 1
 .control
 tran 0.5u 200u
 let idd = -i(vsup)
-let light1 = v(light1)
-let light2 = v(light2)
-let light3 = v(light3)
-let light4 = v(light4)
 write supply.raw idd light1 light2 light3 light4
 .endc
 .end
