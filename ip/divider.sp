@@ -3,18 +3,18 @@
 .subckt divider vo vf adapt_n vdd vss
 
 * coupling capacitor C2
-XC2 vf vo cap_cmim w=5.8u l=5.8u $ one 5.8 um unit cell, about 51 fF
+XC2 vo vf cap_cmim w=5.8u l=5.8u $ one 5.8 um unit cell, about 51 fF
 
 * C1, nine unit cells to ground
-XC1a vf vss cap_cmim w=5.8u l=5.8u $ divider ratio near 10 with C2, Ce and the feedback gate
-XC1b vf vss cap_cmim w=5.8u l=5.8u
-XC1c vf vss cap_cmim w=5.8u l=5.8u
-XC1d vf vss cap_cmim w=5.8u l=5.8u
-XC1e vf vss cap_cmim w=5.8u l=5.8u
-XC1f vf vss cap_cmim w=5.8u l=5.8u
-XC1g vf vss cap_cmim w=5.8u l=5.8u
-XC1h vf vss cap_cmim w=5.8u l=5.8u
-XC1i vf vss cap_cmim w=5.8u l=5.8u
+XC1a vss vf cap_cmim w=5.8u l=5.8u $ divider ratio near 10 with C2, Ce and the feedback gate
+XC1b vss vf cap_cmim w=5.8u l=5.8u
+XC1c vss vf cap_cmim w=5.8u l=5.8u
+XC1d vss vf cap_cmim w=5.8u l=5.8u
+XC1e vss vf cap_cmim w=5.8u l=5.8u
+XC1f vss vf cap_cmim w=5.8u l=5.8u
+XC1g vss vf cap_cmim w=5.8u l=5.8u
+XC1h vss vf cap_cmim w=5.8u l=5.8u
+XC1i vss vf cap_cmim w=5.8u l=5.8u
 
 * adaptive element, antiparallel diode pMOS with wells on vdd
 * The wells' body effect is deepest at ff, where vo sits lowest, which narrows the corner spread of the conductance.
