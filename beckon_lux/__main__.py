@@ -35,6 +35,19 @@ def raw_path(bench, given):
     return os.path.join(folder, f"{bench}.raw")
 
 
+def check_run_log(raw):
+    path = os.path.join(os.path.dirname(os.path.abspath(raw)), "run.log")
+    try:
+        with open(path, errors="replace") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the run log {path}: {error.strerror}") from None
+
+    # Refuse an operating point that ngspice reached by its transient fallback
+    if "Transient op" in text:
+        raise MeasurementError("ngspice reached an operating point by its transient fallback (the run log says 'Transient op'), which is not the adapted state")
+
+
 def format_number(value):
     return np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="-")
 
@@ -49,6 +62,7 @@ def main(arguments=None):
         if options.bench not in BENCHES:
             raise MeasurementError(f"unknown bench, known are {' '.join(sorted(BENCHES))}")
         path = raw_path(options.bench, options.raw)
+        check_run_log(path)
         temperature = temperature_from_environment()
         figures = measure(options.bench, read_raw(path), temperature)
     except MeasurementError as error:

@@ -18,23 +18,18 @@ def channel_names(*prefixes):
 
 
 def pick_plots(plots, names, complex_data=False, single_point=None):
-    matches = []
-    for plot in plots:
-        if plot.is_complex != complex_data:
-            continue
-        if single_point is not None and (plot.points == 1) != single_point:
-            continue
-        if all(plot.has(name) for name in names):
-            matches.append(plot)
+    kind = "complex" if complex_data else "real"
+    candidates = [plot for plot in plots if plot.is_complex == complex_data
+                  and (single_point is None or (plot.points == 1) == single_point)]
+    if not candidates:
+        raise MeasurementError(f"no {kind} plot of the right length holds {' '.join(names)}")
+    matches = [plot for plot in candidates if all(plot.has(name) for name in names)]
     if matches:
         return matches
 
-    kind = "complex" if complex_data else "real"
-    closest = max(plots, key=lambda plot: sum(plot.has(name) for name in names))
+    closest = max(candidates, key=lambda plot: sum(plot.has(name) for name in names))
     missing = [name for name in names if not closest.has(name)]
-    if missing:
-        raise MeasurementError(f"no {kind} plot holds {' '.join(missing)} (closest is '{closest.name}')")
-    raise MeasurementError(f"no {kind} plot of the right length holds {' '.join(names)}")
+    raise MeasurementError(f"no {kind} plot holds {' '.join(missing)} (closest is '{closest.name}')")
 
 
 def pick_plot(plots, names, complex_data=False, single_point=None):
@@ -290,6 +285,35 @@ def flash(plots, temperature):
     ]
 
 
+SETTLED_TAIL = 0.2
+SETTLED_DRIFT = 1e-3
+
+
+def settle(plots, temperature):
+    operating = pick_plot(plots, channel_names("vo", "vf"), single_point=True)
+    run = pick_plot(plots, ["time"] + channel_names("vo", "vf"), single_point=False)
+    time = check_time(run.real("time"))
+
+    # Check that the transient has stopped moving over its last fifth
+    tail = time >= time[-1] - SETTLED_TAIL * (time[-1] - time[0])
+    drifts, errors, offsets = [], [], []
+    for name in channel_names("vo", "vf"):
+        wave = run.real(name)
+        drifts.append(np.ptp(wave[tail]))
+        errors.append(abs(wave[-1] - operating.real(name)[0]))
+    worst = int(np.argmax(drifts))
+    if drifts[worst] > SETTLED_DRIFT:
+        raise MeasurementError(f"{channel_names('vo', 'vf')[worst]} still moves {1e3 * drifts[worst]:.2f} mV over the last fifth of the run")
+
+    for k in CHANNELS:
+        offsets.append(operating.real(f"vf{k}")[0] - operating.real(f"vo{k}")[0])
+    return [
+        ("op_tran_mv", 1e3 * max(errors)),
+        ("drift_mv", 1e3 * max(drifts)),
+        ("offset_mv", 1e3 * max(offsets, key=abs)),
+    ]
+
+
 BENCHES = {
     "step_1n": step_response,
     "step_100n": step_response,
@@ -302,6 +326,7 @@ BENCHES = {
     "startup_100n": startup,
     "noise_1n": noise,
     "flash": flash,
+    "settle": settle,
 }
 
 

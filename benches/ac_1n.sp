@@ -14,9 +14,7 @@ Vl2 light2 0 dc 1 ac 0
 Vl3 light3 0 dc 1 ac 0
 Vl4 light4 0 dc 1 ac 0
 
-* The open element conducts picosiemens, so gmin is lowered, and abstol with it,
-* because currents under the default abstol leave vf unresolved.
-.option gmin=1e-14 abstol=1e-15
+.option gmin=1e-14 reltol=1e-4
 .control
 * keep the operating point, so that an unadapted element is refused afterwards
 op

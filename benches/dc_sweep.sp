@@ -5,17 +5,17 @@ dc_sweep: adapted output from 1 nA to 100 nA
 .include models/photodiode.sp
 .include fixture.sp
 
-* the fast-adapt switch stays closed, so vf equals vo at every point
+* the fast-adapt switch is open, so the element and the leakage into vf set each point
 Vsup vsup 0 {vdd}
 Iref vdd irefin 1u
-Vadapt adapt_in 0 0
+Vadapt adapt_in 0 {vdd}
 Vlight light 0 1
 Vl1 light1 light 0
 Vl2 light2 light 0
 Vl3 light3 light 0
 Vl4 light4 light 0
 
-.option gmin=1e-14
+.option gmin=1e-14 reltol=1e-4
 .control
 dc Vlight 1 100 1
 let vo1 = v(xdut.vo1)

@@ -5,10 +5,10 @@ flash: recovery after a 1 ms flash of ten times the light, both directions
 .include models/photodiode.sp
 .include fixture.sp
 
-* channels 1 and 2 see 1 nA rise to 10 nA, channels 3 and 4 see 10 nA fall to 1 nA
+* channels 1 and 2 see 1 nA rise to 10 nA, channels 3 and 4 see 10 nA fall to 1 nA, switch open
 Vsup vsup 0 {vdd}
 Iref vdd irefin 1u
-Vadapt adapt_in 0 pwl(0 0 5u 0 6u {vdd})
+Vadapt adapt_in 0 {vdd}
 Vl1 light1 0 pwl(0 1 200u 1 201u 10 1.2m 10 1.201m 1)
 Vl2 light2 0 pwl(0 1 200u 1 201u 10 1.2m 10 1.201m 1)
 Vl3 light3 0 pwl(0 10 200u 10 201u 1 1.2m 1 1.201m 10)

@@ -15,9 +15,7 @@ Vl3 light3 0 1
 Vl4 light4 0 1
 Xshot1 pd1 0 shot_noise iph=1n
 
-* The open element conducts picosiemens, so gmin is lowered, and abstol with it,
-* because currents under the default abstol leave vf unresolved.
-.option gmin=1e-14 abstol=1e-15
+.option gmin=1e-14 reltol=1e-4
 .control
 op
 let vo1 = v(xdut.vo1)

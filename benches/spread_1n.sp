@@ -5,16 +5,16 @@ spread_1n: adapted outputs at 1 nA
 .include models/photodiode.sp
 .include fixture.sp
 
-* the fast-adapt switch is closed, so vf equals vo as it does after the power-up pulse
+* the fast-adapt switch is open
 Vsup vsup 0 {vdd}
 Iref vdd irefin 1u
-Vadapt adapt_in 0 0
+Vadapt adapt_in 0 {vdd}
 Vl1 light1 0 1
 Vl2 light2 0 1
 Vl3 light3 0 1
 Vl4 light4 0 1
 
-.option gmin=1e-14
+.option gmin=1e-14 reltol=1e-4
 .control
 op
 write spread_1n.raw out1 out2 out3 out4

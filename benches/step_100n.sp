@@ -5,16 +5,15 @@ step_100n: 10% contrast steps at 100 nA on all four channels
 .include models/photodiode.sp
 .include fixture.sp
 
-* supply, fast-adapt pulse released at 5 us, steps at 100 us and 300 us
+* supply, switch open from the adapted operating point, steps at 100 us and 300 us
 Vsup vsup 0 {vdd}
 Iref vdd irefin 1u
-Vadapt adapt_in 0 pwl(0 0 5u 0 6u {vdd})
+Vadapt adapt_in 0 {vdd}
 Vl1 light1 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
 Vl2 light2 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
 Vl3 light3 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
 Vl4 light4 0 pwl(0 100 100u 100 101u 110 300u 110 301u 100)
 
-* the adaptive element conducts picosiemens, so gmin is lowered
 .option gmin=1e-14 method=gear reltol=1e-4
 .control
 tran 0.2u 400u

@@ -5,16 +5,15 @@ step_1n: 10% contrast steps at 1 nA on all four channels
 .include models/photodiode.sp
 .include fixture.sp
 
-* supply, fast-adapt pulse released at 5 us, steps at 100 us and 300 us
+* supply, switch open from the adapted operating point, steps at 100 us and 300 us
 Vsup vsup 0 {vdd}
 Iref vdd irefin 1u
-Vadapt adapt_in 0 pwl(0 0 5u 0 6u {vdd})
+Vadapt adapt_in 0 {vdd}
 Vl1 light1 0 pwl(0 1 100u 1 101u 1.1 300u 1.1 301u 1)
 Vl2 light2 0 pwl(0 1 100u 1 101u 1.1 300u 1.1 301u 1)
 Vl3 light3 0 pwl(0 1 100u 1 101u 1.1 300u 1.1 301u 1)
 Vl4 light4 0 pwl(0 1 100u 1 101u 1.1 300u 1.1 301u 1)
 
-* the adaptive element conducts picosiemens, so gmin is lowered
 .option gmin=1e-14 method=gear reltol=1e-4
 .control
 tran 0.2u 400u

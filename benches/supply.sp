@@ -5,10 +5,10 @@ supply: supply current at 1 nA
 .include models/photodiode.sp
 .include fixture.sp
 
-* supply, fast-adapt pulse released at 5 us, 1 nA
+* supply, switch open from the adapted operating point, 1 nA
 Vsup vsup 0 {vdd}
 Iref vdd irefin 1u
-Vadapt adapt_in 0 pwl(0 0 5u 0 6u {vdd})
+Vadapt adapt_in 0 {vdd}
 Vl1 light1 0 1
 Vl2 light2 0 1
 Vl3 light3 0 1

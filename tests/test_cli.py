@@ -15,7 +15,13 @@ ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^[a-z0-9_]+ = -?[0-9]+(\.[0-9]+)?$")
 
 
-def run_command(arguments, folder=None, temperature="27"):
+def write_log(folder, text="Note: Dynamic gmin stepping completed\n"):
+    (folder / "run.log").write_text(text)
+
+
+def run_command(arguments, folder=None, temperature="27", log=True):
+    if folder is not None and log:
+        write_log(folder)
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
@@ -47,6 +53,7 @@ def test_figures_from_the_run_folder(tmp_path):
 
 def test_raw_option_reads_another_file(tmp_path):
     write_raw(tmp_path / "other.raw", step_plots([380] * 4), binary=False)
+    write_log(tmp_path)
     result = run_command(["step_100n", "--raw", str(tmp_path / "other.raw")], temperature=None)
     assert result.returncode == 0, result.stderr
     assert "gain_mv_dec = 380" in result.stdout
@@ -81,3 +88,14 @@ def test_measurement_failure_fails(tmp_path):
     del plots[0][1]["v(out2)"]
     write_raw(tmp_path / "step_1n.raw", plots)
     assert_failed(run_command(["step_1n"], tmp_path), "out2")
+
+
+def test_missing_run_log_fails(tmp_path):
+    write_raw(tmp_path / "step_1n.raw", step_plots([400] * 4))
+    assert_failed(run_command(["step_1n"], tmp_path, log=False), "run log")
+
+
+def test_transient_fallback_fails(tmp_path):
+    write_raw(tmp_path / "step_1n.raw", step_plots([400] * 4))
+    write_log(tmp_path, "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    assert_failed(run_command(["step_1n"], tmp_path, log=False), "transient fallback")
