@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
 
-.PHONY: all venv gmid sim bench flash pytest signoff test clean
+.PHONY: all venv gmid sim bench flash crossings pytest signoff test clean
 
 all: test
 
@@ -35,6 +35,10 @@ flash: venv
 	for corner in tt_1p20V_27C ss_1p14V_0C ff_1p32V_70C; do \
 		signoff sim $(CONFIG) flash --corner $$corner --samples 0 || exit 1; \
 	done
+
+# run each block's shortest bench at the crossings of the ranges, outside sign-off
+crossings: venv
+	$(PYTHON) crossings/run.py
 
 pytest: venv
 	$(PYTHON) -m pytest -v tests
