@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first circuit was designed, with its cause and its fix. The runs named are single-block or single-corner runs made while designing, unless a bench is named.
+Each failure met while the circuit was designed, with its cause and its fix. The runs named are single-block or single-corner runs made while designing, unless a bench is named.
 
 Telescopic cascode without headroom at ff 70 C
    Cause: an area-matched lv nMOS carries 1 to 5 nA at a gate-source voltage of 0 to 0.07 V at ff 70 C, so V_GS,n + V_GS,fb stayed near 0.1 V against the 0.24 V of 8 VT, and no length choice lifted it far enough. Fix: a folded cascode, whose output need not sit above a cascode on Qn, with Qn's source on a shared rail.
@@ -32,3 +32,9 @@ Element conductance from a DC sweep
 
 Flash recovery judged against the level before the flash
    Cause: after the flash the outputs settle away from the level that the fast-adapt pulse left (25 mV below at tt, 70 mV above at ss), so no output came back to its earlier level. Fix: the flash measurement judges recovery against the output's final level and prints the shift. The shift at ss is not explained yet.
+
+Storage node on the top plate of the MIM cells
+   Cause: every divider cell had vf on its top plate (PLUS), where the kit's cap_cmim puts a 55 mohm series resistor. Ten such resistors on a node that carries femtoamperes leave its current resolved only to about 2 fA a cell, so the four-channel operating point at ss 0 C with the switch open did not exist, and transients froze at levels set by the time step. Fix: vf is on the bottom plate (MINUS) of every cell. The open-switch operating point then converges at all three corners with default abstol (``ac_1n`` at ss 0 C reads 41.6 kHz, where it had no result), and it agrees with a transient released from the closed switch and settled for 5 s within 0.2 mV (``settle``).
+
+Tightened tolerances at ss 0 C
+   Cause: an operating point with abstol 1e-13, reltol 1e-5 and vntol 1e-7 at ss 0 C failed Newton, gmin and source stepping, and ngspice took its transient fallback without an error, leaving vf at 89 mV against vo at 478 mV. Fix: the adapted state is shown by a second method of another kind, a transient released from the closed switch and settled (``settle``). The post step of every bench now reads the run log and refuses a run whose operating point came from the transient fallback.
