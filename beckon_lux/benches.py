@@ -290,6 +290,119 @@ def flash(plots, temperature):
     ]
 
 
+RIPPLE_FREQUENCIES = (1e3, 10e3)
+
+
+def at_frequency(frequency, target, label):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > 0.01 * target:
+        raise MeasurementError(f"{label} has no point near {target:g} Hz")
+    return index
+
+
+def ripple(plots, temperature):
+    check_adapted(plots)
+    plot = pick_plot(plots, ["frequency", "vsup"] + channel_names("out"), complex_data=True)
+    frequency = plot.real("frequency")
+    supply_voltage = plot.vector("vsup")
+    figures = []
+    worst = 0.0
+    for target in RIPPLE_FREQUENCIES:
+        index = at_frequency(frequency, target, "the supply sweep")
+        drive = abs(supply_voltage[index])
+        if drive == 0:
+            raise MeasurementError(f"vsup carries no AC drive at {target:g} Hz")
+        gain = max(abs(plot.vector(f"out{k}")[index]) / drive for k in CHANNELS)
+        figures.append((f"ripple_{target / 1e3:g}k_vv", gain))
+        worst = max(worst, gain)
+    return [("ripple_vv", worst)] + figures
+
+
+XTALK_VICTIMS = (2, 3, 4)
+XTALK_RATIO = 5
+
+
+def crosstalk(plots, temperature):
+    check_adapted(plots)
+    runs = pick_plots(plots, ["time", "light1"] + channel_names("out"), single_point=False)
+    stepped, quiet = [], []
+    for plot in runs:
+        light = plot.real("light1")
+        if not np.min(light) > 0:
+            raise MeasurementError(f"light1 of plot '{plot.name}' is not positive")
+        if np.max(light) / np.min(light) >= XTALK_RATIO:
+            stepped.append(plot)
+        elif np.max(light) == np.min(light):
+            quiet.append(plot)
+    if len(stepped) != 1 or len(quiet) != 1:
+        raise MeasurementError(f"found {len(stepped)} runs with a step on light1 and {len(quiet)} without, one of each is needed")
+
+    # Compare the victims on the stepped run's time points
+    time = check_time(stepped[0].real("time"))
+    quiet_time = check_time(quiet[0].real("time"))
+    if abs(quiet_time[-1] - time[-1]) > 1e-3 * time[-1] or abs(quiet_time[0] - time[0]) > 1e-3 * time[-1]:
+        raise MeasurementError("the runs with and without the step do not span the same time")
+    moves = []
+    for k in XTALK_VICTIMS:
+        reference = np.interp(time, quiet_time, quiet[0].real(f"out{k}"))
+        moves.append(np.max(np.abs(stepped[0].real(f"out{k}") - reference)))
+    figures = [("xtalk_mv", 1e3 * max(moves))]
+    figures += [(f"xtalk{k}_mv", 1e3 * move) for k, move in zip(XTALK_VICTIMS, moves)]
+    return figures
+
+
+# intended current of each unit, A
+BIAS_UNITS = {
+    "qp": 12.5e-9,
+    "qsink": 2.5e-9,
+    "qn": 10e-9,
+    "tail": 0.5e-6,
+    "osink": 0.5e-6,
+}
+BIAS_REFERENCES = {
+    "reference": 1e-6,
+    "load_ref": 1e-6,
+    "sink_ref": 12.5e-9,
+    "rail_follower": 5e-6,
+    "rail_sink": 5e-6,
+}
+RAIL_BAND = (1e3, 10e3)
+
+
+def bias_units(plots, temperature):
+    check_adapted(plots)
+    names = [f"{unit}{k}" for unit in BIAS_UNITS for k in CHANNELS] + list(BIAS_REFERENCES) + ["vrail"]
+    operating = pick_plot(plots, names, single_point=True)
+    intended = {f"{unit}{k}": value for unit, value in BIAS_UNITS.items() for k in CHANNELS}
+    intended.update(BIAS_REFERENCES)
+
+    # Take every unit against its intended current
+    errors = []
+    for name, value in intended.items():
+        current = abs(operating.real(name)[0])
+        if current == 0:
+            raise MeasurementError(f"{name} carries no current")
+        errors.append((name, 100 * (current / value - 1)))
+    worst = max(errors, key=lambda item: abs(item[1]))
+    figures = [("unit_err_pct", abs(worst[1]))]
+    figures += [(f"{name}_err_pct", error) for name, error in errors]
+
+    # Read the rail's level, source impedance and supply rejection
+    impedance = pick_plot(plots, ["frequency", "zrail"], complex_data=True)
+    rejection = pick_plot(plots, ["frequency", "psr_rail", "vsup"], complex_data=True)
+    frequency = rejection.real("frequency")
+    band = (frequency >= RAIL_BAND[0] * (1 - 1e-6)) & (frequency <= RAIL_BAND[1] * (1 + 1e-6))
+    if not np.any(band):
+        raise MeasurementError("the supply sweep has no point from 1 to 10 kHz")
+    drive = np.abs(rejection.vector("vsup")[band])
+    if np.any(drive == 0):
+        raise MeasurementError("vsup carries no AC drive")
+    figures.append(("vrail_mv", 1e3 * operating.real("vrail")[0]))
+    figures.append(("rail_zout_kohm", 1e-3 * np.max(np.abs(impedance.vector("zrail")))))
+    figures.append(("rail_supply_vv", np.max(np.abs(rejection.vector("psr_rail")[band]) / drive)))
+    return figures
+
+
 BENCHES = {
     "step_1n": step_response,
     "step_100n": step_response,
@@ -302,6 +415,9 @@ BENCHES = {
     "startup_100n": startup,
     "noise_1n": noise,
     "flash": flash,
+    "ripple": ripple,
+    "crosstalk": crosstalk,
+    "bias_units": bias_units,
 }
 
 

@@ -32,3 +32,18 @@ Element conductance from a DC sweep
 
 Flash recovery judged against the level before the flash
    Cause: after the flash the outputs settle away from the level that the fast-adapt pulse left (25 mV below at tt, 70 mV above at ss), so no output came back to its earlier level. Fix: the flash measurement judges recovery against the output's final level and prints the shift. The shift at ss is not explained yet.
+
+Input rail following the supply
+   Cause: the rail current came from a pMOS mirror whose reference drain followed vdd, so the rail moved about 0.12 V per volt of supply and the divider carried ten times that to every output (1.23 V/V at tt, switch open). The same 110 kohm rail moved 0.85 mV when one channel's input current swung during a tenfold step, which showed as a 9.5 mV dip on the other channels. Fix: an nMOS source follower at 5 uA whose gate is a tap of the bench-current resistor string, with its drain cascoded and its sink mirrored from the ground-referenced reference. The rail now moves 0.0026 V/V with the supply and its source impedance is about 6 kohm.
+
+Cascode gate referred to vdd
+   Cause: with a quiet rail, a vcas that followed vdd moved each fold node and so Qn's drain 1:1 with the supply, and Qn's finite gm/gds alone gave 0.27 V/V at the outputs (tt, ideal rail and a quiet feedback drain). Fix: vcas is a tap of the reference string, so the fold node is set from ground and the load's source-drain voltage takes the ripple, which the pMOS's long channel tolerates.
+
+Bias units 25 to 60 % above their values
+   Cause: Mn1 and Mn4 had their drains near vdd against the reference's 0.27 V, the load diode was built from 5 um fingers against the 1 um fingers of Qp, and the sink diode ran at a drain voltage of 30 mV at ff, below 4 VT. Qp carried 19.5 nA instead of 12.5 at tt and the amplifier 16 nA instead of 10. Fix: Mn1 is a copy of the reference with a cascode that holds its drain near the reference's, the load diode is eighty 1 um fingers, and the sink diode's drain is lifted to near the amplifier output by a short nMOS follower.
+
+Sink diode below 4 VT at ff
+   Cause: a follower sink of one sink unit mirrored from vsink ran in triode at ff, where vsink is 10 mV, so the follower lifted the diode's drain only 60 mV and Qsink still carried 20 % more than its copy. Fix: the follower's sink takes its gate from the rail follower's gate tap, so it carries a few hundred nA at every corner.
+
+Cascode out of saturation at ss with the switch open
+   Cause: with the element open, leakage lifts the top of the vo window at ss 0 C from 854 mV to 910 mV, and the first vcas tap left Qcas 22 mV short of 4 VT there (DC sweep with the switch open). Fix: the vcas tap was moved 40 mV up the string, which leaves Qcas 14 mV and Qp 28 mV above 4 VT at ss and at least 100 mV at tt and ff.

@@ -2,36 +2,42 @@
 
 .subckt bias iref nbias vpr vcas vsink vrail vdd vss
 
-* reference
-XMref iref iref vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA bench current, moderate inversion
-XRnb iref nbias vss rppd w=0.5u l=10u $ filters the buffers' gate line, which carries no DC
+* reference string
+* The bench current runs down one string of rppd into the reference diode, so every tap sits a
+* fixed I times R above nref and no line below depends on vdd.
+XRtop iref vcas vss rppd w=0.5u l=260u $ cascode gates 0.2 V above vcas
+XRcas vcas vgate vss rppd w=0.5u l=330u $ vcas 0.37 V above nref, fold 1.02 V at ss
+XRrail vgate nref vss rppd w=0.5u l=330u $ rail follower gate, 0.28 V above nref
+XMref nref nref vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, moderate inversion
+XRnb nref nbias vss rppd w=0.5u l=10u $ filters the buffers' gate line, which carries no DC
 XCnb nbias vss cap_cmim w=10u l=10u
 
 * load gate
-* Carry the ratios in whole units of one size, mostly pMOS: the kit's lv nMOS gain 50 % of current
-* from 0.1 V to 0.8 V of drain voltage and scale badly with length.
-XMn1 vpr iref vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.5 uA
-XMppr vpr vpr vdd vdd sg13_lv_pmos w=40u l=4u ng=8 as=13.6p ad=13.6p ps=52u pd=52u $ forty 1u/4u units, 12.5 nA a unit
+XMn1 pcas nref vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of Mref, 1 uA, drain held near nref
+XMn1c vpr vcas pcas vss sg13_lv_nmos w=1u l=1.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode against vdd, long so that Mn1 sits near the reference's drain voltage
+XMppr vpr vpr vdd vdd sg13_lv_pmos w=80u l=4u ng=80 as=27.2p ad=27.2p ps=160u pd=160u $ eighty 1u/4u fingers, 12.5 nA each
 
 * sink gate
-XMp2 vsink vpr vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit, 12.5 nA
-XMnsk vsink vsink vss vss sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ five 1u/4u units, 2.5 nA a unit
-
-* cascode gate
-XMn4 vcas vsink vss vss sg13_lv_nmos w=10u l=4u ng=2 as=3.4p ad=3.4p ps=15u pd=15u $ ten sink units, 25 nA
-XMpcs vcas vcas vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a hundred times the cascode's density
+* Mp2 and its cascode copy Qp and Qcas, so the sink tracks the load current.
+XMp2 sfold vpr vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one load unit, 12.5 nA
+XMp2c sdrain vcas sfold vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Qcas
+XMnsk sdrain vsink vss vss sg13_lv_nmos w=5u l=4u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ five 1u/4u fingers, 2.5 nA each
+XMskf vdd sdrain vsink vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short, so its threshold lifts the drain 0.2 to 0.4 V
+XMsks vsink vgate vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ follower's sink, a few hundred nA, in triode at ff where vsink is 10 mV
 
 * input rail
-* Set the rail with low-TC poly: rhigh moved it from 0.70 V at ss 0 C to 0.46 V at ff 70 C.
-XMnrf prail iref vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-XMprf prail prail vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMprl vrail prail vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=12u pd=12u $ 2 uA into the rail resistor
-XRrl vrail vss vss rppd w=0.5u l=150u $ about 110 kohm, 0.23 V under the four Qn sources
+* The follower runs at an eighth of the reference's density, so the rail sits near I times R
+* plus VT ln 8, and its source impedance near VT over 5 uA. The cascode keeps vdd off its drain.
+XMrf rdrain vgate vrail vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=112u pd=112u $ 5 uA, an eighth of the reference's density
+XMrc vdd iref rdrain vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=28u pd=28u $ cascode, drain of Mrf near 0.5 V
+XMrs vrail nref vss vss sg13_lv_nmos w=10u l=1u ng=5 as=3.4p ad=3.4p ps=15u pd=15u $ five reference fingers, drain near nref
 
 * decoupling
 XCpr vpr vdd cap_cmim w=10u l=10u
-XCcs vcas vdd cap_cmim w=10u l=10u
-XCsk vsink vss cap_cmim w=10u l=10u
+XCcs vcas vss cap_cmim w=10u l=10u
+XCsk sdrain vss cap_cmim w=20u l=20u
+XCsf vsink vss cap_cmim w=5u l=5u
 XCrl vrail vss cap_cmim w=20u l=20u
+XCg vgate vss cap_cmim w=10u l=10u
 
 .ends bias

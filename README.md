@@ -37,6 +37,21 @@ All figures are from the schematic (estimated wire loads, no layout yet), in the
 
 The loop's damping is set by ratio: the bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. From the step bench at typical, an overshoot of 6.0 % gives Q = 0.75, and the AC bench gives a -3 dB bandwidth of 50.4 kHz. The static gain and the spread are taken with the fast-adapt switch closed, as the part stands just after power-up. With the element open, leakage into the feedback gate moves each output by tens of millivolts, which is not yet in these two figures (`signoff/pending`). The project's own rows (start-up and gain at 100 nA, the follower error, the element's adaptation time) and the operating point at every corner are in `doc/operating_point.rst`.
 
+## Bias network
+
+The bench current runs down a string of rppd into the reference diode, and every bias line is taken from that string or mirrored from the reference, so no line is set by a device whose drain follows vdd. The load gate `vpr` is a pMOS diode of eighty 1u/4u fingers fed by a cascoded copy of the reference, so each load unit carries 12.5 nA. The sink gate `vsink` copies one load unit and its cascode into five sink units. The cascode gate `vcas` is a tap of the string, which places the fold node from ground. The input rail `vrail` is an nMOS source follower at 5 uA whose gate is another tap, with its drain cascoded and its sink mirrored from the reference.
+
+| quantity | tt_1p20V_27C | ss_1p14V_0C | ff_1p32V_70C |
+|---|---|---|---|
+| rail level, mV | 233.4 | 244.3 | 225.8 |
+| rail source impedance, 1 to 100 kHz, kohm | 6.1 | 5.8 | 6.5 |
+| rail move per volt of supply, 1 to 10 kHz | 0.0026 | 0.0027 | 0.0024 |
+| worst bias unit error, % | 8.5 | 9.9 | 8.9 |
+| supply ripple at the outputs, V/V | 0.155 | 0.198 | 0.151 |
+| tenfold step on channel 1, other outputs, mV | 0.39 | 0.36 | 0.41 |
+
+Three benches of the project's own cover the network. `bias_units` prints every unit current at the adapted operating point at 1 nA against its intended value, and the rail figures above. `ripple` drives the supply source `vsup` with an AC magnitude of 1, which stands in for a small sine (10 mV reads as 10 mV times the printed V/V), and reads every output at 1 kHz and 10 kHz. `crosstalk` steps channel 1 alone from 1 nA to 10 nA and back, and compares the other outputs with a second run of the same deck without the step. All three start from an operating point with the fast-adapt switch open. The worst bias unit is a buffer's tail at ss, whose drain sits 0.1 V under the reference's while the output sinks sit 0.37 V above it, so the two bracket the reference.
+
 ## Using it
 
 You need the machine's own tools on PATH: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
