@@ -315,3 +315,57 @@ def measure(bench, plots, temperature=None):
         if not np.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
     return figures
+
+
+LEAKAGE_DEVICES = ["fb_ige", "up_ide", "up_ise", "up_ige", "up_ijd", "up_ijs",
+                   "dn_ide", "dn_ise", "dn_ijd", "dn_ijs", "dn_igd", "dn_igs"]
+BALANCE_SHARE = 0.02
+BALANCE_FLOOR = 2e-15
+
+
+def leakage(plots, temperature):
+    thermal = thermal_voltage(temperature)
+    check_adapted(plots)
+    point = pick_plot(plots, channel_names("vo", "vf") + LEAKAGE_DEVICES, single_point=True)
+    sweep = pick_plot(plots, ["frequency", "element"], complex_data=True)
+
+    def value(name):
+        return float(point.real(name)[0])
+
+    conductance = float(np.real(sweep.vector("element")[0]))
+    if not conductance > 0:
+        raise MeasurementError(f"the element's conductance reads {conductance:g} S, it must be positive")
+
+    # Pick the labels of the terminals on vf. PSP swaps source and drain while the channel
+    # runs backwards, which for both element devices is while vf lies above vo.
+    side = "s" if value("vf1") > value("vo1") else "d"
+
+    # Take every current as positive into vf. PSP reports pMOS terminal totals with the
+    # sign turned, and their gate and junction parts as currents into the device.
+    qfb_gate = -value("fb_ige")
+    switch_gate = -value(f"dn_ig{side}")
+    junction = -(value(f"up_ij{side}") + value(f"dn_ij{side}"))
+    leak = qfb_gate + switch_gate + junction
+
+    # Check that the device currents balance at vf, which also checks the signs taken
+    terms = [qfb_gate, value(f"up_i{side}e") + value("up_ige"), value(f"dn_i{side}e")]
+    residual = sum(terms)
+    if abs(residual) > max(BALANCE_FLOOR, BALANCE_SHARE * sum(abs(term) for term in terms)):
+        raise MeasurementError(f"the currents into vf do not balance: {1e15 * residual:.3f} fA is left")
+
+    element = conductance * thermal
+    offsets = [1e3 * (value(f"vf{k}") - value(f"vo{k}")) for k in CHANNELS]
+    figures = [
+        ("element_fa", 1e15 * element),
+        ("leak_fa", 1e15 * leak),
+        ("leak_share_pct", 100 * abs(leak) / element),
+        ("qfb_gate_fa", 1e15 * qfb_gate),
+        ("switch_gate_fa", 1e15 * switch_gate),
+        ("junction_fa", 1e15 * junction),
+        ("offset_mv", max(offsets, key=abs)),
+    ]
+    figures += [(f"offset{k}_mv", offset) for k, offset in zip(CHANNELS, offsets)]
+    return figures
+
+
+BENCHES["leakage"] = leakage

@@ -19,7 +19,7 @@ Xdiv2 vo2 vf2 adapt_off vdd 0 divider
 * a third divider loaded by a feedback gate, for the divider ratio
 Vo3 vo3 level dc 0 ac 1
 Xdiv3 vo3 vf3 adapt_off vdd 0 divider
-Xfront3 vdd vf3 vp3 0 frontend
+Xfront3 vdd vf3 vp3 vpr 0 frontend
 Iph3 vp3 0 1n
 
 * the element conducts picosiemens, so gmin is lowered

@@ -32,3 +32,21 @@ Element conductance from a DC sweep
 
 Flash recovery judged against the level before the flash
    Cause: after the flash the outputs settle away from the level that the fast-adapt pulse left (25 mV below at tt, 70 mV above at ss), so no output came back to its earlier level. Fix: the flash measurement judges recovery against the output's final level and prints the shift. The shift at ss is not explained yet.
+
+Fast-adapt switch tunnelling into vf
+   Cause: with the switch open, its gate sat at vdd, 0.5 to 0.8 V above vf, and its overlap tunnelled about 76 fA into vf at tt and 0.81 pA at ff 70 C, against an element zero-bias current g0 VT of about 110 fA at tt. Its own well junction on vf added 0.45 pA at ff. Fix: the element's Mdn is the switch. While adapt_n is high a pass nMOS ties its gate to vo, and while adapt_n is low a stacked nMOS pair pulls it to vss, so no gate beside vf sits far from vf and no extra junction is placed on it.
+
+Feedback transistor's drain on vdd
+   Cause: Qfb's gate-drain overlap tunnelled 38 fA into vf at tt and 0.99 pA at ff 70 C, where vo sits lowest, and the drain carried supply ripple to the output (about 0.2 V/V, estimate). Fix: an nMOS cascode holds Qfb's drain about 0.3 V above vp, its gate on a level shifted up from vp by a source follower on one bias unit.
+
+Gate-channel tunnelling of Qfb at 100 nA
+   Cause: once its drain overlap no longer pushed current into vf, the 0.3/1.3 um Qfb, in moderate inversion at 100 nA, drew 100 to 300 fA out of vf through its channel. At ss 0 C, where the element conducts 5 fA, the open-state output at 100 nA sat 71 mV above vf, the static gain read 105 mV/dec and the cascode margin fell to -22 mV. Fix: Qfb 1.2/0.33 um, the same area, stays in weak inversion to 100 nA and tunnels 10 times less. The offset at 100 nA and ss is -21 mV.
+
+Element wells on vo
+   Cause: with the wells on vo the element has no junction bias, but without the body effect its zero-bias conductance spread 3800 times from ss 0 C to ff 70 C at 1.14 V, more than the 2000 between the adaptation-time limits. Fix: the wells stay on vdd. Their gate-edge junctions leak in proportion to the reverse voltage, about 1.6 pA per um per volt at ff 70 C, so both element devices are 0.3 um wide and C2 is doubled to let them conduct enough. At ff 70 C the junctions still inject 0.9 pA, 87 % of the element's zero-bias current, and vf sits 23 mV above vo.
+
+Leakage read with the wrong sign
+   Cause: the PSP model swaps a device's source and drain labels while its channel runs backwards, and reports pMOS terminal totals with the sign turned, while the gate and junction parts keep the sign of a current into the device. A first reading of the old divider did not balance at vf by 77 fA. Fix: the ``leakage`` measurement picks the labels on vf from the sign of vf - vo and fails unless the device currents balance at vf.
+
+Operating point at ss with gmin below 1e-14
+   Cause: the leakage bench at ss 0 C with gmin of 1e-15 S, or 1e-16 S with reltol 1e-5, found no operating point and ngspice took its transient fallback (vf - vo of -420 mV). Fix: the bench keeps gmin at 1e-14 S. With it, abstol from the default 1e-12 A down to 1e-16 A moves the offset at tt and ss by less than 0.4 mV.

@@ -15,7 +15,6 @@ XMcas vo vcas fold vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMsink vo vsink vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one 2.5 nA bias unit
 
 * output load
-XCoa vo vss cap_cmim w=5.8u l=5.8u $ two unit cells set Q near 0.7 at 1 nA
-XCob vo vss cap_cmim w=5.8u l=5.8u
+XCoa vo vss cap_cmim w=5.8u l=5.8u $ one unit cell beside C2's two sets Q near 0.7 at 1 nA
 
 .ends amp

@@ -3,9 +3,10 @@
 .subckt divider vo vf adapt_n vdd vss
 
 * coupling capacitor C2
-XC2 vo vf cap_cmim w=5.8u l=5.8u $ one 5.8 um unit cell, about 51 fF
+XC2a vo vf cap_cmim w=5.8u l=5.8u $ two 5.8 um unit cells, about 100 fF, so the element may conduct twice as much
+XC2b vo vf cap_cmim w=5.8u l=5.8u
 
-* C1, nine unit cells to ground
+* C1, eighteen unit cells to ground
 XC1a vss vf cap_cmim w=5.8u l=5.8u $ divider ratio near 10 with C2, Ce and the feedback gate
 XC1b vss vf cap_cmim w=5.8u l=5.8u
 XC1c vss vf cap_cmim w=5.8u l=5.8u
@@ -15,13 +16,28 @@ XC1f vss vf cap_cmim w=5.8u l=5.8u
 XC1g vss vf cap_cmim w=5.8u l=5.8u
 XC1h vss vf cap_cmim w=5.8u l=5.8u
 XC1i vss vf cap_cmim w=5.8u l=5.8u
+XC1j vss vf cap_cmim w=5.8u l=5.8u
+XC1k vss vf cap_cmim w=5.8u l=5.8u
+XC1l vss vf cap_cmim w=5.8u l=5.8u
+XC1m vss vf cap_cmim w=5.8u l=5.8u
+XC1n vss vf cap_cmim w=5.8u l=5.8u
+XC1o vss vf cap_cmim w=5.8u l=5.8u
+XC1p vss vf cap_cmim w=5.8u l=5.8u
+XC1q vss vf cap_cmim w=5.8u l=5.8u
+XC1r vss vf cap_cmim w=5.8u l=5.8u
 
-* adaptive element, antiparallel diode pMOS with wells on vdd
+* adaptive element, antiparallel pMOS with wells on vdd
 * The wells' body effect is deepest at ff, where vo sits lowest, which narrows the corner spread of the conductance.
-XMup vf vf vo vdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ conducts while vo is above vf, C2/g 0.8 ms at ff 70 C
-XMdn vo vo vf vdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ conducts while vf is above vo, C2/g 0.14 s at ss 0 C
+XMup vf vf vo vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ conducts while vo is above vf; narrow, because its drain junction leaks from the well into vf
+XMdn vo gate vf vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ conducts while vf is above vo, and is the fast-adapt switch; C2/g 1.2 ms at ff 70 C 1.14 V, 0.55 s at ss 0 C
 
-* fast-adapt switch
-XMsw vo adapt_n vf vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ on while adapt_n is low, its off leakage under 1 pA at ff 70 C
+* fast-adapt gate drive
+* Tie Mdn's gate to vo while adapt_n is high and pull it to vss while adapt_n is low. No switch
+* gate then sits at vdd beside vf, where its overlap tunnelled tens of femtoamperes into vf.
+XMinp adapt adapt_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum inverter, no static current
+XMinn adapt adapt_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ minimum inverter, no static current
+XMtie vo adapt_n gate vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ minimum, strongly on while adapt_n is high and carrying no DC
+XMpla gate adapt mid vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ short for the halo's higher threshold, stacked to cut the off leakage that loads vo at ff
+XMplb mid adapt vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ second of the stacked pair
 
 .ends divider

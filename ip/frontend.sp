@@ -1,12 +1,20 @@
 * Receptor front end
 
-.subckt frontend vdd vf vp vss
+.subckt frontend vdd vf vp vpr vss
 
 * photodiode junction
 XD1 vss vp dantenna w=11u l=11u $ 11 x 11 um n+ to substrate, about 100 fF at the adapted vp
 
 * feedback transistor
-* Keep it narrow, because its drain overlap tunnels current into vf, which the element holds with picosiemens.
-XMfb vdd vf vp vss sg13_lv_nmos w=0.3u l=1.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ gm/ID near 30 from 1 to 100 nA, 0.39 um2 for 6 mV sigma Vt
+XMfb drain vf vp vss sg13_lv_nmos w=1.2u l=0.33u as=0.41p ad=0.41p ps=3.08u pd=3.08u $ weak inversion to 100 nA, so its gate-channel tunnelling stays femtoamperes; 0.4 um2 for matching
+
+* drain cascode
+* Hold Qfb's drain a few tenths of a volt above vp instead of on vdd. Its drain overlap then
+* tunnels femtoamperes instead of picoamperes into vf, and supply ripple no longer reaches it.
+XMcfb vdd shift drain vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion up to 100 nA, low VGS for Qfb's drain headroom
+
+* level shift from vp
+XMsrc shift vpr vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one 12.5 nA bias unit
+XMsf vss vp shift shift sg13_lv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ well on its source, so the shift carries no body effect from vdd
 
 .ends frontend
