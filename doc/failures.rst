@@ -50,3 +50,6 @@ Leakage read with the wrong sign
 
 Operating point at ss with gmin below 1e-14
    Cause: the leakage bench at ss 0 C with gmin of 1e-15 S, or 1e-16 S with reltol 1e-5, found no operating point and ngspice took its transient fallback (vf - vo of -420 mV). Fix: the bench keeps gmin at 1e-14 S. With it, abstol from the default 1e-12 A down to 1e-16 A moves the offset at tt and ss by less than 0.4 mV.
+
+Release of the fast-adapt switch discharged vo
+   Cause: an nMOS tie from vo to Mdn's gate, gated by adapt_n, turned on near 0.45 V of adapt_n, before the inverter turned the pull-down off near 0.6 V. The crowbar pulled vo from 0.53 V to 5 mV at tt, and the step bench, which releases the switch at 5 us, read 278 mV/dec while the outputs recovered. The middle node of a stacked pull-down pair was also kicked to -0.16 V, and the start-up bench at ss stopped there with a time step too small. Fix: a pMOS tie driven by the inverter, which conducts only once the pull-down is off, and a single pull-down to adapt_n, which is held off by vo while open. At the release vo now dips 3 mV at tt and 6 mV at ss.

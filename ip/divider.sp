@@ -32,12 +32,12 @@ XMup vf vf vo vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $
 XMdn vo gate vf vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ conducts while vf is above vo, and is the fast-adapt switch; C2/g 1.2 ms at ff 70 C 1.14 V, 0.55 s at ss 0 C
 
 * fast-adapt gate drive
-* Tie Mdn's gate to vo while adapt_n is high and pull it to vss while adapt_n is low. No switch
-* gate then sits at vdd beside vf, where its overlap tunnelled tens of femtoamperes into vf.
+* Tie Mdn's gate to vo while adapt_n is high and pull it down to adapt_n while adapt_n is low, so no
+* switch gate sits at vdd beside vf. The pMOS tie conducts only once adapt is a threshold below vo,
+* after the pull-down is off, because any overlap discharges vo, which the amplifier drives with nanoamperes.
 XMinp adapt adapt_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum inverter, no static current
 XMinn adapt adapt_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ minimum inverter, no static current
-XMtie vo adapt_n gate vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ minimum, strongly on while adapt_n is high and carrying no DC
-XMpla gate adapt mid vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ short for the halo's higher threshold, stacked to cut the off leakage that loads vo at ff
-XMplb mid adapt vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ second of the stacked pair
+XMtie gate adapt vo vo sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ well on vo for no body effect, so it holds the gate at vo at ff
+XMpull gate adapt adapt_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ minimum; while open its gate sits vo below its source, so it barely leaks
 
 .ends divider
