@@ -34,20 +34,21 @@ def run_one(bench, corner, at):
     if at:
         command += ["--at", at]
     result = subprocess.run(command, capture_output=True, text=True)
-    figures, rows = None, []
+    figures, rows = [], []
     for line in result.stdout.splitlines():
         match = FIGURES.match(line)
         if match and match["bench"] == bench:
-            figures = match["figures"]
+            figures.append(match["figures"])
             continue
         match = ROW.match(line)
         if match:
             value = (match["text"] or "").split(" (")[0]
             rows.append(f"{match['row']} {match['verdict']} {value}".strip())
-    if result.returncode != 0 or figures is None:
+    # A missed row exits 1 and still prints its figures; no figures means the run failed
+    if result.returncode not in (0, 1) or not figures:
         tail = " ".join((result.stdout + result.stderr).split()[-30:])
         return bench, corner, at, None, rows, f"failed to run (exit {result.returncode}): {tail}"
-    return bench, corner, at, figures, rows, None
+    return bench, corner, at, "; ".join(figures), rows, None
 
 
 def main():

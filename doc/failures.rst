@@ -16,7 +16,7 @@ Element too weak against leakage
    Cause: a 0.3/1 um element conducted 0.09 pS at ss 0 C against femtoamperes of leakage into vf. Fix: 0.6/0.5 um, which conducts 0.42 pS at ss 0 C and still keeps C2/g at 0.81 ms at ff 70 C. The four-channel operating point at ss still fails, as the next note says.
 
 No operating point at ss with the element open
-   Cause: with four channels and the fast-adapt switch open, every Newton, gmin and source stepping attempt fails at ss 0 C, and ngspice's transient fallback leaves vf hundreds of millivolts from vo. Its AC result then read a bandwidth of 6.4 MHz, which passed the row. Fix: the fast-adapt switch is part of the first circuit, and the step, supply, DC and spread benches take their operating point with it closed. The AC and noise benches keep it open, lower abstol to 1e-15 A so that Newton resolves vf at tt and ff (it had failed at tt after a 10 % change of junction areas), and refuse an operating point whose vf lies more than 100 mV from vo, so the ss figures stand as not measured in ``signoff/pending``.
+   Cause: with four channels and the fast-adapt switch open, every Newton, gmin and source stepping attempt fails at ss 0 C, and ngspice's transient fallback leaves vf hundreds of millivolts from vo. Its AC result then read a bandwidth of 6.4 MHz, which passed the row. Fix: the fast-adapt switch is part of the first circuit, and the step, supply, DC and spread benches take their operating point with it closed. The AC and noise benches keep it open, lower abstol to 1e-15 A so that Newton resolves vf at tt and ff (it had failed at tt after a 10 % change of junction areas), and refuse an operating point whose vf lies more than 100 mV from vo, so the ss figures stood as not measured. The cause was the storage node on the top plate, and the benches now judge the open state at every corner, as the entries below describe.
 
 Transient benches slowed by abstol
    Cause: abstol of 1e-15 A made a 20 us transient of the top take 59 s instead of 0.7 s. Fix: only gmin is lowered in the transient benches, and abstol only in the AC and noise benches.
@@ -31,7 +31,7 @@ Element conductance from a DC sweep
    Cause: a 2 mV DC sweep read femtoampere currents below ngspice's abstol and gave noise of either sign. Fix: the ``element`` bench reads the conductance as the real part of the admittance at 1 kHz.
 
 Flash recovery judged against the level before the flash
-   Cause: after the flash the outputs settle away from the level that the fast-adapt pulse left (25 mV below at tt, 70 mV above at ss), so no output came back to its earlier level. Fix: the flash measurement judges recovery against the output's final level and prints the shift. The shift at ss is not explained yet.
+   Cause: after the flash the outputs settle away from the level that the fast-adapt pulse left (25 mV below at tt, 70 mV above at ss), so no output came back to its earlier level. Fix: the flash measurement judges recovery against the output's final level and prints the shift. The shift at ss was the storage node's artefact (next entry). From the open, settled state the shift after a flash is 0.02 mV at tt and below 0.001 mV at ff (``make flash``), while at ss the output is still 10 mV short of its earlier level at the end of the 1 s run, because the element's adaptation time there is 0.5 s.
 
 Storage node on the top plate of the MIM cells
    Cause: every divider cell had vf on its top plate (PLUS), where the kit's cap_cmim puts a 55 mohm series resistor. Ten such resistors on a node that carries femtoamperes leave its current resolved only to about 2 fA a cell, so the four-channel operating point at ss 0 C with the switch open did not exist, and transients froze at levels set by the time step. Fix: vf is on the bottom plate (MINUS) of every cell. The open-switch operating point then converges at all three corners with default abstol (``ac_1n`` at ss 0 C reads 41.6 kHz, where it had no result), and it agrees with a transient released from the closed switch and settled for 5 s within 0.2 mV (``settle``).
@@ -74,3 +74,9 @@ Operating point at ss with gmin below 1e-14
 
 Release of the fast-adapt switch discharged vo
    Cause: an nMOS tie from vo to Mdn's gate, gated by adapt_n, turned on near 0.45 V of adapt_n, before the inverter turned the pull-down off near 0.6 V. The crowbar pulled vo from 0.53 V to 5 mV at tt, and the step bench, which releases the switch at 5 us, read 278 mV/dec while the outputs recovered. The middle node of a stacked pull-down pair was also kicked to -0.16 V, and the start-up bench at ss stopped there with a time step too small. Fix: a pMOS tie driven by the inverter, which conducts only once the pull-down is off, and a single pull-down to adapt_n, which is held off by vo while open. At the release vo now dips 3 mV at tt and 6 mV at ss.
+
+Spread samples at ss without an operating point
+   Cause: with the switch open, 2 of 30 mismatch samples at ss 0 C (seeds 15 and 17) failed Newton, gmin and source stepping within ngspice's default 100 iterations, and ngspice took its transient fallback, which the bench refuses. A DC continuation of adapt_n from the closed state also fell back at some steps. Fix: ``spread_1n`` allows 400 iterations (itl1). The KLU solver and a smaller pivot tolerance also converge on both samples, and the three agree within 0.1 mV on every output.
+
+Bias units against the output level
+   Cause: the buffer's tail and output sinks copy the reference diode, but the sinks sit at the output level (0.26 to 0.73 V over the corners) against the diode's 0.20 to 0.33 V, and the kit's lv nMOS at 1 to 2 um length changes its current by about 10 % for 0.2 V of drain voltage. The worst unit reads 10.4 % high at tt (a buffer's output sink) and 11.1 % at ff (Qsink, which carries the load diode's 4.3 % on top of its own drain error). Three attempts were run with ``bias_units`` at the three corners. Two 1 um reference fingers, so that the copies match in geometry, gave 20.8 % at tt, because the narrow-width offset of the single 2 um diode had hidden part of the drain error. Diodes, copies and buffer units 2 um long at the same W/L gave 14.7 % (a tail, whose drain sits below the diode's) and lowered the rail by 27 mV, which took the ff output from 258 mV to 226 mV. The same with matched fingers gave 27.0 % at ss. A cascode on the output sinks does not fit under the lowest output at ff. The first circuit's sizes stand, and the row ``bias_unit_error`` stays open in ``signoff/pending`` with its best figure.

@@ -1,0 +1,39 @@
+Crossings of the ranges
+=======================
+
+The sign-off corners pair slow transistors with the cold end and low supply, and fast transistors with the hot end and high supply. The specification's ranges also allow the crossings in between, so each block's shortest bench is run once at four more points, outside CI. You run them with ``make crossings``, which reads ``crossings/beckon_lux.toml``. That configuration includes the sign-off configuration and adds the three corners whose passives differ from the sign-off corners. The supply crossing of the ff corner runs through ``--at vdd=1.14``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - transistors
+     - resistors and capacitors
+     - supply
+     - temperature
+   * - ``ff_1p32V_70C`` at vdd=1.14
+     - ff
+     - bcs
+     - 1.14 V
+     - 70 C
+   * - ``ss_bcs_1p14V_0C``
+     - ss
+     - bcs
+     - 1.14 V
+     - 0 C
+   * - ``ff_wcs_1p32V_70C``
+     - ff
+     - wcs
+     - 1.32 V
+     - 70 C
+   * - ``ff_wcs_1p14V_70C``
+     - ff
+     - wcs
+     - 1.14 V
+     - 70 C
+
+Every block works at every crossing, and every row that a bench carries is met except ``bias_unit_error``. The bias units read 11.0 % at the supply crossing and 11.4 % at ``ss_bcs_1p14V_0C``, where the tails fall short, and 18.6 % and 18.3 % at the two wcs crossings, where the higher resistor string lifts the rail to 257 mV and Qsink carries 18.6 % too much. That row is open at the sign-off corners as well, and stays in ``signoff/pending`` with these figures. The crossing of the element's adaptation time with the supply is a sign-off row of its own (``adaptation_time_crossing``), and reads 1.16 ms at the supply crossing. The tightest saturation margin is Qcas at ``ss_bcs_1p14V_0C``, 12.5 mV above 4 VT at the top of the 1 to 100 nA window.
+
+The table below is written by ``crossings/run.py`` from the last ``make crossings`` run of this revision (schematic, no mismatch, fast-adapt switch open and settled).
+
+.. include:: crossings_table.rst
