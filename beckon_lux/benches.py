@@ -4,7 +4,7 @@ import numpy as np
 
 from .errors import MeasurementError
 from .waveform import (check_time, find_edges, integrate_density, loop_margins, midband_and_bandwidth,
-                       settle_time, window_mean)
+                       rising_crossing, settle_time, window_mean)
 
 CHANNELS = (1, 2, 3, 4)
 BOLTZMANN = 1.380649e-23
@@ -212,7 +212,7 @@ def supply(plots, temperature):
 
 
 def startup(plots, temperature):
-    plot = pick_plot(plots, ["time", "vdd"] + channel_names("pd", "vo", "out"), single_point=False)
+    plot = pick_plot(plots, ["time", "vdd", "adapt_n"] + channel_names("pd", "vo", "out"), single_point=False)
     time = check_time(plot.real("time"))
     supply_voltage = plot.real("vdd")
     if not supply_voltage[-1] > 0:
@@ -234,7 +234,31 @@ def startup(plots, temperature):
         pd = plot.real(f"pd{k}")
         lock = max(lock, settle_time(time, pd - pd[-1], 10e-3, ramp_end, f"pd{k}"))
         lock = max(lock, settle_time(time, plot.real(f"out{k}") - plot.real(f"vo{k}"), 10e-3, ramp_end, f"out{k} against vo{k}"))
-    return [("lock_us", 1e6 * (lock - ramp_end))]
+    figures = [("lock_us", 1e6 * (lock - ramp_end))]
+    return figures + release(plot, time)
+
+
+RELEASE_WINDOW = 50e-6
+RELEASE_THRESHOLD = 0.1
+
+
+def release(plot, time):
+    adapt = plot.real("adapt_n")
+    if not (adapt[0] < RELEASE_THRESHOLD * adapt[-1] / 2 and adapt[-1] > 0):
+        raise MeasurementError(f"adapt_n runs from {adapt[0]:g} V to {adapt[-1]:g} V, not from low to high")
+    # Take the release from the start of the rise, before the inverter turns and kicks vo
+    instant = rising_crossing(time, adapt - RELEASE_THRESHOLD * adapt[-1], "adapt_n")
+    if instant - RELEASE_WINDOW < time[0] or instant + RELEASE_WINDOW > time[-1]:
+        raise MeasurementError(f"adapt_n rises at {1e6 * instant:g} us, too near an end of the run")
+
+    # Take the move before the release and the step after it
+    drift, step = 0.0, 0.0
+    for k in CHANNELS:
+        vo = plot.real(f"vo{k}")
+        before, at, after = np.interp([instant - RELEASE_WINDOW, instant, instant + RELEASE_WINDOW], time, vo)
+        drift = max(drift, abs(at - before))
+        step = max(step, abs(after - at))
+    return [("release_drift_mv", 1e3 * drift), ("release_step_mv", 1e3 * step)]
 
 
 def noise(plots, temperature):
@@ -259,8 +283,6 @@ SETTLED_SHARE = 0.8
 
 
 def flash(plots, temperature):
-    # Judge recovery against each output's final level: after the fast-adapt pulse the
-    # level before the flash need not be the element's own equilibrium.
     plot = pick_plot(plots, ["time"] + channel_names("out", "light"), single_point=False)
     time = check_time(plot.real("time"))
     latest = time[0] + SETTLED_SHARE * (time[-1] - time[0])
@@ -272,7 +294,7 @@ def flash(plots, temperature):
             raise MeasurementError(f"light{k} has {len(edges)} edges, a flash has 2")
         begin, end = edges[0].start, edges[1].start
         level = window_mean(time, out, begin - 100e-6, begin, f"out{k} before the flash")
-        settled = settle_time(time, out - out[-1], 10e-3, end, f"out{k} after the flash")
+        settled = settle_time(time, out - level, 10e-3, end, f"out{k} after the flash")
         if settled > latest:
             raise MeasurementError(f"out{k} after the flash does not settle before the last fifth of the run")
         recoveries.append(settled - end)

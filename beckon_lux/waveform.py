@@ -162,3 +162,14 @@ def integrate_density(frequency, density, low, high, label):
     safe = np.where(flat, 1.0, exponent)
     segments = np.where(flat, powers[:-1] * freqs[:-1] * np.log(ratio), powers[:-1] * freqs[:-1] * (ratio ** safe - 1) / safe)
     return float(np.sum(segments))
+
+
+def rising_crossing(time, values, label):
+    above = np.nonzero(values >= 0)[0]
+    if above.size == 0 or above[0] == 0:
+        raise MeasurementError(f"{label} does not rise through its threshold")
+
+    # Interpolate inside the interval that crosses
+    first = above[0]
+    fraction = -values[first - 1] / (values[first] - values[first - 1])
+    return time[first - 1] + fraction * (time[first] - time[first - 1])

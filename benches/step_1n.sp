@@ -14,7 +14,10 @@ Vl2 light2 0 pwl(0 1 100u 1 101u 1.1 300u 1.1 301u 1)
 Vl3 light3 0 pwl(0 1 100u 1 101u 1.1 300u 1.1 301u 1)
 Vl4 light4 0 pwl(0 1 100u 1 101u 1.1 300u 1.1 301u 1)
 
-.option gmin=1e-14 method=gear reltol=1e-4
+* allow Newton more iterations
+* For some mismatch samples at ss 0 C Newton needs more than the default 100 iterations to find
+* the open state, and ngspice would otherwise take its transient fallback.
+.option gmin=1e-14 method=gear reltol=1e-4 itl1=400
 .control
 tran 0.2u 400u
 write step_1n.raw out1 out2 out3 out4 light1 light2 light3 light4

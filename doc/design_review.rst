@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of the plan and the specification followed. Each case below gives the failing case that the review worked out, its severity, the fix taken and the test or run that covers it. The figures in the last column are from the schematic, in the sign-off run of this revision unless a bench is named.
+The plan was reviewed before any circuit work, the first circuit was reviewed against the specification once it worked at typical, and the changes that repaired it were reviewed again before the design built on them. Each review worked concrete failing cases through the design. Each case below gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Figures are from the schematic with the fast-adapt switch open and the element settled, in the sign-off run of this revision (``signoff run signoff/beckon_lux.toml``), and are given as tt / ss / ff unless a bench or corner is named.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -15,62 +18,167 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
    * - R1
      - At ff 70 C, 1 nA, the adapted output falls under the telescopic cascode's floor. The gm/ID tables confirm it: an area-matched lv nMOS needs under 0.07 V of gate-source voltage for 1 nA there, so V_GS,n + V_GS,fb stays far below 8 VT.
      - serious
-     - The amplifier is a folded cascode, so the adapted level no longer has to clear a cascode stacked on Qn. Qn's source sits on a shared rail of 0.23 V set by 2 uA in rppd, which places the window inside the buffer's range.
-     - ``dc_sweep`` prints the saturation margin of Qn, Qp, Qcas and Qsink and the vo window at every corner (``doc/operating_point.rst``). The tightest margin is Qp's, 36 mV above 4 VT at ss 0 C, short of the plan's 100 mV budget.
+     - The amplifier is a folded cascode, so the adapted level no longer has to clear a cascode stacked on Qn. Qn's source sits on a low-impedance rail near 0.23 V.
+     - ``dc_sweep`` prints the saturation margin of Qn, Qp, Qcas and Qsink over 1 to 100 nA (see Operating point). The tightest is 28.0 mV (Qp at ss), and 12.5 mV (Qcas) at the ss transistor and bcs passives crossing (``make crossings``).
    * - R2
      - A single lv element adapts in tens of microseconds at ff 70 C, and a slow one fails start-up at ss 0 C.
      - serious
-     - Antiparallel 0.6/0.5 um pMOS with wells on vdd. The body effect is deepest at ff, where vo sits lowest, so the conductance spans a ratio of about 140 between the corners. A fast-adapt switch on ``adapt_n`` sets the state at power-up.
-     - ``element`` bench, rows ``adaptation_time_fast`` (0.81 ms at ff 70 C, at least 0.5) and ``adaptation_time_slow`` (137 ms at ss 0 C, at most 1000). At tt it reads 12.3 ms.
+     - Antiparallel 0.3/0.5 um pMOS with wells on vdd, whose body effect is deepest at ff, where vo sits lowest. The fast-adapt switch sets the state at power-up.
+     - ``element``: rows ``adaptation_time_fast`` and ``adaptation_time_slow``, 41.3 / 500.9 / 2.34 ms.
    * - R3
      - The element's capacitance across C2 lowers the divider ratio.
      - serious
-     - The element is 0.6 um wide, and C2 plus Ce is read from the bench.
-     - ``element`` bench: C2 plus Ce of 47 to 57 fF and A_div of 9.93 to 9.94 at every corner.
+     - The element is 0.3 um wide, and C2 plus Ce is read from the bench.
+     - ``element``: A_div of 10.0 at every corner.
    * - R4
      - The damping formula lacked a slope factor, and the amplifier current was set for too small a load.
      - serious
-     - The amplifier carries 10 nA from whole bias units, with two MIM unit cells on vo.
-     - ``step_1n``: overshoot 6.0 % at tt (Q = 0.75), 2.2 % at ss and 17.2 % at ff. ``ac_1n``: 50.4 kHz at tt and 56.7 kHz at ff. At ss the AC bench has no operating point yet (``signoff/pending``).
+     - The amplifier carries 10 nA from whole bias units, with one MIM unit cell on vo beside C2's two.
+     - ``step_1n``: overshoot 3.0 / 1.7 / 3.4 %. ``ac_1n``: 33.9 / 33.2 / 32.7 kHz.
    * - R5
      - Nothing conducts when vf is above vo, so recovery after a flash takes tens of seconds.
      - serious
      - The second pMOS of the element conducts from vf to vo.
-     - ``make flash`` at ss 0 C: after a tenfold flash for 1 ms, the output settles within 10 mV of its final level 165 ms after a bright flash and 16 ms after a dark one (13 and 18 ms at tt). At ss that final level lies 70 mV above the level before the flash, which stays open in ``signoff/pending``.
+     - ``make flash``: see D5.
    * - R6
      - Qn's mismatch reaches vo multiplied by n_fb.
      - serious
-     - Qn is 0.6 um2 and Qfb 0.39 um2. The load and sink are long pMOS-ratioed units.
-     - ``offset_spread``, 30 samples: 7.68 mV at tt, 7.76 mV at ss and 7.54 mV at ff, taken with the fast-adapt switch closed. The spread after the element's leakage has settled is not measured yet (``signoff/pending``).
+     - Qn is 0.6 um2 and Qfb 0.4 um2. The load and sink are long pMOS-ratioed units.
+     - ``offset_spread``, 30 samples: 8.74 / 8.56 / 9.52 mV.
    * - R7
      - The start-up figure could not see the output.
      - minor
      - ``lock_us`` also requires every output to follow its amplifier output within 10 mV, which holds only inside the buffer's range.
-     - ``startup``: 19 to 38 us.
+     - ``startup``: 47.3 / 78.5 / 24.3 us.
    * - R8
      - The transient-gain margin was overstated.
      - minor
      - A_div of 10, and no noise sources in the step, DC and AC benches.
-     - ``step_1n``: 553.6 mV/dec at ff, the lowest corner.
+     - ``step_1n``: 651.5 mV/dec at ss, the lowest corner.
    * - R9
      - A minimum MIM square breaks MIM.f.
      - minor
      - Every unit cell is 5.8 um wide.
      - DRC of the drawn core, not built yet (``signoff/pending``).
    * - R10
-     - Equation 23 overstates the noise here.
+     - Equation 23 of Delbrück and Mead overstates the noise here.
      - minor
      - The model will integrate each source through the transfer function.
-     - The model is not built yet. ``noise_1n`` reads 1.31 % at tt from ``.noise``.
+     - The model is not built yet. ``noise_1n`` reads 0.64 % at every corner from ``.noise``.
    * - S1
      - Start-up is tested only at 1 nA, but at 100 nA the element has less voltage to charge vf.
      - held
-     - ``startup_100n`` runs at 100 nA, with the start-up limit as a row of the project's own. The fast-adapt switch removes the dependence on the element.
-     - ``startup_100n``: 11.7 to 44.6 us.
+     - ``startup_100n`` runs at 100 nA. The fast-adapt switch removes the dependence on the element.
+     - ``startup_100n``: 63.2 / 95.0 / 39.8 us.
    * - S2
      - A buffer that runs out of range at 100 nA passes every row, because clipping lowers the static gain and the overshoot.
      - held
-     - ``dc_sweep`` holds every output to its amplifier output over 1 to 100 nA (``follow_100n``, at most 9 mV, three times the buffer's offset budget), and ``step_100n`` holds the transient gain at 100 nA to the specification's 350 mV/dec (``gain_100n``).
-     - ``follow_100n``: 0.24 mV at worst. ``gain_100n``: 918 mV/dec at worst.
+     - ``dc_sweep`` holds every output to its amplifier output over 1 to 100 nA (``follow_100n``), and ``step_100n`` holds the transient gain at 100 nA to 350 mV/dec (``gain_100n``).
+     - ``follow_100n``: at most 0.24 mV. ``gain_100n``: 706 mV/dec at ss.
 
-The first circuit changes the plan's amplifier (folded cascode, shared input rail), adds the fast-adapt switch and carries the bias ratios in pMOS units. These changes have not had a review of their own yet, and that review stands in ``signoff/pending``.
+Review of the first circuit
+---------------------------
+
+The first circuit changed the plan: a folded cascode whose four input sources shared a rail fed by a pMOS mirror, a fast-adapt switch across the element, and bias ratios carried by pMOS units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A 10 mV sine on vdd at tt, 1 nA, switch open, gave 24 to 25 mV peak to peak on every output, because the rail followed the supply and the divider multiplied it by ten.
+     - serious
+     - The rail is an nMOS source follower on a tap of a ground-referenced resistor string, with its drain cascoded. Qfb's drain sits on a cascode instead of vdd, and vcas is a string tap.
+     - ``ripple``: row ``supply_ripple`` (at most 0.25 V/V at 1 and 10 kHz), 0.027 / 0.052 / 0.038 V/V. ``bias_units``: the rail moves 0.0026 V/V with the supply.
+   * - C2
+     - A tenfold step on channel 1 dipped channel 2 by 9.5 mV through the shared 110 kohm rail.
+     - serious
+     - The rail's source impedance is about 6 kohm.
+     - ``crosstalk``: row ``crosstalk_step`` (at most 3 mV), 0.44 / 0.39 / 0.48 mV.
+   * - C3
+     - With the switch open, leakage into vf was 2 to 12 times the element's zero-bias current, and the benches judged the switch-closed state.
+     - serious
+     - The switch is merged into the element's Mdn with its gate tied to vo, Qfb's drain is cascoded, Qfb is 1.2/0.33 um, and C1 and C2 are doubled so that the element conducts twice as much. Every bench starts from the open, settled state.
+     - ``leakage``: stretch row ``leakage_share``, 12 / 12.6 / 94 %. ``settle``: vf - vo of +3.2 / -3.3 / +24.5 mV.
+   * - C4
+     - No operating point at ss 0 C with the switch open, and a silent transient fallback that once read 6.4 MHz of bandwidth.
+     - serious
+     - The cause was C9. Every bench's post step refuses a run whose log shows the transient fallback.
+     - ``settle``: row ``adapted_state``, operating point against a 5 s settled transient, 0.003 / 0.149 / 0.0002 mV. ``ac_1n`` and ``noise_1n`` are measured at ss.
+   * - C5
+     - The adaptation time read 0.43 ms at ff 70 C and 1.14 V, under its 0.5 ms floor.
+     - moderate
+     - The element is 0.5 um long and C2 is doubled.
+     - ``element``: row ``adaptation_time_crossing``, 1.16 ms at ff 70 C and 1.14 V.
+   * - C6
+     - The light range is narrower than the part suggests: overshoot of 35 to 41 % at 100 pA, and a dark current near 100 pA at ff 70 C.
+     - moderate
+     - The datasheet will state the range, the dark current and the use of ``vpr`` at low light.
+     - The datasheet is not written yet (``signoff/pending``).
+   * - C7
+     - The bias unit currents were unverified, and Mn1's drain sat 0.6 V above the reference's.
+     - minor
+     - Mn1 has a cascode that holds its drain near the reference's. A bias bench prints every unit.
+     - ``bias_units``: row ``bias_unit_error``, 10.4 / 9.3 / 11.1 %, open after three attempts (see D4).
+   * - C8
+     - The first circuit's documents made claims that the runs contradicted.
+     - minor
+     - The README, the operating point and this table were rewritten from the runs of this revision.
+     - Reading against the sign-off run. No test covers prose.
+   * - C9
+     - The kit MIM's series resistor sat on the storage node, so vf's current was resolved only to about 2 fA a cell.
+     - serious
+     - vf is on the bottom plate (MINUS) of every divider cell.
+     - ``settle`` (C4), and the layout's DRC and LVS once the core is drawn.
+
+Review of the changed architecture
+----------------------------------
+
+The repairs of the first circuit changed its architecture: a ground-referenced bias string with a source-follower rail, a cascoded feedback transistor with a level shift, the element's Mdn as the fast-adapt switch with an inverter drive, and a doubled divider. A reader who had no part in these changes reviewed them against the specification and the netlists, with scratch runs of copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - At ss 0 C and 100 nA the fast-adapt pulse, released 90 us after the supply ramp, ended while the amplifier still slewed its 1.1 pF with about 8 nA. vo was 835 mV at the release against 869 mV settled, rose to 1063 mV, out of Qcas's saturation, and took about 0.25 s to come within 10 mV of its adapted level. The start-up row passed.
+     - serious
+     - adapt_n must be held low for at least 400 us after the supply and the bench current are up, and the start-up benches release it 490 us after the ramp. Two rows of the project's own require every vo to be settled before the release.
+     - ``startup`` and ``startup_100n``: rows ``startup_release`` and ``startup_release_100n`` (at most 2 mV over the 50 us before the release).
+   * - D2
+     - At the release, the gate swing of Mdn kicks vf, and the divider carries it to vo. At ss 0 C vo steps down a few millivolts and returns with the element's adaptation time of 0.5 s.
+     - minor
+     - None in the circuit. The step is under 2 % contrast and relaxes like any level offset, which the part removes by design. The README states it, and the start-up benches print it.
+     - ``startup`` and ``startup_100n``: figure ``release_step_mv``.
+   * - D3
+     - Two of the 30 fixed seeds at ss 0 C (15 and 17) had no open-switch operating point within ngspice's 100 Newton iterations, and the spread row could not be judged. The step bench fell back on seed 15 as well.
+     - serious
+     - ``spread_1n`` and ``step_1n`` allow 400 iterations. The KLU solver and a smaller pivot tolerance converge on both seeds too, within 0.1 mV of the same outputs.
+     - ``offset_spread``: 30 of 30 samples at every corner. ``gain_spread``: 16 of 16 at ss.
+   * - D4
+     - ``bias_unit_error`` missed at tt (a buffer's output sink, 10.4 %) and ff (Qsink, 11.1 %), because their drains sit at the output level against the reference diode's drain.
+     - moderate
+     - Three attempts (matched reference fingers, 2 um long units, both together) made it worse, and a cascode does not fit under the output at ff (Design failures, "Bias units against the output level"). The row stays open with its best figure. The amplifier current is 3.9 % high at ff.
+     - ``bias_units`` (``signoff/pending``).
+   * - D5
+     - After a 1 ms flash at ss 0 C the output had not returned by the end of the 1 s run, and the flash bench read the unfinished recovery as a 10 mV shift, because it judged recovery against the output's last sample.
+     - minor
+     - The flash bench judges recovery against the level before the flash and runs 3 s.
+     - ``make flash`` at the three corners (see Operating point).
+   * - D6
+     - The pending list and the documents still described the first circuit (bandwidth not measured at ss, no open DC sweep, switch-closed operating point, a 0.6 um element).
+     - minor
+     - The pending list, this table, the operating point and the design failures were brought up to date.
+     - The sign-off verdict, which fails on a pending row under which nothing fails.
+
+The same review found the supply ripple, the rail, the crosstalk, the loop's stability, the bandwidth, the gain and the adaptation time sound in its own runs, with the narrowest headroom at Qcas (12.5 mV at the ss and bcs crossing) and Qfb's drain (101 mV above vp against 94 mV of 4 VT at ss and 100 nA). It did not run the full sign-off, noise at ss and ff, light outside 1 to 100 nA, large supply dips, or stray light on the junctions.

@@ -55,7 +55,7 @@ Cascode out of saturation at ss with the switch open
    Cause: with the element open, leakage lifts the top of the vo window at ss 0 C from 854 mV to 910 mV, and the first vcas tap left Qcas 22 mV short of 4 VT there (DC sweep with the switch open). Fix: the vcas tap was moved 40 mV up the string, which leaves Qcas 14 mV and Qp 28 mV above 4 VT at ss and at least 100 mV at tt and ff.
 
 Fast-adapt switch tunnelling into vf
-   Cause: with the switch open, its gate sat at vdd, 0.5 to 0.8 V above vf, and its overlap tunnelled about 76 fA into vf at tt and 0.81 pA at ff 70 C, against an element zero-bias current g0 VT of about 110 fA at tt. Its own well junction on vf added 0.45 pA at ff. Fix: the element's Mdn is the switch. While adapt_n is high a pass nMOS ties its gate to vo, and while adapt_n is low a stacked nMOS pair pulls it to vss, so no gate beside vf sits far from vf and no extra junction is placed on it.
+   Cause: with the switch open, its gate sat at vdd, 0.5 to 0.8 V above vf, and its overlap tunnelled about 76 fA into vf at tt and 0.81 pA at ff 70 C, against an element zero-bias current g0 VT of about 110 fA at tt. Its own well junction on vf added 0.45 pA at ff. Fix: the element's Mdn is the switch. While adapt_n is high a tie ties its gate to vo, and while adapt_n is low a pull-down takes it to adapt_n, so no gate beside vf sits far from vf and no extra junction is placed on it. The tie and the pull-down took their final form after the release failure below.
 
 Feedback transistor's drain on vdd
    Cause: Qfb's gate-drain overlap tunnelled 38 fA into vf at tt and 0.99 pA at ff 70 C, where vo sits lowest, and the drain carried supply ripple to the output (about 0.2 V/V, estimate). Fix: an nMOS cascode holds Qfb's drain about 0.3 V above vp, its gate on a level shifted up from vp by a source follower on one bias unit.

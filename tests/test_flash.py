@@ -29,9 +29,8 @@ def flash_plots(taus, ratio=10.0, final_error=0.0, flashes=1):
 
 
 def recovery_ms(tau):
-    # the output is judged against its own last sample, where a little of the decay is left
-    remaining = np.exp(-(8e-3 - END) / tau)
-    return 1e3 * -tau * np.log(0.01 / 0.25 + remaining)
+    # the output is judged against its level before the flash
+    return 1e3 * tau * np.log(0.25 / 0.01)
 
 
 @pytest.mark.parametrize("taus, ratio", [
@@ -50,8 +49,13 @@ def test_slowest_channel_sets_the_recovery(tmp_path, taus, ratio):
 
 
 def test_never_recovering_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="does not settle before the last fifth"):
+    with pytest.raises(MeasurementError, match="does not settle"):
         run_bench(tmp_path, "flash", flash_plots((0.5e-3,) * 4, final_error=0.02))
+
+
+def test_late_recovery_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="before the last fifth"):
+        run_bench(tmp_path, "flash", flash_plots((1.7e-3,) * 4))
 
 
 def test_two_flashes_fail(tmp_path):
