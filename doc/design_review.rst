@@ -74,7 +74,7 @@ Review of the plan
      - A buffer that runs out of range at 100 nA passes every row, because clipping lowers the static gain and the overshoot.
      - held
      - ``dc_sweep`` holds every output to its amplifier output over 1 to 100 nA (``follow_100n``), and ``step_100n`` holds the transient gain at 100 nA to 350 mV/dec (``gain_100n``).
-     - ``follow_100n``: at most 0.24 mV. ``gain_100n``: 706 mV/dec at ss.
+     - ``follow_100n``: at most 0.25 mV. ``gain_100n``: 706 mV/dec at ss.
 
 Review of the first circuit
 ---------------------------

@@ -80,3 +80,9 @@ Spread samples at ss without an operating point
 
 Bias units against the output level
    Cause: the buffer's tail and output sinks copy the reference diode, but the sinks sit at the output level (0.26 to 0.73 V over the corners) against the diode's 0.20 to 0.33 V, and the kit's lv nMOS at 1 to 2 um length changes its current by about 10 % for 0.2 V of drain voltage. The worst unit reads 10.4 % high at tt (a buffer's output sink) and 11.1 % at ff (Qsink, which carries the load diode's 4.3 % on top of its own drain error). Three attempts were run with ``bias_units`` at the three corners. Two 1 um reference fingers, so that the copies match in geometry, gave 20.8 % at tt, because the narrow-width offset of the single 2 um diode had hidden part of the drain error. Diodes, copies and buffer units 2 um long at the same W/L gave 14.7 % (a tail, whose drain sits below the diode's) and lowered the rail by 27 mV, which took the ff output from 258 mV to 226 mV. The same with matched fingers gave 27.0 % at ss. A cascode on the output sinks does not fit under the lowest output at ff. The first circuit's sizes stand, and the row ``bias_unit_error`` stays open in ``signoff/pending`` with its best figure.
+
+Fast-adapt pulse shorter than the amplifier's slew
+   Cause: the start-up benches released adapt_n 90 us after the supply ramp. At ss 0 C and 100 nA the bias lines take about 50 us to come up, and the amplifier then slews its 1.1 pF of divider with about 8 nA, so vo was 835 mV at the release against 869 mV settled. It rose to 1063 mV, which took Qcas out of saturation, and needed about 0.25 s to come within 10 mV of its adapted level. The start-up row passed, because it judges vp and the buffers only. Fix: adapt_n is held low until 500 us in both start-up benches, and two rows require every vo to move less than 2 mV over the 50 us before the release. vo settles by 200 us at ss and 100 nA.
+
+Flash recovery judged against a level still moving
+   Cause: with the open state settled before the flash, recovery at ss 0 C takes about a second, and the 1 s flash run ended before it. Judged against the output's last sample, the bench read 661 ms of recovery and a shift of -10.4 mV that was only the unfinished recovery. Fix: recovery is judged against the level before the flash, and the run is 3 s with steps of at most 100 us. Recovery reads 1.03 s at ss, and the level at the end is within 0.2 mV of the level before the flash at every corner.

@@ -1,7 +1,12 @@
 Operating point
 ===============
 
-The adapted operating point of each corner, from the ``dc_sweep`` bench in the sign-off run of this revision (schematic, fast-adapt switch closed, so vf equals vo). All four channels read the same without mismatch, so one channel is shown. Voltages are in mV at 1 nA unless a range is given.
+Every bench starts from the state the part is used in: supply and bench current up, fast-adapt switch open (``adapt_n`` at vdd) and the element settled. The figures on this page are from the schematic, in the sign-off run ``signoff run signoff/beckon_lux.toml`` of this revision made by CI on a clean clone, unless a line names another run. All four channels read the same without mismatch, so channel 1 is shown.
+
+Adapted levels
+--------------
+
+The ``dc_sweep`` bench takes the open-switch operating point at 1 nA and sweeps every photocurrent from 1 nA to 100 nA. Voltages are in mV.
 
 .. list-table::
    :header-rows: 1
@@ -10,50 +15,57 @@ The adapted operating point of each corner, from the ``dc_sweep`` bench in the s
      - tt_1p20V_27C
      - ss_1p14V_0C
      - ff_1p32V_70C
-   * - photodiode node vp
-     - 395
-     - 472
-     - 301
-   * - feedback gate vf and amplifier output vo
-     - 530
-     - 714
-     - 309
-   * - buffered output
-     - 530
-     - 714
-     - 309
+   * - photodiode node vp at 1 nA
+     - 387.6
+     - 483.8
+     - 280.6
+   * - feedback gate vf at 1 nA
+     - 521.1
+     - 729.8
+     - 282.2
+   * - amplifier output vo at 1 nA
+     - 517.9
+     - 732.9
+     - 257.7
+   * - buffered output at 1 nA
+     - 517.8
+     - 732.7
+     - 257.7
    * - vo window, 1 to 100 nA
-     - 530 to 682
-     - 714 to 854
-     - 309 to 479
+     - 517.9 to 679.9
+     - 732.9 to 889.8
+     - 257.7 to 448.2
    * - input rail vrail
-     - 230
-     - 226
-     - 235
+     - 233.4
+     - 244.3
+     - 225.8
    * - Qn drain-source less 4 VT, lowest over the sweep
-     - 718
-     - 688
-     - 783
+     - 540.6
+     - 677.2
+     - 375.3
    * - Qp source-drain less 4 VT
-     - 43
-     - 36
-     - 62
+     - 216.5
+     - 28.0
+     - 478.2
    * - Qcas source-drain less 4 VT
-     - 268
-     - 61
-     - 543
+     - 96.6
+     - 33.8
+     - 156.9
    * - Qsink drain-source less 4 VT
-     - 426
-     - 620
-     - 191
+     - 414.4
+     - 638.7
+     - 139.4
    * - largest follower error, 1 to 100 nA
-     - 0.15
-     - 0.24
-     - 0.05
+     - 0.14
+     - 0.25
+     - 0.04
 
-The buffer follows its input within 10 mV from 0 V to 1.145 V at tt, to 1.075 V at ss and to 1.275 V at ff, in the buffer's own follower bench (``benches/buffer_follow.sp``, run once per corner while the buffer was designed), so every window lies inside its range. ``buffer_loop`` reads the phase margin with its input at 0.25 V and at 0.90 V, which spans the windows of all three corners.
+The buffer follows its input within 10 mV from 0 V to 1.145 V at tt, to 1.075 V at ss and to 1.275 V at ff (``benches/buffer_follow.sp``, run once per corner while the buffer was designed), so every window lies inside its range. ``buffer_loop`` reads the phase margin with its input at 0.25 V and at 0.90 V, which spans the windows of all three corners.
 
-Further figures of the project's own benches, from the same run:
+Two methods for the open state
+------------------------------
+
+With the switch open, vf is held only by the element, which conducts 5 fA at ss 0 C at zero bias, so the open state could be a numerical artefact. The ``settle`` bench finds it twice in one run: by an operating point with the switch open, and by a transient that starts adapted with the switch closed, releases it at 10 us and runs 5 s with steps of at most 5 ms. The row ``adapted_state`` takes the largest difference of any vo or vf between the two at the end of the transient, and the bench fails if the last fifth of the transient still moves by more than 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -62,23 +74,153 @@ Further figures of the project's own benches, from the same run:
      - tt_1p20V_27C
      - ss_1p14V_0C
      - ff_1p32V_70C
-   * - start-up at 100 nA, us (``startup_100n``, at most 5000)
-     - 24.6
-     - 44.6
-     - 11.7
-   * - transient gain at 100 nA, mV/dec (``gain_100n``, at least 350)
-     - 971
-     - 918
-     - 931
-   * - element C2/g, ms (``adaptation_time_fast`` and ``_slow``)
-     - 12.3 (``signoff sim``)
-     - 137
-     - 0.81
-   * - divider ratio A_div with Ce and the feedback gate
-     - 9.94
-     - 9.95
-     - 9.93
-   * - buffer unity-gain frequency, MHz
-     - 1.21
-     - 0.88
-     - 1.45
+   * - operating point against the settled transient, largest of vo and vf, mV (at most 5)
+     - 0.003
+     - 0.149
+     - 0.0002
+   * - move over the last fifth of the transient, mV
+     - 0.002
+     - 0.018
+     - 0.0004
+   * - open-state offset vf - vo, mV
+     - +3.2
+     - -3.3
+     - +24.5
+
+The post step of every bench reads the ngspice log and refuses a run whose operating point ngspice reached by its transient fallback. For two mismatch samples at ss 0 C, Newton needs more than its default 100 iterations, so ``spread_1n`` and ``step_1n`` allow 400. On those two samples the KLU solver, a smaller pivot tolerance and 400 iterations agree within 0.1 mV on every output (scratch runs of the ``spread_1n`` sample decks).
+
+Leakage into vf
+---------------
+
+The ``leakage`` bench takes the open operating point at 1 nA and reads each current into vf of channel 1, with the element's zero-bias current g0 VT from its admittance at 1 kHz. Currents are in fA and positive into vf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_1p20V_27C
+     - ss_1p14V_0C
+     - ff_1p32V_70C
+   * - element zero-bias current g0 VT
+     - 64.1
+     - 5.4
+     - 1080.8
+   * - net leakage into vf
+     - 7.8
+     - -0.7
+     - 1017.4
+   * - Qfb gate
+     - 0.5
+     - -0.9
+     - 104.0
+   * - switch (Mdn) gate
+     - -0.3
+     - 0.06
+     - -14.3
+   * - element junctions
+     - 7.6
+     - 0.15
+     - 927.7
+   * - leakage against g0 VT, % (stretch row ``leakage_share``)
+     - 12.2
+     - 12.6
+     - 94.1
+   * - offset vf - vo, mV
+     - +3.1
+     - -3.3
+     - +24.5
+
+The element's well junctions dominate at ff 70 C. Both element devices are 0.3 um wide for that reason, and the offset of 24.5 mV at ff is common to every channel, so it moves the output level and not the spread.
+
+Element and divider
+-------------------
+
+The ``element`` bench reads the element's conductance at the adapted level of a core at 1 nA and the capacitance C2 plus Ce across it. The tt column is from ``signoff sim signoff/beckon_lux.toml element --corner tt_1p20V_27C`` of this revision, because no row runs the element at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_1p20V_27C
+     - ss_1p14V_0C
+     - ff_1p32V_70C
+     - ff_1p32V_70C at 1.14 V
+   * - adaptation time (C2 + Ce)/g, ms
+     - 41.3
+     - 500.9
+     - 2.34
+     - 1.16
+   * - conductance g, pS
+     - 2.50
+     - 0.226
+     - 39.7
+     - 80.2
+   * - C2 + Ce, fF
+     - 103.1
+     - 113.1
+     - 93.0
+     - 93.0
+   * - divider ratio A_div
+     - 10.0
+     - 10.0
+     - 10.0
+     - 10.0
+
+Power-up and flash recovery
+---------------------------
+
+The start-up benches ramp the supply and the bench current in 10 us with ``adapt_n`` low, and release it at 500 us. ``lock_us`` counts from the end of the ramp until every vp holds within 10 mV of its final value and every output follows its amplifier output within 10 mV. The release figures take every vo over the 50 us before ``adapt_n`` starts to rise and over the 50 us after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_1p20V_27C
+     - ss_1p14V_0C
+     - ff_1p32V_70C
+   * - start-up at 1 nA, us (row ``startup``, at most 5000)
+     - 47.3
+     - 78.5
+     - 24.3
+   * - start-up at 100 nA, us (row ``startup_100n``, at most 5000)
+     - 63.2
+     - 95.0
+     - 39.8
+   * - move before the release at 1 nA, mV (row ``startup_release``, at most 2)
+     - 0.42
+     - 0.29
+     - 0.31
+   * - move before the release at 100 nA, mV (row ``startup_release_100n``, at most 2)
+     - 0.32
+     - 0.24
+     - 0.48
+   * - step at the release at 1 nA, mV
+     - 1.66
+     - 3.70
+     - 1.26
+   * - step at the release at 100 nA, mV
+     - 3.96
+     - 5.77
+     - 2.07
+
+The step at the release comes from the gate swing of Mdn, which the divider carries to vo. It relaxes with the element's adaptation time. The flash bench, which no row uses, runs 3 s from the open state. Channels 1 and 2 see 1 nA rise to 10 nA for 1 ms, and channels 3 and 4 see 10 nA fall to 1 nA. Recovery counts from the end of the flash until every output stays within 10 mV of its level before the flash. These figures are from ``make flash`` of this revision (``signoff sim`` of the ``flash`` bench at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_1p20V_27C
+     - ss_1p14V_0C
+     - ff_1p32V_70C
+   * - recovery after a bright flash, ms
+     - 81.7
+     - 1027
+     - 3.5
+   * - recovery after a dark flash, ms
+     - 50.6
+     - 492
+     - 3.8
+   * - level at the end of the run against the level before the flash, mV
+     - 0.008
+     - -0.16
+     - 0.0004

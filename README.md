@@ -1,56 +1,88 @@
 # beckon-lux
 
-beckon-lux is a four-channel adaptive logarithmic photoreceptor for IHP SG13G2 at 1.2 V, for optical-encoder and light-curtain chips. Each channel is Delbrück and Mead's continuous-time adaptive receptor ("Analog VLSI Phototransduction by continuous-time, adaptive, logarithmic photoreceptor circuits", section "Adaptive Receptor Circuit"), followed by a unity-gain buffer that drives 2 pF. A photocurrent step is seen at a transient gain of about 600 mV per decade, while a steady photocurrent is seen at about 80 mV per decade, so pixel mismatch stays small beside a contrast change. The four channels share one bias network, which you feed with a bench current of 1 uA.
+beckon-lux is a four-channel adaptive logarithmic photoreceptor for IHP SG13G2 at 1.2 V, for optical-encoder and light-curtain chips. Each channel is Delbrück and Mead's continuous-time adaptive receptor ("Analog VLSI Phototransduction by continuous-time, adaptive, logarithmic photoreceptor circuits", section "Adaptive Receptor Circuit"), followed by a unity-gain buffer that drives 2 pF. A photocurrent step is seen at a transient gain of 650 to 730 mV per decade, while a steady photocurrent is seen at 80 to 95 mV per decade, so pixel mismatch stays small beside a contrast change. The four channels share one bias network, which you feed with a bench current of 1 uA.
 
 ```
              vdd                                          vdd
               |                                            |
    light -> [pd]--vp--+--[Qn | Qp, Qcas fold | Qsink]--vo--+--[buffer x1]--out (2 pF)
               |       |     vrail  vpr  vcas   vsink        |
-          photodiode  +--[Qfb]--vf--[C1 to vss]             |
+          photodiode  +--[Qfb + cascode]--vf--[C1 to vss]   |
                                  |                          |
                                  +--[C2]--------------------+
-                                 +--[element | switch]------+   adapt_n
+                                 +--[element, Mdn = switch]-+   adapt_n
    iref -> [bias network] -> vpr, vcas, vsink, vrail, nbias (shared by four channels)
 ```
 
 Every block is a hand-written SPICE subcircuit under `ip/`, built from sg13_lv devices, cap_cmim capacitors, rppd resistors and the kit's dantenna junction. The devices are sized from the gm/ID tables in `gmid/`.
 
-## Results at the typical corner
+| port | direction | function |
+|---|---|---|
+| pd1 to pd4 | input | photodiode nodes, where the benches feed the photocurrents; each core holds its photodiode junction |
+| out1 to out4 | output | buffered receptor outputs, each into up to 2 pF |
+| iref | input | bench current, 1 uA into the pin |
+| vpr | bias | the amplifiers' load gate, brought out for a later bandwidth mode; leave it unconnected |
+| adapt_n | input | low: fast adaptation, each feedback gate tied to its amplifier output; high (vdd): normal operation |
+| vdd, vss | supply | 1.14 to 1.32 V |
 
-All figures are from the schematic (estimated wire loads, no layout yet), in the sign-off run `signoff run signoff/beckon_lux.toml` of this revision at tt_1p20V_27C.
+## Results
 
-| row | limit | tt_1p20V_27C | worst corner | status |
-|---|---|---|---|---|
-| transient gain at 1 nA (function_typ, transient_gain) | at least 350 mV/dec | 634.6 | 553.6 at ff 70 C | met |
-| adapted static gain, 1 to 100 nA (static_gain) | at most 130 mV/dec | 76.2 | 84.6 at ff 70 C | met |
-| bandwidth at 1 nA (bandwidth_1n) | at least 20 kHz | 50.4 | not measured at ss 0 C | pending |
-| overshoot at 100 nA (overshoot_100n) | at most 25 % | 0.02 | 4.2 at ff 70 C | met |
-| adapted-output spread at 1 nA, 30 samples (offset_spread) | sigma at most 15 mV | 7.68 | 7.76 at ss 0 C | met |
-| buffer phase margin into 2 pF (buffer_phase_margin) | at least 55 deg | 71.4 | 68.6 at ff 70 C | met |
-| supply current per channel (supply_current) | at most 20 uA | 5.38 | typical only | met |
-| receptor overshoot at 1 nA (receptor_stability_1n) | at most 25 % | 6.0 | 17.2 at ff 70 C | met |
-| start-up at 1 nA (startup) | at most 5000 us | 19.0 | 37.7 at ss 0 C | met |
-| model bandwidth error (model_bandwidth) | at most 20 % | | | pending, no model yet |
-| transient gain sigma, 16 samples (gain_spread, stretch) | at most 2 % | 0.37 | typical only | met |
-| input noise at 1 nA (input_noise_1n, stretch) | at most 1 % | 1.31 | 1.18 at ff, not measured at ss | missed |
+Every figure below is from the schematic (estimated wire loads, no layout yet), with the fast-adapt switch open and the element settled, in the sign-off run `signoff run signoff/beckon_lux.toml` that CI made on a clean clone of this revision. The rows marked extracted in the specification are judged on the schematic until the core is drawn.
 
-The loop's damping is set by ratio: the bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. From the step bench at typical, an overshoot of 6.0 % gives Q = 0.75, and the AC bench gives a -3 dB bandwidth of 50.4 kHz. The static gain and the spread are taken with the fast-adapt switch closed, as the part stands just after power-up. With the element open, leakage into the feedback gate moves each output by tens of millivolts, which is not yet in these two figures (`signoff/pending`). The project's own rows (start-up and gain at 100 nA, the follower error, the element's adaptation time) and the operating point at every corner are in `doc/operating_point.rst`.
+| row | limit | tt_1p20V_27C | ss_1p14V_0C | ff_1p32V_70C | status |
+|---|---|---|---|---|---|
+| transient gain at 1 nA (transient_gain, function_typ at tt) | at least 350 mV/dec | 709.5 | 651.5 | 726.6 | met |
+| adapted static gain, 1 to 100 nA (static_gain) | at most 130 mV/dec | 81.0 | 78.5 | 95.3 | met |
+| bandwidth at 1 nA (bandwidth_1n) | at least 20 kHz | 33.9 | 33.2 | 32.7 | met |
+| overshoot at 100 nA (overshoot_100n) | at most 25 % | 0.31 | 0.35 | 0.29 | met |
+| adapted-output spread at 1 nA, 30 samples (offset_spread) | sigma at most 15 mV | 8.74 | 8.56 | 9.52 | met |
+| buffer phase margin into 2 pF (buffer_phase_margin) | at least 55 deg | 71.4 | 74.3 | 68.6 | met |
+| supply current per channel (supply_current) | at most 20 uA, tt only | 5.68 | | | met |
+| receptor overshoot at 1 nA (receptor_stability_1n) | at most 25 % | 3.04 | 1.68 | 3.38 | met |
+| start-up at 1 nA (startup) | at most 5000 us | 47.3 | 78.5 | 24.3 | met |
+| model bandwidth error (model_bandwidth) | at most 20 % | | | | pending, no model yet |
+| transient gain sigma, 16 samples (gain_spread, stretch) | at most 2 %, tt only | 0.42 | | | met |
+| input noise at 1 nA (input_noise_1n, stretch) | at most 1 % | 0.64 | 0.64 | 0.64 | met |
+
+The rows of the project's own, from the same run:
+
+| row | limit | tt_1p20V_27C | ss_1p14V_0C | ff_1p32V_70C | status |
+|---|---|---|---|---|---|
+| start-up at 100 nA (startup_100n) | at most 5000 us | 63.2 | 95.0 | 39.8 | met |
+| follower error, 1 to 100 nA (follow_100n) | at most 9 mV | 0.14 | 0.25 | 0.04 | met |
+| transient gain at 100 nA (gain_100n) | at least 350 mV/dec | 782.7 | 706.2 | 856.2 | met |
+| adaptation time (adaptation_time_fast, _slow) | 0.5 ms to 1000 ms | | 500.9 | 2.34 | met |
+| adaptation time at ff 70 C and 1.14 V (adaptation_time_crossing) | at least 0.5 ms | | | 1.16 | met |
+| open state against a settled transient (adapted_state) | at most 5 mV | 0.003 | 0.149 | 0.0002 | met |
+| supply ripple at the outputs, 1 and 10 kHz (supply_ripple) | at most 0.25 V/V | 0.027 | 0.052 | 0.038 | met |
+| tenfold step on channel 1, other outputs (crosstalk_step) | at most 3 mV | 0.44 | 0.39 | 0.48 | met |
+| worst bias unit error (bias_unit_error) | at most 10 % | 10.4 | 9.3 | 11.1 | missed, pending |
+| move before the release at 1 nA (startup_release) | at most 2 mV | 0.42 | 0.29 | 0.31 | met |
+| move before the release at 100 nA (startup_release_100n) | at most 2 mV | 0.32 | 0.24 | 0.48 | met |
+| leakage into vf against g0 VT (leakage_share, stretch) | at most 100 % | 12.2 | 12.6 | 94.1 | met |
+
+The loop's damping is set by ratio. The bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. The open-state offset of each feedback gate against its amplifier output, the leakage that sets it, the saturation margins and the start-up and flash figures are on the Operating point page in doc/. The bias units miss their own 10 % row, because the buffers' output sinks and Qsink sit at the output level, away from the drains of the diodes that they copy. Three attempts to mend it are recorded in Design failures (doc/), and the row stays open in `signoff/pending`. The amplifier current is 3.9 % high at ff.
+
+Each block's shortest bench was also run at the crossings of the specification's ranges (fast and hot at 1.14 V, slow transistors with bcs passives, fast transistors with wcs passives at both supplies). Every row holds there except the bias units, which reach 18.6 % with wcs resistors (Crossings of the ranges, in doc/).
 
 ## Bias network
 
-The bench current runs down a string of rppd into the reference diode, and every bias line is taken from that string or mirrored from the reference, so no line is set by a device whose drain follows vdd. The load gate `vpr` is a pMOS diode of eighty 1u/4u fingers fed by a cascoded copy of the reference, so each load unit carries 12.5 nA. The sink gate `vsink` copies one load unit and its cascode into five sink units. The cascode gate `vcas` is a tap of the string, which places the fold node from ground. The input rail `vrail` is an nMOS source follower at 5 uA whose gate is another tap, with its drain cascoded and its sink mirrored from the reference.
+The bench current runs down a string of rppd into the reference diode, and every bias line is taken from that string or mirrored from the reference, so no line is set by a device whose drain follows vdd. The load gate `vpr` is a pMOS diode of eighty 1u/4u fingers fed by a cascoded copy of the reference, so each load unit carries 12.5 nA. The sink gate `vsink` copies one load unit and its cascode into five sink units. The cascode gate `vcas` is a tap of the string, which places the fold node from ground. The input rail `vrail` is an nMOS source follower at 5 uA whose gate is another tap, with its drain cascoded and its sink mirrored from the reference. The figures are from the sign-off run.
 
 | quantity | tt_1p20V_27C | ss_1p14V_0C | ff_1p32V_70C |
 |---|---|---|---|
 | rail level, mV | 233.4 | 244.3 | 225.8 |
 | rail source impedance, 1 to 100 kHz, kohm | 6.1 | 5.8 | 6.5 |
 | rail move per volt of supply, 1 to 10 kHz | 0.0026 | 0.0027 | 0.0024 |
-| worst bias unit error, % | 8.5 | 9.9 | 8.9 |
-| supply ripple at the outputs, V/V | 0.155 | 0.198 | 0.151 |
-| tenfold step on channel 1, other outputs, mV | 0.39 | 0.36 | 0.41 |
+| amplifier input current Qn against 10 nA, % | -0.6 | -5.3 | +3.9 |
 
-Three benches of the project's own cover the network. `bias_units` prints every unit current at the adapted operating point at 1 nA against its intended value, and the rail figures above. `ripple` drives the supply source `vsup` with an AC magnitude of 1, which stands in for a small sine (10 mV reads as 10 mV times the printed V/V), and reads every output at 1 kHz and 10 kHz. `crosstalk` steps channel 1 alone from 1 nA to 10 nA and back, and compares the other outputs with a second run of the same deck without the step. All three start from an operating point with the fast-adapt switch open. The worst bias unit is a buffer's tail at ss, whose drain sits 0.1 V under the reference's while the output sinks sit 0.37 V above it, so the two bracket the reference.
+Three benches of the project's own cover the network. `bias_units` prints every unit current at the adapted operating point at 1 nA against its intended value, and the rail figures above. `ripple` drives the supply source `vsup` with an AC magnitude of 1, which stands in for a small sine (10 mV reads as 10 mV times the printed V/V), and reads every output at 1 kHz and 10 kHz. `crosstalk` steps channel 1 alone from 1 nA to 10 nA and back, and compares the other outputs with a second run of the same deck without the step.
+
+## Power-up and adaptation
+
+Hold `adapt_n` low for at least 400 us after the supply and the bench current are up, then take it to vdd. While it is low, Mdn, one of the element's two devices, conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. At ss 0 C and 100 nA the amplifier needs about 200 us after the ramp to slew its output to the adapted level, so a shorter pulse releases the switch on a moving output. The start-up benches release `adapt_n` 490 us after a 10 us ramp.
+
+At the release, Mdn's gate swing steps every output by 1.3 to 5.8 mV, which is under 2 % contrast and relaxes with the element's adaptation time (41 ms at tt, 0.5 s at ss 0 C and 2.3 ms at ff 70 C). After a tenfold flash of 1 ms, every output comes back within 10 mV of its level before the flash in 82 ms at tt, 1.03 s at ss 0 C and 3.8 ms at ff 70 C, and ends within 0.2 mV of that level (`make flash`).
 
 ## Using it
 
@@ -64,11 +96,9 @@ Run the tests and the whole sign-off, as CI does:
 
     make test
 
-`make bench BENCH=ac_1n CORNER=ss_1p14V_0C` runs one bench at one corner, `make gmid` remakes the gm/ID tables, and `make flash` runs the flash-recovery bench at the three corners. Each target makes its own Python environment in `build/venv` on first use.
+CI (`.ci/run`) installs what it needs, remakes the gm/ID tables, and runs `make test`. On a clean clone with an empty HOME it took 79 s on this machine's 8 cores, of which the sign-off took 53 s.
 
-## Power-up
-
-Hold `adapt_n` low while the supply and the bench current come up, then take it to vdd. While it is low, the fast-adapt switch ties each feedback gate to its amplifier output, so every channel starts adapted. The start-up benches ramp the supply in 10 us and release `adapt_n` 90 us after the ramp. After a flash (`make flash`), the outputs settle 25 mV below their earlier level at tt, 39 mV below at ff and 70 mV above at ss, in both directions of the flash. Leakage into the feedback gate is the likely cause at tt and ff, while the shift at ss is not understood yet (`signoff/pending`).
+`make bench BENCH=ac_1n CORNER=ss_1p14V_0C` runs one bench at one corner, `make gmid` remakes the gm/ID tables, `make flash` runs the flash-recovery bench at the three corners, and `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the crossing table in doc/. Each target makes its own Python environment in `build/venv` on first use.
 
 ## Layout of the project
 
@@ -79,5 +109,6 @@ Hold `adapt_n` low while the supply and the bench current come up, then take it 
 | beckon_lux/ | the Python measurements that the benches' post steps run |
 | gmid/ | the gm/ID generator and its tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| crossings/ | the configuration and script of the crossing runs, outside sign-off |
 | tests/ | pytest cases, with the test inputs that the project writes in tests/cases/ |
-| doc/ | the design review table, the design failures and the operating point |
+| doc/ | the design review, the design failures, the operating point and the crossing runs |
