@@ -1,7 +1,5 @@
 bias_units: bias unit currents and input rail at 1 nA, fast-adapt switch open
-.include ../ip/core.sp
-.include ../ip/core4.sp
-.include ../ip/beckon_lux.sp
+.include schematic_cores.sp
 .include models/photodiode.sp
 .include fixture.sp
 

@@ -1,12 +1,12 @@
 element: adaptation time and divider ratio at the adapted level of a core at 1 nA
-.include ../ip/core.sp
+.include schematic_cores.sp
 
 * core at 1 nA with its bias, fast-adapt switch closed, sets the level
 Vsup vdd 0 {vdd}
 Iref vdd iref 1u
 Xbias iref nbias vpr vcas vsink vrail vdd 0 bias
 Vclose adapt_on 0 0
-Xcore vp vo vrail vpr vcas vsink adapt_on vdd 0 core
+Xcore vp vo vrail vpr vcas vsink adapt_on vdd 0 core_schematic
 Iph vp 0 1n
 
 * a second divider held at that level, vo2 driven for AC and vf2 held by a source

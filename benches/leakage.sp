@@ -1,7 +1,5 @@
 leakage: currents into the feedback gate at the adapted operating point, 1 nA
-.include ../ip/core.sp
-.include ../ip/core4.sp
-.include ../ip/beckon_lux.sp
+.include schematic_cores.sp
 .include models/photodiode.sp
 .include fixture.sp
 
