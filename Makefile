@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
 
-.PHONY: all venv gmid sim bench flash crossings pytest signoff test clean
+.PHONY: all venv gmid sim bench flash crossings rules pytest signoff test clean
 
 all: test
 
@@ -39,6 +39,10 @@ flash: venv
 # run each block's shortest bench at the crossings of the ranges, outside sign-off
 crossings: venv
 	$(PYTHON) crossings/run.py
+
+# measure the LU.b and wide-line spacing margins of the drawn cores
+rules: venv
+	$(PYTHON) layout/rules.py build/layout/core4.gds core4
 
 pytest: venv
 	$(PYTHON) -m pytest -v tests

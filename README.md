@@ -100,6 +100,17 @@ CI (`.ci/run`) installs what it needs, remakes the gm/ID tables, and runs `make 
 
 `make bench BENCH=ac_1n CORNER=ss_1p14V_0C` runs one bench at one corner, `make gmid` remakes the gm/ID tables, `make flash` runs the flash-recovery bench at the three corners, and `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the crossing table in doc/. Each target makes its own Python environment in `build/venv` on first use.
 
+`make rules` measures two kit rules on the drawn cores, `build/layout/core4.gds`, and prints their margins for the datasheet. The kit's DRC in the sign-off stays the check.
+
+| figure | how it is measured |
+|---|---|
+| `lub_max_um` | largest distance from any point of N+ active outside NWell (Activ without pSD) to the nearest substrate tie, a p+ active area outside NWell (Activ with pSD) that carries a contact, against LU.b's 20 um |
+| `metalN_wide_space_um` | smallest space between a side of a line wider than 0.3 um (Metal1) or 0.39 um (Metal2 to Metal5) and a facing edge of the same metal over a parallel run above 1 um |
+| `metalN_wide10_space_um` | the same for lines wider than 10 um over a run above 10 um |
+| `topmetal2_wide_space_um` | the same for TopMetal2 lines wider than 5 um over a run above 50 um, outside IND |
+
+Each space is printed with its rule and margin. A metal with no line wide enough reads `no wide line`, and one whose wide lines face no edge over a long enough run reads `no run above 1 um` (or the rule's run). The kit's checks of the wide-line rules, as KLayout 0.30.8 runs them, flag a wide line beside a narrow one but not two wide lines side by side, so read the measured space for that case.
+
 ## Layout of the project
 
 | folder | contents |
