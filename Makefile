@@ -5,8 +5,9 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv gmid sim bench flash crossings pytest signoff test clean
+.PHONY: all venv gmid sim bench flash crossings pytest signoff test layout layout-png clean
 
 all: test
 
@@ -39,6 +40,16 @@ flash: venv
 # run each block's shortest bench at the crossings of the ranges, outside sign-off
 crossings: venv
 	$(PYTHON) crossings/run.py
+
+# draw the four receptor cores: device cells from the kit's PCells, then placement and wiring
+layout: venv
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/pcells.py
+	$(PYTHON) layout/core4.py
+
+# render the picture of the drawn cores for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py doc/core4_layout.png
 
 pytest: venv
 	$(PYTHON) -m pytest -v tests

@@ -4,8 +4,4 @@
 Xfront vdd vf vp vpr vss frontend
 Xamp vp vo vrail vpr vcas vsink vdd vss amp
 Xdiv vo vf adapt_n vdd vss divider
-* estimated wire loads
-Cwvp vp vss 3f
-Cwvf vf vss 2f
-Cwvo vo vss 5f
 .ends core

@@ -1,0 +1,353 @@
+# Four receptor cores
+
+import gdstk
+
+DEVICES = "build/layout/devices.gds"
+OUT = "build/layout/core4.gds"
+
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+M1, M2, M3, M4, M5, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (134, 0)
+V1, V2, V3, V4 = (19, 0), (29, 0), (49, 0), (66, 0)
+LABEL = 25
+
+GRID = 0.005
+CONTACT = 0.16
+POLY_PAD = 0.3
+VIA = 0.19
+VIA_END = 0.05
+STUB = 0.26
+WIRE = 0.3
+PAD = 0.4
+ISLAND = 0.6
+TRACK = 0.6
+MIN_TRACK = 0.6
+GATE_GAP = 0.25
+DEVICE_GAP = 0.7
+WELL_GAP = 1.2
+WELL_SPACE = 2.0
+WELL_MARGIN = 0.4
+TAP = 1.0
+
+CORE_W, CORE_H = 36.0, 40.3
+RING = 1.0
+RING_GAP = 0.6
+RING_PITCH = 1.4
+RING_STACK_PITCH = 12.0
+DUMMY_W = 8.0
+DUMMY = "nmos_w1p2_l0p5"
+CORES = 4
+
+NROW_Y, PROW_Y = 4.8, 18.2
+CHANNELS = {
+    "n_gate": (0.8, ["vsink", "adapt_n", "adapt", "vp", "vf", "shift"]),
+    "n_diff": (7.6, ["drain", "vp", "vdd", "fold", "vrail", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
+    "p_diff": (14.4, ["shift", "vdd", "fold", "vo", "vf", "adapt"]),
+    "p_gate": (20.4, ["vpr", "vcas", "vf", "gate", "adapt_n"]),
+}
+GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
+SPINES = {"vp": 7.4, "vf": 2.6, "shift": 3.2, "fold": 3.8, "adapt": 4.4, "gate": 5.0, "vdd": 5.6,
+          "vss": 6.2, "adapt_n": 6.8, "vo": 14.65}
+
+MIM = 5.8
+MIM_PITCH = 6.7
+MIM_RIM = 0.6
+PLATE_INSET = 0.38
+TIE_PAD = 1.0
+TIE_INSET = 0.95
+RIM_VIAS = 3
+RIM_VIA_PITCH = 1.9
+ARRAY_X, ARRAY_Y = 1.7, 0.6
+ARRAY_COLS, ARRAY_ROWS = 5, 4
+C2_SLOTS = [(2, 1), (2, 2)]
+TM2_SPACE = 2.0
+
+DIODE_X, DIODE_Y = 1.0, 28.5
+DIODE = 11.0
+WINDOW_MARGIN = 0.5
+LOAD_X, LOAD_Y = 17.05, 28.3
+VO_STACK = (SPINES["vo"], 29.0)
+VF_HOLE = (SPINES["vf"], 24.5)
+VSS_TIE_Y = 24.0
+VP_TAB_Y = 27.9
+SHIELD_TIES = [(27.0, 36.0), (32.0, 36.0)]
+HOLE_MARGIN = 0.5
+SLIT, SLIT_X, SLIT_Y = 1.0, 30.0, 27.6
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def bounds(cell, layer):
+    boxes = {tuple(map(tuple, p.bounding_box())) for p in cell.get_polygons(layer=layer[0], datatype=layer[1])}
+    return sorted(boxes)
+
+
+def outline(boxes):
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+# read the device cells
+library = gdstk.read_gds(DEVICES)
+devices = {c.name: c for c in library.cells}
+slice_cell = gdstk.Cell("core_slice")
+top = gdstk.Cell("core4")
+pins = []
+
+# place devices and note their pins
+def transistor(cell, name, x, y, left, right, gate, gate_up, notes=pins):
+    device = devices[name]
+    cell.add(gdstk.Reference(device, (x, y)))
+    strips = bounds(device, M1)
+    px0, py0, px1, py1 = outline(bounds(device, POLY))
+    side = "p" if gate_up else "n"
+    for strip, net in ((strips[0], left), (strips[-1], right)):
+        sx = x + (strip[0][0] + strip[1][0]) / 2
+        sy = y + (strip[0][1] + 0.1 if gate_up else strip[1][1] - 0.1)
+        notes.append((side + "_diff", net, sx, sy))
+    gx = x + (px0 + px1) / 2
+    neck = min(px1 - px0, POLY_PAD)
+    if gate_up:
+        gy = y + py1 + GATE_GAP
+        box(cell, POLY, gx - neck / 2, y + py1 - 0.05, gx + neck / 2, gy)
+    else:
+        gy = y + py0 - GATE_GAP
+        box(cell, POLY, gx - neck / 2, gy, gx + neck / 2, y + py0 + 0.05)
+    square(cell, POLY, gx, gy, POLY_PAD)
+    square(cell, CONT, gx, gy, CONTACT)
+    square(cell, M1, gx, gy, STUB)
+    notes.append((side + "_gate", gate, gx, gy))
+    return x + outline(bounds(device, ACTIV))[2]
+
+
+def tap(cell, x, y, net, side):
+    cell.add(gdstk.Reference(devices["ntap"], (x, y)))
+    pins.append((side + "_diff", net, x + TAP / 2, y + TAP / 2))
+    return x + TAP
+
+
+def well(cell, x0, x1, y, height):
+    box(cell, NWELL, x0 - WELL_MARGIN, y - WELL_MARGIN, x1 + WELL_MARGIN, y + height + WELL_MARGIN)
+
+
+# place the nMOS row with the two pMOS of their own wells
+x = 1.0
+x = transistor(slice_cell, "nmos_w1p2_l0p33", x, NROW_Y, "vp", "drain", "vf", False) + DEVICE_GAP
+x = transistor(slice_cell, "nmos_w2_l0p5", x, NROW_Y, "drain", "vdd", "shift", False) + DEVICE_GAP
+x = transistor(slice_cell, "nmos_w1p2_l0p5", x, NROW_Y, "vrail", "fold", "vp", False) + DEVICE_GAP
+x = transistor(slice_cell, "nmos_w1_l4", x, NROW_Y, "vss", "vo", "vsink", False) + DEVICE_GAP
+x = transistor(slice_cell, "nmos_w0p15_l0p13", x, NROW_Y, "vss", "adapt", "adapt_n", False) + DEVICE_GAP
+x = transistor(slice_cell, "nmos_w0p15_l0p13", x, NROW_Y, "adapt_n", "gate", "adapt", False) + WELL_GAP
+start = x
+x = transistor(slice_cell, "pmos_w0p3_l4", x, NROW_Y, "shift", "vss", "vp", False) + DEVICE_GAP
+x = tap(slice_cell, x, NROW_Y, "shift", "n")
+well(slice_cell, start, x, NROW_Y, TAP)
+x += 2 * WELL_MARGIN + WELL_SPACE
+start = x
+x = transistor(slice_cell, "pmos_w0p6_l0p13", x, NROW_Y, "vo", "gate", "adapt", False) + DEVICE_GAP
+x = tap(slice_cell, x, NROW_Y, "vo", "n")
+well(slice_cell, start, x, NROW_Y, TAP)
+
+# place the pMOS row in the vdd well
+x = 1.0
+x = transistor(slice_cell, "pmos_w1_l4", x, PROW_Y, "vdd", "shift", "vpr", True) + DEVICE_GAP
+x = transistor(slice_cell, "pmos_w1_l4", x, PROW_Y, "vdd", "fold", "vpr", True) + DEVICE_GAP
+x = transistor(slice_cell, "pmos_w1_l0p5", x, PROW_Y, "fold", "vo", "vcas", True) + DEVICE_GAP
+x = transistor(slice_cell, "pmos_w0p3_l0p5", x, PROW_Y, "vo", "vf", "vf", True) + DEVICE_GAP
+x = transistor(slice_cell, "pmos_w0p3_l0p5", x, PROW_Y, "vf", "vo", "gate", True) + DEVICE_GAP
+x = transistor(slice_cell, "pmos_w0p3_l0p13", x, PROW_Y, "vdd", "adapt", "adapt_n", True) + DEVICE_GAP
+x = tap(slice_cell, x, PROW_Y, "vdd", "p")
+well(slice_cell, 1.0, x, PROW_Y, TAP)
+
+# draw the pin stubs, the tracks and the spines
+track_y = {(ch, net): base + i * TRACK for ch, (base, nets) in CHANNELS.items() for i, net in enumerate(nets)}
+spans = {key: [] for key in track_y}
+for channel, net, px, py in pins:
+    ty = track_y[(channel, net)]
+    end = ty + (VIA / 2 + VIA_END) * (1 if ty > py else -1)
+    box(slice_cell, M1, px - STUB / 2, min(py, end), px + STUB / 2, max(py, end))
+    square(slice_cell, V1, px, ty, VIA)
+    spans[(channel, net)].append(px)
+spine_ys = {net: [] for net in SPINES}
+for (channel, net), xs in spans.items():
+    ty = track_y[(channel, net)]
+    if net in SPINES:
+        xs.append(SPINES[net])
+        spine_ys[net].append(ty)
+        square(slice_cell, V2, SPINES[net], ty, VIA)
+    x0, x1 = (0, CORE_W) if net in GLOBAL else (min(xs) - WIRE / 2, max(max(xs) + WIRE / 2, min(xs) + MIN_TRACK))
+    box(slice_cell, M2, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
+spine_ys["vp"].append(VP_TAB_Y)
+spine_ys["vf"].append(VF_HOLE[1])
+spine_ys["vss"].append(VSS_TIE_Y)
+spine_ys["vo"].append(VO_STACK[1])
+for net, ys in spine_ys.items():
+    sx = SPINES[net]
+    box(slice_cell, M3, sx - WIRE / 2, min(ys) - WIRE / 2, sx + WIRE / 2, max(ys) + WIRE / 2)
+
+# join the photodiode to vp
+slice_cell.add(gdstk.Reference(devices["photodiode"], (DIODE_X, DIODE_Y)))
+vp_x = SPINES["vp"]
+box(slice_cell, M1, vp_x - STUB / 2, VP_TAB_Y - VIA / 2 - VIA_END, vp_x + STUB / 2, DIODE_Y + 0.2)
+square(slice_cell, M2, vp_x, VP_TAB_Y, PAD)
+square(slice_cell, V1, vp_x, VP_TAB_Y, VIA)
+square(slice_cell, V2, vp_x, VP_TAB_Y, VIA)
+
+# tie vss to the lower plane and bring vf up to the divider
+square(slice_cell, V3, SPINES["vss"], VSS_TIE_Y, VIA)
+square(slice_cell, V3, *VF_HOLE, VIA)
+square(slice_cell, M4, *VF_HOLE, ISLAND)
+square(slice_cell, V4, *VF_HOLE, VIA)
+
+# place the divider array on one vf plate
+def mim_slot(row, col):
+    return ARRAY_X + col * MIM_PITCH, ARRAY_Y + row * MIM_PITCH
+
+span_x = ARRAY_X + (ARRAY_COLS - 1) * MIM_PITCH + MIM
+span_y = ARRAY_Y + (ARRAY_ROWS - 1) * MIM_PITCH + MIM
+box(slice_cell, M5, ARRAY_X - MIM_RIM, ARRAY_Y - MIM_RIM, span_x + MIM_RIM, span_y + MIM_RIM)
+for row in range(ARRAY_ROWS):
+    for col in range(ARRAY_COLS):
+        slice_cell.add(gdstk.Reference(devices["cmim_5p8"], mim_slot(row, col)))
+
+# draw the vo island of TopMetal2 over C2, the load cell and the vo stack
+c2x0, c2y0 = mim_slot(*C2_SLOTS[0])
+c2x1, _ = mim_slot(*C2_SLOTS[-1])
+stack_x, stack_y = VO_STACK
+island = [
+    gdstk.rectangle((c2x0 + PLATE_INSET, c2y0 + PLATE_INSET), (c2x1 + MIM - PLATE_INSET, c2y0 + MIM - PLATE_INSET)),
+    gdstk.rectangle((stack_x - TIE_PAD, c2y0 + PLATE_INSET), (stack_x + TIE_PAD, stack_y)),
+    gdstk.rectangle((stack_x - TIE_PAD, stack_y - TIE_PAD),
+                    (LOAD_X + MIM / 2 + TIE_PAD, LOAD_Y + MIM / 2 + TIE_PAD)),
+]
+island = gdstk.boolean(island, [], "or", layer=TM2[0], datatype=TM2[1])
+for polygon in island:
+    slice_cell.add(polygon)
+keepout = gdstk.offset(island, TM2_SPACE, join="miter")
+
+# tie each top plate to vss or vo, clear of the vo island
+def top_tie(mx, my, net):
+    inner = MIM / 2 - PLATE_INSET - TIE_INSET
+    for dx, dy in ((0, 0), (-inner, 0), (inner, 0), (0, -inner), (0, inner)):
+        cx, cy = snap(mx + MIM / 2 + dx), snap(my + MIM / 2 + dy)
+        pad = gdstk.rectangle((cx - TIE_PAD, cy - TIE_PAD), (cx + TIE_PAD, cy + TIE_PAD))
+        if (net == "vo") == bool(gdstk.boolean(pad, keepout, "and")):
+            slice_cell.add(gdstk.Reference(devices["via_tm1_tm2"], (cx, cy)))
+            return
+    raise SystemExit(f"core4: no room for the top-plate via at {mx}, {my}")
+
+for row in range(ARRAY_ROWS):
+    for col in range(ARRAY_COLS):
+        top_tie(*mim_slot(row, col), "vo" if (row, col) in C2_SLOTS else "vss")
+
+# tie a bottom plate down to the vss plane through its rim
+def rim_vias(cell, mx, my):
+    for i in range(RIM_VIAS):
+        for vx in (mx - MIM_RIM / 2, mx + MIM + MIM_RIM / 2):
+            square(cell, V4, vx, my + 1.0 + i * RIM_VIA_PITCH, VIA)
+
+# place the output load and the vo stack
+slice_cell.add(gdstk.Reference(devices["cmim_5p8"], (LOAD_X, LOAD_Y)))
+top_tie(LOAD_X, LOAD_Y, "vo")
+rim_vias(slice_cell, LOAD_X, LOAD_Y)
+slice_cell.add(gdstk.Reference(devices["via_m3_tm2"], VO_STACK))
+square(slice_cell, M4, *VO_STACK, ISLAND)
+
+# tie the shield to the lower plane
+for point in SHIELD_TIES:
+    slice_cell.add(gdstk.Reference(devices["via_m4_tm2"], point))
+
+# place the four cores between the dummy slices
+core_x = [RING + RING_GAP + DUMMY_W + i * CORE_W for i in range(CORES)]
+width = 2 * (RING + RING_GAP + DUMMY_W) + CORES * CORE_W
+height = 2 * RING + CORE_H
+for cx in core_x:
+    top.add(gdstk.Reference(slice_cell, (cx, RING)))
+
+# draw a dummy slice at each end with every terminal on vss
+for dx in (RING + RING_GAP, width - RING - RING_GAP - DUMMY_W):
+    mx = dx + (DUMMY_W - MIM) / 2
+    for row in range(ARRAY_ROWS):
+        my = RING + ARRAY_Y + row * MIM_PITCH
+        top.add(gdstk.Reference(devices["cmim_5p8"], (mx, my)))
+        top.add(gdstk.Reference(devices["via_tm1_tm2"], (snap(mx + MIM / 2), snap(my + MIM / 2))))
+        rim_vias(top, mx, my)
+    nx, ny = snap(dx + DUMMY_W / 2 - 0.6), RING + NROW_Y
+    transistor(top, DUMMY, nx, ny, "vss", "vss", "vss", False, notes=[])
+    strips = bounds(devices[DUMMY], M1)
+    box(top, M1, nx + strips[0][0][0], RING - 0.1, nx + strips[-1][1][0], ny + strips[-1][1][1])
+
+# draw the substrate ring
+for x0, y0, x1, y1 in ((0, 0, width, RING), (0, height - RING, width, height),
+                       (0, RING + 0.4, RING, height - RING - 0.4), (width - RING, RING + 0.4, width, height - RING - 0.4)):
+    along = (x1 - x0) > (y1 - y0)
+    length = (x1 - x0) if along else (y1 - y0)
+    count = int((length - TAP) / RING_PITCH) + 1
+    step = (length - TAP) / (count - 1)
+    for i in range(count):
+        offset = snap(i * step)
+        top.add(gdstk.Reference(devices["ptap"], (x0 + offset, y0) if along else (x0, y0 + offset)))
+    box(top, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+for x0, y0, x1, y1 in ((0, 0, width, RING), (0, height - RING, width, height),
+                       (0, 0, RING, height), (width - RING, 0, width, height)):
+    box(top, M1, x0 + 0.03, y0 + 0.03, x1 - 0.03, y1 - 0.03)
+for i in range(int(width // RING_STACK_PITCH)):
+    for ry in (RING / 2, height - RING / 2):
+        rx = RING_STACK_PITCH / 2 + i * RING_STACK_PITCH
+        for layer in (V1, V2, V3):
+            square(top, layer, rx, ry, VIA)
+        square(top, M2, rx, ry, PAD)
+        square(top, M3, rx, ry, PAD)
+
+# draw the vss planes with windows over the photodiodes
+# A slit in each core's top band keeps the lower plane under the kit's 30 um limit for a
+# solid plate, where it does not open the plane under the divider.
+outer = gdstk.rectangle((0, 0), (width, height))
+windows, holes, keepouts = [], [], []
+for cx in core_x:
+    windows.append(gdstk.rectangle((cx + DIODE_X - WINDOW_MARGIN, RING + DIODE_Y - WINDOW_MARGIN),
+                                   (cx + DIODE_X + DIODE + WINDOW_MARGIN, height)))
+    holes.append(gdstk.rectangle((cx + DIODE_X - WINDOW_MARGIN, RING + DIODE_Y - WINDOW_MARGIN),
+                                 (cx + DIODE_X + DIODE + WINDOW_MARGIN, RING + DIODE_Y + DIODE + WINDOW_MARGIN)))
+    holes.append(gdstk.rectangle((cx + SLIT_X - SLIT / 2, RING + SLIT_Y), (cx + SLIT_X + SLIT / 2, RING + CORE_H)))
+    for hx, hy in (VF_HOLE, VO_STACK):
+        reach = ISLAND / 2 + HOLE_MARGIN
+        holes.append(gdstk.rectangle((cx + hx - reach, RING + hy - reach), (cx + hx + reach, RING + hy + reach)))
+    keepouts += [p.copy().translate(cx, RING) for p in keepout]
+for polygon in gdstk.boolean(outer, holes, "not", layer=M4[0], datatype=M4[1]):
+    top.add(polygon)
+
+# open the shield by just under its minimum width to drop slivers
+shield = gdstk.boolean(outer, windows + keepouts, "not")
+opening = TM2_SPACE / 2 - GRID
+shield = gdstk.offset(gdstk.offset(shield, -opening, join="miter"), opening, join="miter",
+                      layer=TM2[0], datatype=TM2[1])
+for polygon in shield:
+    top.add(polygon)
+
+# label the ports
+def label(text, layer, x, y):
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL))
+
+for i, cx in enumerate(core_x, 1):
+    label(f"vp{i}", M3, cx + SPINES["vp"], RING + 10.0)
+    label(f"vo{i}", M3, cx + SPINES["vo"], RING + 20.0)
+for net, channel in (("vrail", "n_diff"), ("vpr", "p_gate"), ("vcas", "p_gate"), ("vsink", "n_gate"),
+                     ("adapt_n", "n_gate"), ("vdd", "n_diff")):
+    label(net, M2, core_x[0] + WIRE, RING + track_y[(channel, net)])
+label("vss", M1, width / 2, RING / 2)
+
+# write the cell with its dependencies only
+output = gdstk.Library("core4")
+output.add(top, *top.dependencies(True))
+output.write_gds(OUT)
+print(f"core4: wrote {OUT}, {width:.1f} x {height:.1f} um")

@@ -1,0 +1,22 @@
+# Picture of the four cores
+
+import os
+import sys
+
+import klayout.lay as lay
+
+GDS = "build/layout/core4.gds"
+PNG = sys.argv[1] if len(sys.argv) > 1 else "doc/core4_layout.png"
+LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+# render the top cell with every level shown
+view = lay.LayoutView()
+view.load_layout(GDS)
+view.load_layer_props(LYP)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.select_cell(view.active_cellview().layout().top_cell().cell_index(), 0)
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 800, 240)
+print(f"render: wrote {PNG}")
