@@ -39,13 +39,13 @@ CORES = 4
 
 NROW_Y, PROW_Y = 4.8, 18.2
 CHANNELS = {
-    "n_gate": (0.8, ["vsink", "adapt_n", "adapt", "vp", "vf", "shift"]),
+    "n_gate": (0.8, ["adapt_n", "adapt", "vsink", "vf", "shift", "vp"]),
     "n_diff": (7.6, ["drain", "vp", "vdd", "fold", "vrail", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
-    "p_diff": (14.4, ["shift", "vdd", "fold", "vo", "vf", "adapt"]),
-    "p_gate": (20.4, ["vpr", "vcas", "vf", "gate", "adapt_n"]),
+    "p_diff": (14.4, ["adapt", "vdd", "shift", "fold", "vf", "vo"]),
+    "p_gate": (20.4, ["gate", "adapt_n", "vpr", "vf", "vcas"]),
 }
 GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
-SPINES = {"vp": 7.4, "vf": 2.6, "shift": 3.2, "fold": 3.8, "adapt": 4.4, "gate": 5.0, "vdd": 5.6,
+SPINES = {"vp": 9.5, "vf": 2.6, "shift": 3.2, "fold": 3.8, "adapt": 4.4, "gate": 5.0, "vdd": 5.6,
           "vss": 6.2, "adapt_n": 6.8, "vo": 14.65}
 
 MIM = 5.8
