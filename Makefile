@@ -5,8 +5,9 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv gmid sim bench flash crossings rules pytest signoff test clean
+.PHONY: all venv gmid sim bench flash crossings layout layout-png rules pytest signoff test clean
 
 all: test
 
@@ -40,17 +41,32 @@ flash: venv
 crossings: venv
 	$(PYTHON) crossings/run.py
 
+# draw the four receptor cores: device cells from the kit's PCells, then placement and wiring
+layout: venv
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/pcells.py
+	$(PYTHON) layout/core4.py
+
+# render the picture of the drawn cores for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py doc/core4_layout.png
+
 # measure the LU.b and wide-line spacing margins of the drawn cores
-rules: venv
+rules: layout
 	$(PYTHON) layout/rules.py build/layout/core4.gds core4
 
 pytest: venv
 	$(PYTHON) -m pytest -v tests
 
-signoff: venv
-	signoff run $(CONFIG)
+# run the sign-off of the models and of the drawn cores, and fail if either fails
+signoff: layout
+	status=0; \
+	for config in signoff/beckon_lux.toml signoff/core4.toml; do \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
-test: pytest signoff
+test: pytest signoff rules
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
