@@ -15,7 +15,8 @@ Vl4 light4 0 1
 * probe current into the rail, zero at the operating point
 Irail 0 xdut.vrail dc 0 ac 0
 
-.option gmin=1e-14 abstol=1e-15
+* allow Newton 400 iterations, which the open state needs at ss 0 C for some netlists
+.option gmin=1e-14 abstol=1e-15 itl1=400
 .control
 op
 let vo1 = v(xdut.vo1)

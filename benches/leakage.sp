@@ -19,7 +19,7 @@ Vrepf repf level dc 0
 Xrep repo repf vdd vdd 0 divider
 
 * The element holds vf with femtoamperes, so abstol is lowered with gmin.
-.option gmin=1e-14 abstol=1e-15
+.option gmin=1e-14 abstol=1e-15 itl1=400
 .control
 op
 let vo1 = v(xdut.vo1)

@@ -1,5 +1,4 @@
 spread_1n: adapted outputs at 1 nA
-.include ../ip/core.sp
 .include ../ip/core4.sp
 .include ../ip/beckon_lux.sp
 .include models/photodiode.sp

@@ -1,5 +1,4 @@
 startup: power-up at 1 nA
-.include ../ip/core.sp
 .include ../ip/core4.sp
 .include ../ip/beckon_lux.sp
 .include models/photodiode.sp

@@ -1,5 +1,4 @@
 startup_100n: power-up at 100 nA
-.include ../ip/core.sp
 .include ../ip/core4.sp
 .include ../ip/beckon_lux.sp
 .include models/photodiode.sp

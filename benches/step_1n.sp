@@ -1,5 +1,4 @@
 step_1n: 10% contrast steps at 1 nA on all four channels
-.include ../ip/core.sp
 .include ../ip/core4.sp
 .include ../ip/beckon_lux.sp
 .include models/photodiode.sp

@@ -1,5 +1,4 @@
 supply: supply current at 1 nA
-.include ../ip/core.sp
 .include ../ip/core4.sp
 .include ../ip/beckon_lux.sp
 .include models/photodiode.sp
@@ -14,7 +13,8 @@ Vl2 light2 0 1
 Vl3 light3 0 1
 Vl4 light4 0 1
 
-.option gmin=1e-14 method=gear reltol=1e-4
+* allow Newton 400 iterations, which the open state needs at ss 0 C for some netlists
+.option gmin=1e-14 method=gear reltol=1e-4 itl1=400
 .control
 tran 0.5u 200u
 let idd = -i(vsup)
