@@ -7,7 +7,7 @@ CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv gmid sim bench flash crossings layout layout-png rules pytest signoff test clean
+.PHONY: all venv gmid sim bench flash crossings layout layout-png rules parasitics pytest signoff test clean
 
 all: test
 
@@ -55,6 +55,11 @@ layout-png: layout
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/core4.gds core4
 
+# extract the drawn cores and print the capacitance on every vf and vo
+parasitics: layout
+	signoff extract signoff/core4.toml core4
+	$(PYTHON) layout/parasitics.py build/extracted/core4.spice
+
 pytest: venv
 	$(PYTHON) -m pytest -v tests
 
@@ -66,7 +71,7 @@ signoff: layout
 	done; \
 	exit $$status
 
-test: pytest signoff rules
+test: pytest signoff rules parasitics
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
