@@ -239,14 +239,15 @@ def startup(plots, temperature):
 
 
 RELEASE_WINDOW = 50e-6
-RELEASE_THRESHOLD = 0.1
+RELEASE_THRESHOLD = 0.01
 
 
 def release(plot, time):
     adapt = plot.real("adapt_n")
     if not (adapt[0] < RELEASE_THRESHOLD * adapt[-1] / 2 and adapt[-1] > 0):
         raise MeasurementError(f"adapt_n runs from {adapt[0]:g} V to {adapt[-1]:g} V, not from low to high")
-    # Take the release from the start of the rise, before the inverter turns and kicks vo
+    # Take the release from the very start of the rise: the edge of adapt_n couples into vo
+    # through the wiring, so even the tenth of its swing moves vo by about a millivolt.
     instant = rising_crossing(time, adapt - RELEASE_THRESHOLD * adapt[-1], "adapt_n")
     if instant - RELEASE_WINDOW < time[0] or instant + RELEASE_WINDOW > time[-1]:
         raise MeasurementError(f"adapt_n rises at {1e6 * instant:g} us, too near an end of the run")

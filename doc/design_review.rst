@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, the first circuit was reviewed against the specification once it worked at typical, and the changes that repaired it were reviewed again before the design built on them. Each review worked concrete failing cases through the design. Each case below gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Figures are from the schematic with the fast-adapt switch open and the element settled, in the sign-off run of this revision (``signoff run signoff/beckon_lux.toml``), and are given as tt / ss / ff unless a bench or corner is named.
+The plan was reviewed before any circuit work, the first circuit was reviewed against the specification once it worked at typical, and the changes that repaired it were reviewed again before the design built on them. Each review worked concrete failing cases through the design. Each case below gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Figures are from the sign-off run of this revision (``signoff run signoff/beckon_lux.toml``), with the fast-adapt switch open and the element settled, on the extracted cores with the schematic bias network and buffers, and are given as tt / ss / ff unless a bench or corner is named. The element, leakage and bias-unit benches run on schematic copies of the cores.
 
 Review of the plan
 ------------------
@@ -19,7 +19,7 @@ Review of the plan
      - At ff 70 C, 1 nA, the adapted output falls under the telescopic cascode's floor. The gm/ID tables confirm it: an area-matched lv nMOS needs under 0.07 V of gate-source voltage for 1 nA there, so V_GS,n + V_GS,fb stays far below 8 VT.
      - serious
      - The amplifier is a folded cascode, so the adapted level no longer has to clear a cascode stacked on Qn. Qn's source sits on a low-impedance rail near 0.23 V.
-     - ``dc_sweep`` prints the saturation margin of Qn, Qp, Qcas and Qsink over 1 to 100 nA (see Operating point). The tightest is 28.0 mV (Qp at ss), and 12.5 mV (Qcas) at the ss transistor and bcs passives crossing (``make crossings``).
+     - ``dc_sweep`` prints the saturation margin of Qn, Qp, Qcas and Qsink over 1 to 100 nA (see Operating point). The tightest is 28.1 mV (Qp at ss), and 12.5 mV (Qcas) at the ss transistor and bcs passives crossing (``make crossings``).
    * - R2
      - A single lv element adapts in tens of microseconds at ff 70 C, and a slow one fails start-up at ss 0 C.
      - serious
@@ -34,7 +34,7 @@ Review of the plan
      - The damping formula lacked a slope factor, and the amplifier current was set for too small a load.
      - serious
      - The amplifier carries 10 nA from whole bias units, with one MIM unit cell on vo beside C2's two.
-     - ``step_1n``: overshoot 3.0 / 1.7 / 3.4 %. ``ac_1n``: 33.9 / 33.2 / 32.7 kHz.
+     - ``step_1n``: overshoot 0.73 / 0.27 / 0.66 %. ``ac_1n``: 26.8 / 26.5 / 25.6 kHz.
    * - R5
      - Nothing conducts when vf is above vo, so recovery after a flash takes tens of seconds.
      - serious
@@ -44,37 +44,37 @@ Review of the plan
      - Qn's mismatch reaches vo multiplied by n_fb.
      - serious
      - Qn is 0.6 um2 and Qfb 0.4 um2. The load and sink are long pMOS-ratioed units.
-     - ``offset_spread``, 30 samples: 8.74 / 8.56 / 9.52 mV.
+     - ``offset_spread``, 30 samples: 8.80 / 8.57 / 9.96 mV.
    * - R7
      - The start-up figure could not see the output.
      - minor
      - ``lock_us`` also requires every output to follow its amplifier output within 10 mV, which holds only inside the buffer's range.
-     - ``startup``: 47.3 / 78.5 / 24.3 us.
+     - ``startup``: 52.2 / 490.6 / 490.6 us, where 490 us is the release of ``adapt_n`` (D2).
    * - R8
      - The transient-gain margin was overstated.
      - minor
      - A_div of 10, and no noise sources in the step, DC and AC benches.
-     - ``step_1n``: 651.5 mV/dec at ss, the lowest corner.
+     - ``step_1n``: 687.7 mV/dec at ss, the lowest corner.
    * - R9
      - A minimum MIM square breaks MIM.f.
      - minor
      - Every unit cell is 5.8 um wide.
-     - DRC of the drawn core, not built yet (``signoff/pending``).
+     - ``signoff run signoff/core4.toml``: zero DRC errors on the drawn cores.
    * - R10
      - Equation 23 of Delbrück and Mead overstates the noise here.
      - minor
      - The model will integrate each source through the transfer function.
-     - The model is not built yet. ``noise_1n`` reads 0.64 % at every corner from ``.noise``.
+     - The model is not built yet. ``noise_1n`` reads 0.57 to 0.59 % from ``.noise``.
    * - S1
      - Start-up is tested only at 1 nA, but at 100 nA the element has less voltage to charge vf.
      - held
      - ``startup_100n`` runs at 100 nA. The fast-adapt switch removes the dependence on the element.
-     - ``startup_100n``: 63.2 / 95.0 / 39.8 us.
+     - ``startup_100n``: 490.6 / 490.6 / 44.3 us.
    * - S2
      - A buffer that runs out of range at 100 nA passes every row, because clipping lowers the static gain and the overshoot.
      - held
      - ``dc_sweep`` holds every output to its amplifier output over 1 to 100 nA (``follow_100n``), and ``step_100n`` holds the transient gain at 100 nA to 350 mV/dec (``gain_100n``).
-     - ``follow_100n``: at most 0.25 mV. ``gain_100n``: 706 mV/dec at ss.
+     - ``follow_100n``: at most 0.25 mV. ``gain_100n``: 738 mV/dec at ss.
 
 Review of the first circuit
 ---------------------------
@@ -94,22 +94,22 @@ The first circuit changed the plan: a folded cascode whose four input sources sh
      - A 10 mV sine on vdd at tt, 1 nA, switch open, gave 24 to 25 mV peak to peak on every output, because the rail followed the supply and the divider multiplied it by ten.
      - serious
      - The rail is an nMOS source follower on a tap of a ground-referenced resistor string, with its drain cascoded. Qfb's drain sits on a cascode instead of vdd, and vcas is a string tap.
-     - ``ripple``: row ``supply_ripple`` (at most 0.25 V/V at 1 and 10 kHz), 0.027 / 0.052 / 0.038 V/V. ``bias_units``: the rail moves 0.0026 V/V with the supply.
+     - ``ripple``: row ``supply_ripple`` (at most 0.25 V/V at 1 and 10 kHz), 0.053 / 0.075 / 0.066 V/V. ``bias_units``: the rail moves 0.0026 V/V with the supply.
    * - C2
      - A tenfold step on channel 1 dipped channel 2 by 9.5 mV through the shared 110 kohm rail.
      - serious
      - The rail's source impedance is about 6 kohm.
-     - ``crosstalk``: row ``crosstalk_step`` (at most 3 mV), 0.44 / 0.39 / 0.48 mV.
+     - ``crosstalk``: row ``crosstalk_step`` (at most 3 mV), 0.57 / 0.56 / 0.64 mV, and the same on the drawn cores alone (``core4_crosstalk``).
    * - C3
      - With the switch open, leakage into vf was 2 to 12 times the element's zero-bias current, and the benches judged the switch-closed state.
      - serious
      - The switch is merged into the element's Mdn with its gate tied to vo, Qfb's drain is cascoded, Qfb is 1.2/0.33 um, and C1 and C2 are doubled so that the element conducts twice as much. Every bench starts from the open, settled state.
-     - ``leakage``: stretch row ``leakage_share``, 12 / 12.6 / 94 %. ``settle``: vf - vo of +3.2 / -3.3 / +24.5 mV.
+     - ``leakage``: stretch row ``leakage_share``, 12 / 12.6 / 94 %. ``settle``: vf - vo of +3.3 / -2.4 / +24.1 mV.
    * - C4
      - No operating point at ss 0 C with the switch open, and a silent transient fallback that once read 6.4 MHz of bandwidth.
      - serious
      - The cause was C9. Every bench's post step refuses a run whose log shows the transient fallback.
-     - ``settle``: row ``adapted_state``, operating point against a 5 s settled transient, 0.003 / 0.149 / 0.0002 mV. ``ac_1n`` and ``noise_1n`` are measured at ss.
+     - ``settle``: row ``adapted_state``, operating point against a 5 s settled transient, 0.007 / 0.198 / 0.0005 mV. ``ac_1n`` and ``noise_1n`` are measured at ss.
    * - C5
      - The adaptation time read 0.43 ms at ff 70 C and 1.14 V, under its 0.5 ms floor.
      - moderate
@@ -134,7 +134,7 @@ The first circuit changed the plan: a folded cascode whose four input sources sh
      - The kit MIM's series resistor sat on the storage node, so vf's current was resolved only to about 2 fA a cell.
      - serious
      - vf is on the bottom plate (MINUS) of every divider cell.
-     - ``settle`` (C4), and the layout's DRC and LVS once the core is drawn.
+     - ``settle`` (C4), and the LVS of the drawn cores, which lists every divider cell with vf on its bottom plate over a Metal4 plane on vss.
 
 Review of the changed architecture
 ----------------------------------
@@ -154,11 +154,11 @@ The repairs of the first circuit changed its architecture: a ground-referenced b
      - At ss 0 C and 100 nA the fast-adapt pulse, released 90 us after the supply ramp, ended while the amplifier still slewed its 1.1 pF with about 8 nA. vo was 835 mV at the release against 869 mV settled, rose to 1063 mV, out of Qcas's saturation, and took about 0.25 s to come within 10 mV of its adapted level. The start-up row passed.
      - serious
      - adapt_n must be held low for at least 400 us after the supply and the bench current are up, and the start-up benches release it 490 us after the ramp. Two rows of the project's own require every vo to be settled before the release.
-     - ``startup`` and ``startup_100n``: rows ``startup_release`` and ``startup_release_100n`` (at most 2 mV over the 50 us before the release).
+     - ``startup`` and ``startup_100n``: rows ``startup_release`` and ``startup_release_100n`` (at most 2 mV over the 50 us before the release), 0.09 to 0.16 mV.
    * - D2
-     - At the release, the gate swing of Mdn kicks vf, and the divider carries it to vo. At ss 0 C vo steps down a few millivolts and returns with the element's adaptation time of 0.5 s.
+     - At the release, the gate swing of Mdn kicks vf, and the divider carries it to vo. At ss 0 C vo steps down a few millivolts and returns with the element's adaptation time of 0.5 s. On the extracted cores the step is 3.7 to 11.9 mV, after a glitch of 20 to 30 mV that the buffer does not follow within 10 mV, so the start-up figure reaches the release at ss.
      - minor
-     - None in the circuit. The step is under 2 % contrast and relaxes like any level offset, which the part removes by design. The README states it, and the start-up benches print it.
+     - None in the circuit. The step is under 4 % contrast and relaxes like any level offset, which the part removes by design. The README tells you to count the channel ready from the release, and the start-up benches print the step.
      - ``startup`` and ``startup_100n``: figure ``release_step_mv``.
    * - D3
      - Two of the 30 fixed seeds at ss 0 C (15 and 17) had no open-switch operating point within ngspice's 100 Newton iterations, and the spread row could not be judged. The step bench fell back on seed 15 as well.

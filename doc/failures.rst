@@ -86,3 +86,24 @@ Fast-adapt pulse shorter than the amplifier's slew
 
 Flash recovery judged against a level still moving
    Cause: with the open state settled before the flash, recovery at ss 0 C takes about a second, and the 1 s flash run ended before it. Judged against the output's last sample, the bench read 661 ms of recovery and a shift of -10.4 mV that was only the unfinished recovery. Fix: recovery is judged against the level before the flash, and the run is 3 s with steps of at most 100 us. Recovery reads 1.03 s at ss, and the level at the end is within 0.2 mV of the level before the flash at every corner.
+
+Estimated wire loads against LVS
+   Cause: the core's schematic carried three ideal capacitors as estimated wire loads, and LVS refuses ideal elements. Fix: the drawn cores' schematic has none, since the extracted netlist carries the real ones. The benches that run on schematic copies of the cores keep the estimates in their copies.
+
+Photodiode under Metal1
+   Cause: the kit's dantenna PCell covers the whole junction with Metal1 and 900 contacts, which would shade the photodiode. Fix: ``layout/pcells.py`` keeps one row of 30 contacts along the lower edge, so Metal1 covers 2.3 % of each diode. LVS still reads an 11 by 11 um dantenna.
+
+Solid Metal4 plane over 30 um
+   Cause: the Metal4 plane on vss under the divider and devices was one solid plate, against the kit's limit of 30 um for solid Metal4 (Slt.c.M4). Fix: a 1 um slit in each core's top band, outside the area under the divider.
+
+PCell via stack with string parameters
+   Cause: the kit's via_stack PCell fails with a TypeError when vn_columns and vn_rows are given as strings, as the other PCells' parameters are. Fix: ``layout/pcells.py`` passes them as integers.
+
+Inner nets of the drawn cores not found
+   Cause: once the cores were extracted, the crosstalk bench wrote no vf, because sign-off renames probes of an extracted cell's inner nets (v(xdut.x1.n) to v(xdut.x1_n)) only where the deck instantiates the cell itself, and the benches reach the cores through the top (xdut.xcores.xcore1.vf). Fix: the benches of the top name the extracted nets directly (xdut.xcores.xcore1_vf).
+
+Open state at ss with the extracted cores
+   Cause: with the extracted cores, the crosstalk bench's operating point at ss 0 C took ngspice's transient fallback, which its post step refused. Fix: every bench that starts from the open state allows Newton 400 iterations.
+
+Release figure caught the start of the kick
+   Cause: on the extracted cores the edge of adapt_n couples into vo through the wiring, so vo had already moved 1.3 mV at ff when adapt_n reached a tenth of its swing, and the move before the release read 1.31 mV on an output that was flat for 200 us. Fix: the release is taken where adapt_n reaches 1 % of its swing, and the move before it reads 0.09 to 0.16 mV.

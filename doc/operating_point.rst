@@ -1,7 +1,7 @@
 Operating point
 ===============
 
-Every bench starts from the state the part is used in: supply and bench current up, fast-adapt switch open (``adapt_n`` at vdd) and the element settled. The figures on this page are from the schematic, in the sign-off run ``signoff run signoff/beckon_lux.toml`` of this revision made by CI on a clean clone, unless a line names another run. All four channels read the same without mismatch, so channel 1 is shown.
+Every bench starts from the state the part is used in: supply and bench current up, fast-adapt switch open (``adapt_n`` at vdd) and the element settled. The figures on this page are from the sign-off run ``signoff run signoff/beckon_lux.toml`` of this revision made by CI on a clean clone, unless a line names another run. That run simulates the extracted cores with the schematic bias network and buffers, except where a section says that its bench runs on schematic copies of the cores. All four channels read the same without mismatch, so channel 1 is shown.
 
 Adapted levels
 --------------
@@ -25,16 +25,16 @@ The ``dc_sweep`` bench takes the open-switch operating point at 1 nA and sweeps 
      - 282.2
    * - amplifier output vo at 1 nA
      - 517.9
-     - 732.9
-     - 257.7
+     - 732.1
+     - 258.2
    * - buffered output at 1 nA
      - 517.8
-     - 732.7
-     - 257.7
+     - 731.9
+     - 258.1
    * - vo window, 1 to 100 nA
-     - 517.9 to 679.9
-     - 732.9 to 889.8
-     - 257.7 to 448.2
+     - 517.9 to 679.4
+     - 732.0 to 888.8
+     - 258.2 to 448.1
    * - input rail vrail
      - 233.4
      - 244.3
@@ -45,16 +45,16 @@ The ``dc_sweep`` bench takes the open-switch operating point at 1 nA and sweeps 
      - 375.3
    * - Qp source-drain less 4 VT
      - 216.5
-     - 28.0
+     - 28.1
      - 478.2
    * - Qcas source-drain less 4 VT
-     - 96.6
-     - 33.8
-     - 156.9
+     - 97.1
+     - 34.8
+     - 157.1
    * - Qsink drain-source less 4 VT
      - 414.4
-     - 638.7
-     - 139.4
+     - 637.9
+     - 139.9
    * - largest follower error, 1 to 100 nA
      - 0.14
      - 0.25
@@ -75,24 +75,24 @@ With the switch open, vf is held only by the element, which conducts 5 fA at ss 
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - operating point against the settled transient, largest of vo and vf, mV (at most 5)
-     - 0.003
-     - 0.149
-     - 0.0002
+     - 0.007
+     - 0.198
+     - 0.0005
    * - move over the last fifth of the transient, mV
-     - 0.002
-     - 0.018
-     - 0.0004
+     - 0.004
+     - 0.003
+     - 0.0005
    * - open-state offset vf - vo, mV
-     - +3.2
-     - -3.3
-     - +24.5
+     - +3.3
+     - -2.4
+     - +24.1
 
 The post step of every bench reads the ngspice log and refuses a run whose operating point ngspice reached by its transient fallback. For two mismatch samples at ss 0 C, Newton needs more than its default 100 iterations, so ``spread_1n`` and ``step_1n`` allow 400. On those two samples the KLU solver, a smaller pivot tolerance and 400 iterations agree within 0.1 mV on every output (scratch runs of the ``spread_1n`` sample decks).
 
 Leakage into vf
 ---------------
 
-The ``leakage`` bench takes the open operating point at 1 nA and reads each current into vf of channel 1, with the element's zero-bias current g0 VT from its admittance at 1 kHz. Currents are in fA and positive into vf.
+The ``leakage`` bench runs on schematic copies of the cores, because it reads the currents of devices inside them. It takes the open operating point at 1 nA and reads each current into vf of channel 1, with the element's zero-bias current g0 VT from its admittance at 1 kHz. Currents are in fA and positive into vf.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ The element's well junctions dominate at ff 70 C. Both element devices are 0.3 u
 Element and divider
 -------------------
 
-The ``element`` bench reads the element's conductance at the adapted level of a core at 1 nA and the capacitance C2 plus Ce across it. The tt column is from ``signoff sim signoff/beckon_lux.toml element --corner tt_1p20V_27C`` of this revision, because no row runs the element at tt.
+The ``element`` bench runs on a schematic copy of a core and reads the element's conductance at the adapted level of a core at 1 nA and the capacitance C2 plus Ce across it. The tt column is from ``signoff sim signoff/beckon_lux.toml element --corner tt_1p20V_27C`` of this revision, because no row runs the element at tt.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ The ``element`` bench reads the element's conductance at the adapted level of a 
 Power-up and flash recovery
 ---------------------------
 
-The start-up benches ramp the supply and the bench current in 10 us with ``adapt_n`` low, and release it at 500 us. ``lock_us`` counts from the end of the ramp until every vp holds within 10 mV of its final value and every output follows its amplifier output within 10 mV. The release figures take every vo over the 50 us before ``adapt_n`` starts to rise and over the 50 us after.
+The start-up benches ramp the supply and the bench current in 10 us with ``adapt_n`` low, and release it at 500 us. ``lock_us`` counts from the end of the ramp until every vp holds within 10 mV of its final value and every output follows its amplifier output within 10 mV. The release figures take every vo over the 50 us before ``adapt_n`` starts to rise (1 % of its swing) and over the 50 us after.
 
 .. list-table::
    :header-rows: 1
@@ -179,31 +179,31 @@ The start-up benches ramp the supply and the bench current in 10 us with ``adapt
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - start-up at 1 nA, us (row ``startup``, at most 5000)
-     - 47.3
-     - 78.5
-     - 24.3
+     - 52.2
+     - 490.6
+     - 490.6
    * - start-up at 100 nA, us (row ``startup_100n``, at most 5000)
-     - 63.2
-     - 95.0
-     - 39.8
+     - 490.6
+     - 490.6
+     - 44.3
    * - move before the release at 1 nA, mV (row ``startup_release``, at most 2)
-     - 0.42
-     - 0.29
-     - 0.31
+     - 0.13
+     - 0.10
+     - 0.14
    * - move before the release at 100 nA, mV (row ``startup_release_100n``, at most 2)
-     - 0.32
-     - 0.24
-     - 0.48
+     - 0.11
+     - 0.09
+     - 0.16
    * - step at the release at 1 nA, mV
-     - 1.66
-     - 3.70
-     - 1.26
+     - 4.61
+     - 8.35
+     - 3.71
    * - step at the release at 100 nA, mV
-     - 3.96
-     - 5.77
-     - 2.07
+     - 8.88
+     - 11.85
+     - 5.24
 
-The step at the release comes from the gate swing of Mdn, which the divider carries to vo. It relaxes with the element's adaptation time. The flash bench, which no row uses, runs 3 s from the open state. Channels 1 and 2 see 1 nA rise to 10 nA for 1 ms, and channels 3 and 4 see 10 nA fall to 1 nA. Recovery counts from the end of the flash until every output stays within 10 mV of its level before the flash. These figures are from ``make flash`` of this revision (``signoff sim`` of the ``flash`` bench at each corner).
+The step at the release comes from the charge that Mdn's gate swing injects into vf and, through the extracted couplings, into vo. It relaxes with the element's adaptation time. For a moment the release moves vo by 20 to 30 mV, faster than the buffer follows within 10 mV, so at ss, and at ff at 1 nA, the start-up figure reaches the release at 490 us after the ramp. The flash bench, which no row uses, runs 3 s from the open state. Channels 1 and 2 see 1 nA rise to 10 nA for 1 ms, and channels 3 and 4 see 10 nA fall to 1 nA. Recovery counts from the end of the flash until every output stays within 10 mV of its level before the flash. These figures are from ``make flash`` of this revision (``signoff sim`` of the ``flash`` bench at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -213,14 +213,14 @@ The step at the release comes from the gate swing of Mdn, which the divider carr
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - recovery after a bright flash, ms
-     - 81.7
-     - 1027
-     - 3.5
+     - 85.8
+     - 1103
+     - 3.7
    * - recovery after a dark flash, ms
-     - 50.6
-     - 492
-     - 3.8
+     - 53.1
+     - 528
+     - 3.9
    * - level at the end of the run against the level before the flash, mV
-     - 0.008
-     - -0.16
-     - 0.0004
+     - -0.01
+     - -0.32
+     - 0.0006
