@@ -32,8 +32,8 @@ The sign-off corners pair slow transistors with the cold end and low supply, and
      - 1.14 V
      - 70 C
 
-Every block works at every crossing, and every row that a bench carries is met except ``bias_unit_error``. The bias units read 11.0 % at the supply crossing and 11.4 % at ``ss_bcs_1p14V_0C``, where the tails fall short, and 18.6 % and 18.3 % at the two wcs crossings, where the higher resistor string lifts the rail to 257 mV and Qsink carries 18.6 % too much. That row is open at the sign-off corners as well, and stays in ``signoff/pending`` with these figures. The crossing of the element's adaptation time with the supply is a sign-off row of its own (``adaptation_time_crossing``), and reads 1.16 ms at the supply crossing. The tightest saturation margin is Qcas at ``ss_bcs_1p14V_0C``, 12.5 mV above 4 VT at the top of the 1 to 100 nA window.
+Every block works at every crossing, and every row that a bench carries is met except ``bias_unit_error``. The bias units read 11.0 % at the supply crossing and 11.4 % at ``ss_bcs_1p14V_0C``, where the tails fall short, and 18.6 % and 18.3 % at the two wcs crossings, where the higher resistor string lifts the rail to 257 mV and Qsink carries 18.6 % too much. That row is open at the sign-off corners as well, and stays in ``signoff/pending`` with these figures. The crossing of the element's adaptation time with the supply is a sign-off row of its own (``adaptation_time_crossing``), and reads 1.16 ms at the supply crossing. The tightest saturation margin is Qcas at ``ss_bcs_1p14V_0C``, 13.6 mV above 4 VT at the top of the 1 to 100 nA window, and the lowest bandwidth at 1 nA is 23.1 kHz at ``ff_wcs_1p14V_70C``, against the 20 kHz of ``bandwidth_1n``.
 
-The table below is written by ``crossings/run.py`` from the last ``make crossings`` run of this revision (schematic, no mismatch, fast-adapt switch open and settled).
+The table below is written by ``crossings/run.py`` from the last ``make crossings`` run of this revision (extracted cores with the schematic bias network and buffers, no mismatch, fast-adapt switch open and settled). The element and bias-unit benches run on schematic copies of the cores.
 
 .. include:: crossings_table.rst

@@ -65,7 +65,7 @@ The drawn cores alone are signed off by `signoff run signoff/core4.toml`: zero D
 
 The loop's damping is set by ratio. The bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. The open-state offset of each feedback gate against its amplifier output, the leakage that sets it, the saturation margins and the start-up and flash figures are on the Operating point page in doc/. The bias units miss their own 10 % row, because the buffers' output sinks and Qsink sit at the output level, away from the drains of the diodes that they copy. Three attempts to mend it are recorded in Design failures (doc/), and the row stays open in `signoff/pending`. The amplifier current is 3.9 % high at ff.
 
-Each block's shortest bench was also run at the crossings of the specification's ranges (fast and hot at 1.14 V, slow transistors with bcs passives, fast transistors with wcs passives at both supplies). Every row holds there except the bias units, which reach 18.6 % with wcs resistors (Crossings of the ranges, in doc/).
+Each block's shortest bench was also run at the crossings of the specification's ranges (fast and hot at 1.14 V, slow transistors with bcs passives, fast transistors with wcs passives at both supplies). Every row holds there except the bias units, which reach 18.6 % with wcs resistors, and the lowest bandwidth is 23.1 kHz with wcs passives at 1.14 V (Crossings of the ranges, in doc/).
 
 ## Bias network
 
