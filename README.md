@@ -98,7 +98,7 @@ Run the tests and the whole sign-off, as CI does:
 
     make test
 
-CI (`.ci/run`) installs what it needs, remakes the gm/ID tables, and runs `make test`. It also builds the layout, runs both sign-off configurations, and prints the rule margins and the extracted capacitance. On a clean clone with an empty HOME it took 164 s on this machine's 8 cores.
+CI (`.ci/run`) installs what it needs, remakes the gm/ID tables, and runs `make test`. It also builds the layout, runs both sign-off configurations, and prints the rule margins and the extracted capacitance. On a clean clone with an empty HOME it took 177 s on this machine's 8 cores.
 
 `make layout` draws the four cores into `build/layout/core4.gds`, `make rules` prints the margins of two kit rules on it, `make parasitics` extracts it and prints the capacitance on every vf and vo, `make bench BENCH=ac_1n CORNER=ss_1p14V_0C` runs one bench at one corner, `make gmid` remakes the gm/ID tables, `make flash` runs the flash-recovery bench at the three corners, and `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the crossing table in doc/. Each target makes its own Python environment in `build/venv` on first use.
 
