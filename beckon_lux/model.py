@@ -1,0 +1,220 @@
+# Receptor model
+
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+from .errors import MeasurementError
+from .waveform import integrate_density, midband_and_bandwidth
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+CELSIUS_ZERO = 273.15
+LOG_TEN = math.log(10)
+NOISE_LOW_HZ = 1.0
+NOISE_SPAN = 10.0
+POINTS_PER_DECADE = 200
+
+
+@dataclass(frozen=True)
+class Receptor:
+    photocurrent: float           # I_ph, A
+    thermal: float                # VT, V
+    source_conductance: float     # g_s of Qfb at vp, S
+    feedback_slope: float         # kappa of Qfb, its gate transconductance over g_s
+    input_capacitance: float      # C_p at vp with vo held, F
+    miller_capacitance: float     # vp to vo, referred to vo, F
+    transconductance: float       # gm of Qn, S
+    output_conductance: float     # g_out at vo, S
+    output_capacitance: float     # loaded C_out at vo, F
+    coupling_capacitance: float   # C2 + Ce, F
+    gate_capacitance: float       # C1 + C2 + Ce + Cf, everything on vf, F
+    element_conductance: float    # g_e at the adapted level, S
+    input_current: float          # drain current of Qn, A
+    load_current: float           # drain current of Qp, A
+    sink_current: float           # drain current of Qsink, A
+
+    @classmethod
+    def from_values(cls, values):
+        missing = [field.name for field in fields(cls) if field.name not in values]
+        if missing:
+            raise MeasurementError(f"the model lacks {' '.join(missing)}")
+        for field in fields(cls):
+            value = values[field.name]
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise MeasurementError(f"model parameter {field.name} is {value!r}, it must be a positive number")
+        return cls(**{field.name: float(values[field.name]) for field in fields(cls)})
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + CELSIUS_ZERO) / CHARGE
+
+
+def divider_ratio(c1, c2, ce, cf=0.0):
+    return (c1 + c2 + ce + cf) / (c2 + ce)
+
+
+def amplifier_gain(p):
+    return p.transconductance / p.output_conductance
+
+
+def output_time(p):
+    return p.output_capacitance / p.output_conductance
+
+
+def closed_loop_gain(p):
+    return divider_ratio_of(p) / p.feedback_slope
+
+
+def divider_ratio_of(p):
+    return p.gate_capacitance / p.coupling_capacitance
+
+
+def effective_input_capacitance(p):
+    # Charge the Miller part through the amplifier's gain, as the input node sees it
+    return p.input_capacitance + amplifier_gain(p) * p.miller_capacitance
+
+
+def input_time(p):
+    return effective_input_capacitance(p) / p.source_conductance
+
+
+def delbruck_capacitance(p):
+    return closed_loop_gain(p) / amplifier_gain(p) * effective_input_capacitance(p)
+
+
+def adaptation_time(coupling_capacitance, element_conductance):
+    return coupling_capacitance / element_conductance
+
+
+def static_gain(feedback_slope, thermal):
+    return thermal * LOG_TEN / feedback_slope
+
+
+def transient_gain(p):
+    return divider_ratio_of(p) * static_gain(p.feedback_slope, p.thermal)
+
+
+def natural_frequency(p):
+    loop = amplifier_gain(p) / closed_loop_gain(p)
+    return math.sqrt((1 + loop) / (output_time(p) * p.input_capacitance / p.source_conductance)) / (2 * math.pi)
+
+
+def quality_factor(p):
+    # Read Q off the second-order denominator, with the Miller part in the first-order term
+    tau_p = p.input_capacitance / p.source_conductance
+    tau_out = output_time(p)
+    loop = amplifier_gain(p) / closed_loop_gain(p)
+    first = tau_p + tau_out + amplifier_gain(p) * p.miller_capacitance / p.source_conductance
+    return math.sqrt((1 + loop) * tau_p * tau_out) / first
+
+
+def feedback(p, s, adapting=True):
+    if not adapting:
+        return 1 / divider_ratio_of(p)
+    return (s * p.coupling_capacitance + p.element_conductance) / (s * p.gate_capacitance + p.element_conductance)
+
+
+def denominator(p, s, adapting=True):
+    node = p.source_conductance + s * p.input_capacitance
+    output = p.output_conductance + s * p.output_capacitance
+    loop = p.feedback_slope * p.source_conductance * feedback(p, s, adapting) + s * p.miller_capacitance
+    return output * node + p.transconductance * loop
+
+
+def photocurrent_transfer(p, frequency, adapting=True):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return p.transconductance / denominator(p, s, adapting)
+
+
+def output_current_transfer(p, frequency, adapting=True):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return (p.source_conductance + s * p.input_capacitance) / denominator(p, s, adapting)
+
+
+def frequency_grid(low=0.01, high=1e8, per_decade=POINTS_PER_DECADE):
+    decades = math.log10(high / low)
+    return np.logspace(math.log10(low), math.log10(high), int(round(decades * per_decade)) + 1)
+
+
+def bandwidth(p, frequency=None):
+    frequency = frequency_grid() if frequency is None else frequency
+    _, middle_gain, corner = midband_and_bandwidth(frequency, photocurrent_transfer(p, frequency), "model transfer")
+    return corner, 10 ** (middle_gain / 20)
+
+
+def noise_sources(p):
+    shot = 2 * CHARGE
+    return [
+        ("photocurrent", shot * p.photocurrent, photocurrent_transfer),
+        ("qfb", shot * p.photocurrent, photocurrent_transfer),
+        ("qn", shot * p.input_current, output_current_transfer),
+        ("qp", shot * p.load_current, output_current_transfer),
+        ("qsink", shot * p.sink_current, output_current_transfer),
+    ]
+
+
+def band_power(frequency, density, transfer, high):
+    spectrum = np.sqrt(density) * np.abs(transfer)
+    return integrate_density(frequency, spectrum, NOISE_LOW_HZ, high, "model noise")
+
+
+def noise(p, frequency=None):
+    frequency = frequency_grid() if frequency is None else frequency
+    corner, middle = bandwidth(p, frequency)
+    high = NOISE_SPAN * corner
+    powers = {name: band_power(frequency, density, transfer(p, frequency), high)
+              for name, density, transfer in noise_sources(p)}
+    contrast_gain = middle * p.photocurrent
+    total = sum(powers.values())
+    return {
+        "noise_pct": 100 * math.sqrt(total) / contrast_gain,
+        "output_uv": 1e6 * math.sqrt(total),
+        "shares": {name: power / total for name, power in powers.items()},
+        "bandwidth_hz": corner,
+    }
+
+
+def group_shares(shares):
+    return {
+        "photocurrent": shares["photocurrent"],
+        "qfb": shares["qfb"],
+        "amplifier": shares["qn"] + shares["qp"] + shares["qsink"],
+    }
+
+
+def dominant_source(shares):
+    grouped = group_shares(shares)
+    largest = max(grouped.values())
+    return " and ".join(name for name in sorted(grouped) if math.isclose(grouped[name], largest, rel_tol=1e-9))
+
+
+def delbruck_noise_pct(p):
+    power = CHARGE / (delbruck_capacitance(p) * p.thermal)
+    return 100 * math.sqrt(power)
+
+
+def element_spread(offsets, log_sigma=0.0):
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError("the element's spread needs the finite offsets of at least two channels")
+    between = np.std(offsets, ddof=1)
+    within = abs(np.mean(offsets)) * log_sigma
+    return math.hypot(between, within)
+
+
+def offset_terms(qn_sigma, qfb_sigma, feedback_slope, buffer_sigma, element_offsets, element_log_sigma=0.0, load_sigma=0.0):
+    slope_factor = 1 / feedback_slope
+    return {
+        "qn": slope_factor * qn_sigma,
+        "qfb": qfb_sigma,
+        "load": slope_factor * load_sigma,
+        "buffer": buffer_sigma,
+        "element": element_spread(element_offsets, element_log_sigma),
+    }
+
+
+def offset_spread(*arguments, **options):
+    terms = offset_terms(*arguments, **options)
+    return math.sqrt(sum(term ** 2 for term in terms.values()))

@@ -1,0 +1,198 @@
+# Receptor model tests
+
+import math
+import numpy as np
+import pytest
+
+from beckon_lux import model, model_bench
+from beckon_lux.errors import MeasurementError
+from beckon_lux.rawfile import read_raw
+from rawwriter import write_raw
+
+THERMAL = 0.025
+
+
+def receptor(**changes):
+    values = {
+        "photocurrent": 1e-9,
+        "thermal": THERMAL,
+        "source_conductance": 40e-9,
+        "feedback_slope": 0.8,
+        "input_capacitance": 100e-15,
+        "miller_capacitance": 0.5e-15,
+        "transconductance": 300e-9,
+        "output_conductance": 1e-9,
+        "output_capacitance": 200e-15,
+        "coupling_capacitance": 100e-15,
+        "gate_capacitance": 1000e-15,
+        "element_conductance": 2e-12,
+        "input_current": 10e-9,
+        "load_current": 12.5e-9,
+        "sink_current": 2.5e-9,
+    }
+    values.update(changes)
+    return model.Receptor.from_values(values)
+
+
+def second_order(tau_p, tau_out, loop):
+    # Leave out the Miller term and push the adaptation corner far below the band
+    gain, slope, source = 200.0, 0.8, 40e-9
+    return receptor(
+        source_conductance=source, input_capacitance=tau_p * source, miller_capacitance=1e-30,
+        transconductance=gain * 1e-9, output_conductance=1e-9, output_capacitance=tau_out * 1e-9,
+        feedback_slope=slope, coupling_capacitance=100e-15, gate_capacitance=gain * slope / loop * 100e-15,
+        element_conductance=1e-14,
+    )
+
+
+def low_pass_corner(f0, q):
+    x = 1 - 1 / (2 * q * q)
+    return f0 * math.sqrt(x + math.sqrt(x * x + 1))
+
+
+@pytest.mark.parametrize("tau_p, tau_out, loop", [(10e-6, 10e-6, 1.0), (2e-6, 50e-6, 30.0)])
+def test_second_order_bandwidth_and_damping(tau_p, tau_out, loop):
+    print(f"model: tau_p {tau_p:g} s, tau_out {tau_out:g} s, loop gain {loop:g}")
+    p = second_order(tau_p, tau_out, loop)
+    q = math.sqrt((1 + loop) * tau_p * tau_out) / (tau_p + tau_out)
+    f0 = math.sqrt((1 + loop) / (tau_p * tau_out)) / (2 * math.pi)
+    assert model.quality_factor(p) == pytest.approx(q, rel=1e-6)
+    assert model.natural_frequency(p) == pytest.approx(f0, rel=1e-6)
+
+    corner, middle = model.bandwidth(p)
+    assert corner == pytest.approx(low_pass_corner(f0, q), rel=2e-3)
+    assert middle == pytest.approx(200e-9 / (1e-9 * 40e-9 * (1 + loop)), rel=1e-3)
+
+
+def test_critically_damped_case():
+    print("model: equal time constants and a loop gain of 1 give Q = 1/sqrt(2) and f3dB = f0")
+    p = second_order(10e-6, 10e-6, 1.0)
+    assert model.quality_factor(p) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    corner, _ = model.bandwidth(p)
+    assert corner == pytest.approx(math.sqrt(2) / (2 * math.pi * 10e-6), rel=2e-3)
+
+
+def test_divider_ratio():
+    print("model: 18 cells over 2 cells with Ce and Cf")
+    assert model.divider_ratio(900e-15, 100e-15, 10e-15, 90e-15) == pytest.approx(1100 / 110)
+    assert model.divider_ratio(100e-15, 10e-15, 0.0) == pytest.approx(11.0)
+
+
+def test_static_and_transient_gain():
+    print("model: n VT ln 10 per decade, times A_div")
+    assert model.static_gain(0.8, THERMAL) == pytest.approx(THERMAL * math.log(10) / 0.8)
+    p = receptor(feedback_slope=0.8, coupling_capacitance=100e-15, gate_capacitance=1000e-15)
+    assert model.transient_gain(p) == pytest.approx(10 * 0.025 * 2.302585093 / 0.8, rel=1e-6)
+    assert model.adaptation_time(100e-15, 2e-12) == pytest.approx(0.05)
+
+
+def test_single_source_first_order_noise():
+    print("model: white noise through a first-order low pass integrates to S R^2 fc (atan(f2/fc) - atan(f1/fc))")
+    frequency = model.frequency_grid(0.1, 1e7)
+    resistance, corner, density = 1e8, 1e3, 4e-27
+    transfer = resistance / (1 + 1j * frequency / corner)
+    high = 10 * corner
+    power = model.band_power(frequency, density, transfer, high)
+    expected = density * resistance ** 2 * corner * (math.atan(high / corner) - math.atan(1 / corner))
+    assert power == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_shares_and_dominant_source():
+    print("model: the amplifier dominates when its current noise is made large")
+    quiet = model.noise(receptor())
+    loud = model.noise(receptor(input_current=1e-6, load_current=1e-6))
+    assert sum(quiet["shares"].values()) == pytest.approx(1.0)
+    assert model.dominant_source(loud["shares"]) == "amplifier"
+    assert model.dominant_source(quiet["shares"]) == "photocurrent and qfb"
+    assert loud["noise_pct"] > quiet["noise_pct"]
+
+
+def test_delbruck_estimate():
+    print("model: q over C_eff VT")
+    p = receptor()
+    expected = 100 * math.sqrt(1.602176634e-19 / (model.delbruck_capacitance(p) * THERMAL))
+    assert model.delbruck_noise_pct(p) == pytest.approx(expected)
+    closed = model.closed_loop_gain(p) / model.amplifier_gain(p)
+    assert model.delbruck_capacitance(p) == pytest.approx(closed * (100e-15 + 300 * 0.5e-15))
+
+
+def test_spread_with_unequal_channels_in_both_orders():
+    print("model: the element's offsets spread alike in either order")
+    offsets = [1e-3, 3e-3, 2e-3, 6e-3]
+    forward = model.offset_spread(5e-3, 6e-3, 0.8, 2e-3, offsets)
+    backward = model.offset_spread(5e-3, 6e-3, 0.8, 2e-3, offsets[::-1])
+    expected = math.sqrt((5e-3 / 0.8) ** 2 + 6e-3 ** 2 + 2e-3 ** 2 + np.std(offsets, ddof=1) ** 2)
+    assert forward == pytest.approx(expected)
+    assert backward == pytest.approx(expected)
+
+    terms = model.offset_terms(5e-3, 6e-3, 0.8, 2e-3, [3e-3, 3e-3], 0.5, 1e-3)
+    assert terms["element"] == pytest.approx(1.5e-3)
+    assert terms["load"] == pytest.approx(1.25e-3)
+
+
+def test_spread_needs_two_channels():
+    print("model: one channel gives no spread")
+    with pytest.raises(MeasurementError):
+        model.offset_spread(5e-3, 6e-3, 0.8, 2e-3, [1e-3])
+
+
+def test_missing_parameter_fails():
+    print("model: a parameter left out is refused")
+    values = {field: 1.0 for field in model.Receptor.__dataclass_fields__}
+    del values["element_conductance"]
+    with pytest.raises(MeasurementError, match="element_conductance"):
+        model.Receptor.from_values(values)
+
+
+def test_garbled_parameter_fails():
+    print("model: a parameter that is not a positive number is refused")
+    for bad in (float("nan"), -1.0, "1e-9", None):
+        with pytest.raises(MeasurementError):
+            receptor(output_conductance=bad)
+
+
+def test_bench_refuses_missing_and_garbled_results(tmp_path):
+    print("model bench: a missing raw file, a garbled one and a missing vector fail")
+    with pytest.raises(MeasurementError):
+        model_bench.load(str(tmp_path), "absent.raw")
+
+    (tmp_path / "garbled.raw").write_bytes(b"Title: model\nPlotname: AC Analysis\nFlags: complex\nNo. Var")
+    with pytest.raises(MeasurementError):
+        model_bench.load(str(tmp_path), "garbled.raw")
+
+    frequency = np.logspace(0, 5, 51)
+    write_raw(tmp_path / "output.raw", [("AC Analysis", {"frequency": frequency + 0j, "vp": 0.1 + 0j * frequency})])
+    plot = model_bench.load(str(tmp_path), "output.raw")
+    with pytest.raises(MeasurementError, match="current"):
+        model_bench.fit_output(plot, plot)
+
+
+def test_bench_refuses_transient_operating_point():
+    print("model bench: a log that says Transient op fails")
+    with pytest.raises(MeasurementError, match="transient"):
+        model_bench.check_log("Note: Transient op started\nTransient op finished successfully\n", "closed")
+    model_bench.check_log("Doing analysis at TEMP = 27.000000\n", "closed")
+
+
+def test_bench_reads_a_known_output(tmp_path):
+    print("model bench: g_out, C_out and gm come back from a synthetic admittance")
+    frequency = np.logspace(1, 5, 81)
+    s = 2j * np.pi * frequency
+    write_raw(tmp_path / "output.raw", [("AC Analysis", {"frequency": frequency + 0j, "current": 1e-9 + s * 200e-15})])
+    write_raw(tmp_path / "input.raw", [("AC Analysis", {"frequency": frequency + 0j, "current": 3e-7 + 0j * s})])
+    conductance, capacitance, transconductance = model_bench.fit_output(
+        model_bench.load(str(tmp_path), "output.raw"), model_bench.load(str(tmp_path), "input.raw"))
+    assert conductance == pytest.approx(1e-9)
+    assert capacitance == pytest.approx(200e-15)
+    assert transconductance == pytest.approx(3e-7)
+
+
+def test_bench_fits_a_known_divider(tmp_path):
+    print("model bench: A_div and the corner come back from a synthetic divider")
+    frequency = np.logspace(-2, 4, 121)
+    s = 2j * np.pi * frequency
+    ratio = (s * 100e-15 + 2e-12) / (s * 1000e-15 + 2e-12)
+    write_raw(tmp_path / "divider.raw", [("AC Analysis", {"frequency": frequency + 0j, "vf": ratio})])
+    corner, divider = model_bench.fit_divider(model_bench.load(str(tmp_path), "divider.raw"))
+    assert divider == pytest.approx(10.0, rel=1e-4)
+    assert corner == pytest.approx(2.0, rel=1e-3)
