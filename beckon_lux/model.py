@@ -34,6 +34,8 @@ class Receptor:
     input_current: float          # drain current of Qn, A
     load_current: float           # drain current of Qp, A
     sink_current: float           # drain current of Qsink, A
+    amplifier_flicker: float      # K of the amplifier's input noise K/f at vp, V^2
+    feedback_flicker: float       # K of Qfb's gate noise K/f at vf, V^2
 
     @classmethod
     def from_values(cls, values):
@@ -144,15 +146,35 @@ def bandwidth(p, frequency=None):
     return corner, 10 ** (middle_gain / 20)
 
 
-def noise_sources(p):
+def feedback_gate_transfer(p, frequency, adapting=True):
+    return p.feedback_slope * p.source_conductance * photocurrent_transfer(p, frequency, adapting)
+
+
+def amplifier_input_transfer(p, frequency, adapting=True):
+    return p.transconductance * output_current_transfer(p, frequency, adapting)
+
+
+def flicker_density(coefficient, frequency):
+    if not (isinstance(coefficient, (int, float)) and math.isfinite(coefficient) and coefficient > 0):
+        raise MeasurementError(f"flicker coefficient {coefficient!r} is not a positive number")
+    return coefficient / np.asarray(frequency, dtype=float)
+
+
+def noise_sources(p, frequency, flicker=True):
     shot = 2 * CHARGE
-    return [
-        ("photocurrent", shot * p.photocurrent, photocurrent_transfer),
-        ("qfb", shot * p.photocurrent, photocurrent_transfer),
-        ("qn", shot * p.input_current, output_current_transfer),
-        ("qp", shot * p.load_current, output_current_transfer),
-        ("qsink", shot * p.sink_current, output_current_transfer),
+    sources = [
+        ("photocurrent", shot * p.photocurrent, photocurrent_transfer(p, frequency)),
+        ("qfb", shot * p.photocurrent, photocurrent_transfer(p, frequency)),
+        ("qn", shot * p.input_current, output_current_transfer(p, frequency)),
+        ("qp", shot * p.load_current, output_current_transfer(p, frequency)),
+        ("qsink", shot * p.sink_current, output_current_transfer(p, frequency)),
     ]
+    if flicker:
+        sources += [
+            ("qfb_flicker", flicker_density(p.feedback_flicker, frequency), feedback_gate_transfer(p, frequency)),
+            ("amplifier_flicker", flicker_density(p.amplifier_flicker, frequency), amplifier_input_transfer(p, frequency)),
+        ]
+    return sources
 
 
 def band_power(frequency, density, transfer, high):
@@ -160,12 +182,12 @@ def band_power(frequency, density, transfer, high):
     return integrate_density(frequency, spectrum, NOISE_LOW_HZ, high, "model noise")
 
 
-def noise(p, frequency=None):
+def noise(p, frequency=None, flicker=True):
     frequency = frequency_grid() if frequency is None else frequency
     corner, middle = bandwidth(p, frequency)
     high = NOISE_SPAN * corner
-    powers = {name: band_power(frequency, density, transfer(p, frequency), high)
-              for name, density, transfer in noise_sources(p)}
+    powers = {name: band_power(frequency, density, transfer, high)
+              for name, density, transfer in noise_sources(p, frequency, flicker)}
     contrast_gain = middle * p.photocurrent
     total = sum(powers.values())
     return {
@@ -177,11 +199,15 @@ def noise(p, frequency=None):
 
 
 def group_shares(shares):
-    return {
+    groups = {
         "photocurrent": shares["photocurrent"],
         "qfb": shares["qfb"],
         "amplifier": shares["qn"] + shares["qp"] + shares["qsink"],
     }
+    for name in ("qfb_flicker", "amplifier_flicker"):
+        if name in shares:
+            groups[name] = shares[name]
+    return groups
 
 
 def dominant_source(shares):

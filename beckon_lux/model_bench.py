@@ -18,6 +18,8 @@ CHANNELS = (1, 2, 3, 4)
 LEVELS_NA = (1, 100)
 SWEEP = "dec 20 0.01 10meg"
 NOISE_SWEEP = "dec 20 0.1 10meg"
+FLICKER_SWEEP = "dec 20 1 100k"
+FLICKER_BAND = (1.0, 1e5)
 DIVIDER_BAND = (0.01, 1e3)
 INPUT_BAND = (1e3, 20e3)
 OUTPUT_BAND = (300.0, 10e3)
@@ -119,6 +121,25 @@ def held_both_deck(setup, level, point):
     text += (f"ac {SWEEP}\nlet current = -i(vhold)\nwrite both_output.raw current\n"
              "alter vhold acmag = 0\nalter vinput acmag = 1\n"
              f"ac {SWEEP}\nlet current = -i(vhold)\nwrite both_input.raw current\n.endc\n.end\n")
+    return text
+
+
+def held_noise_deck(setup, level, point):
+    # Hold vf as well, so the element's noise on vf stays out of Qfb's current. ngspice joins a
+    # top-level node named as a flattened inner node, xcores.xcore1_vf, to that inner node, and
+    # the gate probe shows that it did.
+    text = head(f"model: vo, vp and vf held for noise at {level} nA", setup) + TOP + lights(level, False)
+    text += (f"Vhold vo1 0 dc {number(point['vo1'])}\nVinput pd1 0 dc {number(point['vp1'])} ac 1\n"
+             f"Vgate xcores.xcore1_vf 0 dc {number(point['vf1'])} ac 0\n"
+             "* sense both held currents as voltages across 1 ohm\n"
+             "Hamplifier amplifier 0 vhold 1\nHfeedback feedback 0 vinput 1\n"
+             f"{OPTIONS}\n.control\n")
+    text += operating_lines("noise_op.raw")
+    text += (f"noise v(amplifier) vinput {FLICKER_SWEEP}\nsetplot noise1\nlet amplifier = inoise_spectrum\n"
+             "write amplifier_noise.raw amplifier\n"
+             f"noise v(feedback) vinput {FLICKER_SWEEP}\nsetplot noise3\nlet feedback = onoise_spectrum\n"
+             "write feedback_noise.raw feedback\nalter vinput acmag = 0\nalter vgate acmag = 1\n"
+             f"ac lin 1 {PROBE_HZ} {PROBE_HZ}\nlet gate = i(vinput)\nwrite noise_gate.raw gate\n.endc\n.end\n")
     return text
 
 
@@ -258,6 +279,34 @@ def fit_output(output_plot, input_plot):
     return conductance, capacitance, transconductance
 
 
+def fit_flicker(frequency, density, band=FLICKER_BAND):
+    # Fit W + K/f to the power density with equal relative weight at every point, so the
+    # flat top decades count as much as the 1/f bottom ones
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    frequency, power = frequency[inside], power[inside]
+    if frequency.size < 5 or frequency.max() < 100 * frequency.min():
+        raise MeasurementError(f"the flicker fit has {frequency.size} points from {band[0]:g} to {band[1]:g} Hz, too few or under two decades")
+    if not np.all(np.isfinite(power) & (power > 0)):
+        raise MeasurementError("the flicker fit has a zero or non-finite density")
+
+    columns = np.column_stack([1 / power, 1 / (frequency * power)])
+    scale = np.linalg.norm(columns, axis=0)
+    solution, *_ = np.linalg.lstsq(columns / scale, np.ones_like(frequency), rcond=None)
+    white, coefficient = solution / scale
+    if not (white > 0 and coefficient > 0):
+        raise MeasurementError(f"the flicker fit gives a white density of {white:g} and K {coefficient:g}")
+    return white, coefficient
+
+
+def check_gate_probe(current, gate):
+    # A held vf that missed the inner node drives nothing, and Qfb's current then carries the element's noise
+    probe = abs(current)
+    if not 0.8 < probe / gate < 1.25:
+        raise MeasurementError(f"the held vf drives {1e9 * probe:.4g} nS into vp, not Qfb's {1e9 * gate:.4g} nS")
+
+
 def loop_amplifier_gain(plot):
     ratio = at_probe(plot, "vo") / at_probe(plot, "vp")
     return abs(ratio)
@@ -280,8 +329,9 @@ def measure_level(setup, level):
     point = operating_point(closed_op[0])
     run_deck(folder, "held_output", held_output_deck(setup, level, point))
     run_deck(folder, "held_both", held_both_deck(setup, level, point))
+    run_deck(folder, "held_noise", held_noise_deck(setup, level, point))
     run_deck(folder, "schematic", schematic_deck(setup, level, point))
-    for name in ("held_op.raw", "both_op.raw"):
+    for name in ("held_op.raw", "both_op.raw", "noise_op.raw"):
         held = operating_point(load(folder, name))
         if abs(held["vf1"] - point["vf1"]) > 1e-3 or abs(held["vp1"] - point["vp1"]) > 1e-3:
             raise MeasurementError(f"{name} left the closed loop's operating point: vf1 {held['vf1']:.4f} V, vp1 {held['vp1']:.4f} V")
@@ -296,6 +346,14 @@ def measure_level(setup, level):
     corner, ratio = fit_divider(held_output)
     source, node, slope, miller = fit_input(held_output, held_light, 1e-9)
     output_conductance, output_capacitance, transconductance = fit_output(load(folder, "both_output.raw"), load(folder, "both_input.raw"))
+
+    # Fit the amplifier's input noise at vp and Qfb's current noise, then refer Qfb's to its gate
+    amplifier_noise = load(folder, "amplifier_noise.raw")
+    amplifier_white, amplifier_flicker = fit_flicker(amplifier_noise.real("frequency"), amplifier_noise.real("amplifier"))
+    feedback_noise = load(folder, "feedback_noise.raw")
+    feedback_white, feedback_current = fit_flicker(feedback_noise.real("frequency"), feedback_noise.real("feedback"))
+    feedback_flicker = feedback_current / (slope * source) ** 2
+    check_gate_probe(at_probe(load(folder, "noise_gate.raw"), "gate"), slope * source)
 
     schematic = load(folder, "schematic_op.raw")
     coupling = at_probe(load(folder, "schematic_coupling.raw"), "coupling")
@@ -326,6 +384,8 @@ def measure_level(setup, level):
         "input_current": float(schematic.real("qn")[0]),
         "load_current": float(schematic.real("qp")[0]),
         "sink_current": float(schematic.real("qsink")[0]),
+        "amplifier_flicker": amplifier_flicker,
+        "feedback_flicker": feedback_flicker,
     }
     receptor = model.Receptor.from_values(values)
     c1 = divider - c2e_schematic
@@ -341,6 +401,8 @@ def measure_level(setup, level):
         "c2e_schematic": c2e_schematic,
         "closed": closed,
         "noise": load(folder, "closed_noise.raw"),
+        "amplifier_white": amplifier_white,
+        "feedback_white": feedback_white / (slope * source) ** 2,
     }
     return receptor, extra
 
@@ -429,18 +491,41 @@ def spread_terms(setup, receptor, point):
 
 # figures
 
+def flicker_figures(receptor, extra, tag):
+    # Give each source's density at 1 Hz and the frequency where its 1/f part meets its white part
+    shot = 2 * model.CHARGE
+    amplifier_shot = shot * (receptor.input_current + receptor.load_current + receptor.sink_current) / receptor.transconductance ** 2
+    feedback_shot = shot * receptor.photocurrent / (receptor.feedback_slope * receptor.source_conductance) ** 2
+    return [
+        (f"amplifier_flicker_{tag}_uv", 1e6 * math.sqrt(receptor.amplifier_flicker)),
+        (f"amplifier_white_{tag}_nv", 1e9 * math.sqrt(extra["amplifier_white"])),
+        (f"amplifier_shot_{tag}_nv", 1e9 * math.sqrt(amplifier_shot)),
+        (f"amplifier_corner_{tag}_hz", receptor.amplifier_flicker / extra["amplifier_white"]),
+        (f"qfb_flicker_{tag}_uv", 1e6 * math.sqrt(receptor.feedback_flicker)),
+        (f"qfb_white_{tag}_nv", 1e9 * math.sqrt(extra["feedback_white"])),
+        (f"qfb_shot_{tag}_nv", 1e9 * math.sqrt(feedback_shot)),
+        (f"qfb_corner_{tag}_hz", receptor.feedback_flicker / extra["feedback_white"]),
+    ]
+
+
 def level_figures(receptor, extra, level):
     figures = []
     model_bw, middle = model.bandwidth(receptor)
     noise = model.noise(receptor)
+    shot_only = model.noise(receptor, flicker=False)
+    spice = spice_noise_pct(extra, receptor.photocurrent)
     tag = f"{level}n"
     figures += [
         (f"model_noise_{tag}_pct", noise["noise_pct"]),
-        (f"spice_noise_{tag}_pct", spice_noise_pct(extra, receptor.photocurrent)),
+        (f"model_noise_shot_{tag}_pct", shot_only["noise_pct"]),
+        (f"spice_noise_{tag}_pct", spice),
+        (f"noise_error_{tag}_pct", 100 * (noise["noise_pct"] - spice) / spice),
+        (f"noise_error_shot_{tag}_pct", 100 * (shot_only["noise_pct"] - spice) / spice),
         (f"delbruck_noise_{tag}_pct", model.delbruck_noise_pct(receptor)),
     ]
     shares = model.group_shares(noise["shares"])
     figures += [(f"noise_{name}_{tag}_pct", 100 * share) for name, share in shares.items()]
+    figures += flicker_figures(receptor, extra, tag)
     return figures, model_bw, noise
 
 
@@ -530,8 +615,10 @@ def report(setup, results):
         level_receptor, level_extra = results[level]
         more, _, noise = level_figures(level_receptor, level_extra, level)
         figures += more
-        dominant = model.dominant_source(noise["shares"])
-        log(f"the dominant noise source at {level} nA is {dominant}")
+        values = dict(more)
+        log(f"noise at {level} nA: model {values[f'model_noise_{level}n_pct']:.3f} % with flicker, "
+            f"{values[f'model_noise_shot_{level}n_pct']:.3f} % without, ngspice {values[f'spice_noise_{level}n_pct']:.3f} %")
+        log(f"the dominant noise source at {level} nA is {model.dominant_source(noise['shares'])}")
 
     # Add up the offsets
     terms, offsets = spread_terms(setup, receptor, extra["point"])

@@ -29,6 +29,8 @@ def receptor(**changes):
         "input_current": 10e-9,
         "load_current": 12.5e-9,
         "sink_current": 2.5e-9,
+        "amplifier_flicker": 4e-10,
+        "feedback_flicker": 3e-10,
     }
     values.update(changes)
     return model.Receptor.from_values(values)
@@ -95,6 +97,55 @@ def test_single_source_first_order_noise():
     power = model.band_power(frequency, density, transfer, high)
     expected = density * resistance ** 2 * corner * (math.atan(high / corner) - math.atan(1 / corner))
     assert power == pytest.approx(expected, rel=1e-3)
+
+
+def test_flicker_source_first_order_noise():
+    print("model: K/f through a first-order low pass integrates to K R^2 (ln(f2/f1) - ln((1 + (f2/fc)^2) / (1 + (f1/fc)^2)) / 2)")
+    frequency = model.frequency_grid(0.1, 1e7)
+    resistance, corner, coefficient = 1e8, 1e3, 4e-22
+    transfer = resistance / (1 + 1j * frequency / corner)
+    high = 10 * corner
+    power = model.band_power(frequency, model.flicker_density(coefficient, frequency), transfer, high)
+    spread = math.log((1 + (high / corner) ** 2) / (1 + (1 / corner) ** 2)) / 2
+    expected = coefficient * resistance ** 2 * (math.log(high / 1.0) - spread)
+    assert power == pytest.approx(expected, rel=1e-3)
+
+
+def test_flicker_sources_raise_the_noise():
+    print("model: flicker adds to the shot noise, and a large amplifier K dominates")
+    p = receptor()
+    shot = model.noise(p, flicker=False)
+    both = model.noise(p)
+    assert set(shot["shares"]) == {"photocurrent", "qfb", "qn", "qp", "qsink"}
+    assert both["noise_pct"] > shot["noise_pct"]
+    assert sum(both["shares"].values()) == pytest.approx(1.0)
+
+    # Check the gate source against the same current K g_fb^2 / f at vp
+    frequency = model.frequency_grid()
+    high = model.NOISE_SPAN * both["bandwidth_hz"]
+    gate = (0.8 * 40e-9) ** 2 * 3e-10
+    current = model.band_power(frequency, gate / frequency, model.photocurrent_transfer(p, frequency), high)
+    total = (both["output_uv"] * 1e-6) ** 2
+    assert both["shares"]["qfb_flicker"] * total == pytest.approx(current, rel=1e-9)
+
+    loud = model.noise(receptor(amplifier_flicker=1e-7))
+    assert model.dominant_source(loud["shares"]) == "amplifier_flicker"
+    loud = model.noise(receptor(feedback_flicker=1e-7))
+    assert model.dominant_source(loud["shares"]) == "qfb_flicker"
+
+
+@pytest.mark.parametrize("name", ["amplifier_flicker", "feedback_flicker"])
+def test_missing_or_non_positive_flicker_fails(name):
+    print(f"model: {name} left out, zero or negative is refused")
+    values = {field: 1.0 for field in model.Receptor.__dataclass_fields__}
+    del values[name]
+    with pytest.raises(MeasurementError, match=name):
+        model.Receptor.from_values(values)
+    for bad in (0.0, -4e-10):
+        with pytest.raises(MeasurementError, match=name):
+            receptor(**{name: bad})
+        with pytest.raises(MeasurementError):
+            model.flicker_density(bad, [1.0, 10.0])
 
 
 def test_noise_shares_and_dominant_source():
@@ -196,3 +247,56 @@ def test_bench_fits_a_known_divider(tmp_path):
     corner, divider = model_bench.fit_divider(model_bench.load(str(tmp_path), "divider.raw"))
     assert divider == pytest.approx(10.0, rel=1e-4)
     assert corner == pytest.approx(2.0, rel=1e-3)
+
+
+def flicker_spectrum(white, coefficient):
+    frequency = np.logspace(0, 5, 101)
+    return frequency, np.sqrt(white + coefficient / frequency)
+
+
+def test_bench_fits_known_flicker_in_either_order():
+    print("model bench: W and K come back from W + K/f, forward, backward and with a point left out")
+    frequency, density = flicker_spectrum(1.2e-13, 4.4e-10)
+    for label, order in (("forward", slice(None)), ("backward", slice(None, None, -1))):
+        white, coefficient = model_bench.fit_flicker(frequency[order], density[order])
+        print(f"model bench: {label} W {white:.4g}, K {coefficient:.4g}")
+        assert white == pytest.approx(1.2e-13, rel=1e-6)
+        assert coefficient == pytest.approx(4.4e-10, rel=1e-6)
+
+    gapped = np.delete(np.arange(frequency.size), 40)
+    white, coefficient = model_bench.fit_flicker(frequency[gapped], density[gapped])
+    assert white == pytest.approx(1.2e-13, rel=1e-6)
+    assert coefficient == pytest.approx(4.4e-10, rel=1e-6)
+
+
+def test_bench_flicker_fit_keeps_to_its_band():
+    print("model bench: points below 1 Hz and above 100 kHz do not move the fit")
+    frequency, density = flicker_spectrum(3e-28, 2.7e-25)
+    outside = np.array([0.1, 0.3, 3e5, 1e6])
+    white, coefficient = model_bench.fit_flicker(np.concatenate([outside[:2], frequency, outside[2:]]),
+                                                 np.concatenate([[1e-9, 1e-9], density, [1e-9, 1e-9]]))
+    assert white == pytest.approx(3e-28, rel=1e-6)
+    assert coefficient == pytest.approx(2.7e-25, rel=1e-6)
+
+
+def test_bench_flicker_fit_refuses_bad_spectra():
+    print("model bench: a falling 1/f part, a zero density and too few points fail")
+    frequency = np.logspace(0, 5, 101)
+    with pytest.raises(MeasurementError, match="K"):
+        model_bench.fit_flicker(frequency, np.sqrt(1e-12 - 1e-13 / frequency))
+    density = np.sqrt(1e-13 + 4e-10 / frequency)
+    density[10] = 0.0
+    with pytest.raises(MeasurementError, match="zero"):
+        model_bench.fit_flicker(frequency, density)
+    with pytest.raises(MeasurementError, match="too few"):
+        model_bench.fit_flicker(frequency[:4], np.sqrt(1e-13 + 4e-10 / frequency[:4]))
+    with pytest.raises(MeasurementError, match="two decades"):
+        model_bench.fit_flicker(frequency[40:75], np.sqrt(1e-13 + 4e-10 / frequency[40:75]))
+
+
+def test_bench_refuses_a_held_vf_that_drives_nothing():
+    print("model bench: the gate probe must carry Qfb's transconductance")
+    model_bench.check_gate_probe(31e-9 + 0.2e-9j, 30.9e-9)
+    for probe in (0.0, 15e-9, 62e-9):
+        with pytest.raises(MeasurementError, match="held vf"):
+            model_bench.check_gate_probe(probe, 30.9e-9)
