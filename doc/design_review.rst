@@ -63,8 +63,8 @@ Review of the plan
    * - R10
      - Equation 23 of Delbrück and Mead overstates the noise here.
      - minor
-     - The model will integrate each source through the transfer function.
-     - The model is not built yet. ``noise_1n`` reads 0.57 to 0.59 % from ``.noise``.
+     - The model integrates each source, shot and flicker noise alike, through its own transfer to vo.
+     - ``model`` bench: the integrated noise at 1 nA reads 0.56 / 0.58 / 0.54 % against 0.58 / 0.59 / 0.57 % from ``.noise``, where equation 23 gives 2.26 / 2.61 / 1.78 %.
    * - S1
      - Start-up is tested only at 1 nA, but at 100 nA the element has less voltage to charge vf.
      - held

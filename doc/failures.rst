@@ -107,3 +107,6 @@ Open state at ss with the extracted cores
 
 Release figure caught the start of the kick
    Cause: on the extracted cores the edge of adapt_n couples into vo through the wiring, so vo had already moved 1.3 mV at ff when adapt_n reached a tenth of its swing, and the move before the release read 1.31 mV on an output that was flat for 200 us. Fix: the release is taken where adapt_n reaches 1 % of its swing, and the move before it reads 0.09 to 0.16 mV.
+
+Model noise without flicker
+   Cause: the first model counted shot noise only, and read 15 % under ngspice's ``.noise`` at 1 nA and 35 to 49 % under it at 100 nA, where the amplifier's and Qfb's flicker noise rises above the white floor below a few kilohertz. Fitting Qfb's current noise with vf free also mixed in the element's noise as a 1/f² term, and missed by up to 80 %. Fix: the model bench fits white plus K/f noise to the amplifier and to Qfb with vo, vp and vf held, and the model carries each K/f through its own transfer. It now reads 2 to 7 % under ``.noise``. ngspice 45 gives all-zero per-source flicker vectors for the kit's OSDI devices and wrong per-device integrated totals, so the split by device takes each device's total spectrum less its white parts.
