@@ -7,7 +7,7 @@ CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv gmid sim bench flash crossings layout layout-png rules parasitics pytest signoff test clean
+.PHONY: all venv gmid sim bench flash crossings layout layout-png rules parasitics pytest signoff datasheet test clean
 
 all: test
 
@@ -59,6 +59,16 @@ rules: layout
 parasitics: layout
 	signoff extract signoff/core4.toml core4
 	$(PYTHON) layout/parasitics.py build/extracted/core4.spice
+
+# write the datasheet's tables and the README's results from the last sign-off run, which it does not repeat;
+# core4.py runs a second time so that the size line it prints can be kept
+datasheet: layout
+	mkdir -p build/datasheet
+	$(PYTHON) layout/core4.py > build/datasheet/layout.txt
+	$(PYTHON) layout/rules.py build/layout/core4.gds core4 > build/datasheet/rules.txt
+	signoff extract signoff/core4.toml core4
+	$(PYTHON) layout/parasitics.py build/extracted/core4.spice > build/datasheet/parasitics.txt
+	$(PYTHON) doc/datasheet.py
 
 pytest: venv
 	$(PYTHON) -m pytest -v tests

@@ -1,0 +1,252 @@
+beckon-lux datasheet
+====================
+
+beckon-lux is a four-channel adaptive logarithmic photoreceptor for IHP SG13G2 at 1.2 V, made for optical-encoder and light-curtain chips that must see a small contrast change at any ambient light. Each channel is Delbrück and Mead's continuous-time adaptive receptor ("Analog VLSI Phototransduction by continuous-time, adaptive, logarithmic photoreceptor circuits", section "Adaptive Receptor Circuit") followed by a unity-gain buffer that drives 2 pF. A change of light is seen at the transient gain, set by the capacitive divider, while a steady level is seen only at the much lower static gain, so the channel-to-channel offsets stay small beside a contrast step. The four channels share one bias network, which you feed with a bench current of 1 uA.
+
+The circuit is hand-written SPICE under ``ip/``, built from sg13_lv devices, cap_cmim capacitors, rppd resistors and the kit's dantenna junction. The four receptor cores are drawn, and every figure of the top on this page is simulated on their extracted netlist with the bias network and the buffers as schematics, unless its table names another source.
+
+Block diagram
+-------------
+
+::
+
+                vdd                                           vdd
+                 |                                             |
+      light -> [pd]--vp--+--[Qn | Qp, Qcas fold | Qsink]--vo--+--[buffer x1]--out (2 pF)
+                 |       |    vrail  vpr  vcas   vsink         |
+             photodiode  +--[Qfb + cascode]--vf--[C1 to vss]   |
+                                    |                          |
+                                    +--[C2]--------------------+
+                                    +--[element, Mdn = switch]-+   adapt_n
+      iref -> [bias network] -> vpr, vcas, vsink, vrail, nbias (shared by four channels)
+
+A photocurrent step moves the photodiode node ``vp``. The amplifier, a folded cascode whose input Qn sits on the rail ``vrail``, drives ``vo``, and the divider of C1 and C2 moves the gate ``vf`` of the feedback transistor Qfb until ``vp`` is clamped again. The transient gain is A_div times the static gain, with A_div = (C1 + C2 + Ce + Cf)/(C2 + Ce), where Ce is the element's own capacitance across C2 and Cf the rest of the capacitance on ``vf``. The adaptive element moves charge slowly between ``vo`` and ``vf``, so a steady photocurrent is seen only at the static gain. The amplifier carries 10 nA, drawn from the bench current through whole pMOS bias units, so the loop's damping at 1 nA follows from ratios of capacitance and current and not from the process.
+
+Changes from the original receptor
+----------------------------------
+
+The receptor of Delbrück and Mead was drawn in a 2 um process. Carrying it to 1.2 V and to this kit changed five parts of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - part
+     - here
+     - reason
+   * - amplifier
+     - Folded cascode. Qn (1.2/0.5 um) has its source on the shared rail ``vrail``, a cascoded nMOS source follower, and Qp and Qcas fold its current into ``vo`` against the sink Qsink. Qfb's drain is held by a cascode a few tenths of a volt above ``vp``.
+     - The original stacks Qcas on Qn, so the adapted ``vo`` must clear V_GS of Qn plus V_GS of Qfb with room for both to saturate. At ff 70 C an lv nMOS carries 1 nA at almost no gate-source voltage, and that stack does not fit under 1.2 V. The fold removes the stack. Qfb's drain cascode keeps supply ripple and gate tunnelling away from ``vf``.
+   * - photodiode
+     - The kit's dantenna junction, n+ to substrate, 11 by 11 um, about 100 fF at the adapted ``vp``.
+     - The junction of this process has a higher capacitance per area than the native diffusion of the original. The input time constant C_in VT/I_ph therefore limits the bandwidth at low light, and the amplifier current is set against it for a well-damped loop at 1 nA.
+   * - divider
+     - cap_cmim unit cells 5.8 um wide. C2 is two cells from ``vo`` to ``vf``, C1 eighteen cells from ``vf`` to vss, and ``vf`` is on the bottom plate of every cell.
+     - The original used poly and metal plates. The kit's MIM model puts a series resistor on the top plate, which leaves a node of femtoamperes unresolved, so ``vf`` takes the bottom plate. In the layout that plate lies over a Metal4 plane on vss, which shields ``vf`` from every lower wire.
+   * - adaptive element
+     - Two antiparallel 0.3/0.5 um pMOS (Mup, Mdn) with their wells on vdd. No native or zero-threshold device is used.
+     - The original element is a MOS transistor in an isolated well whose parasitic bipolar carries the current in one direction. In this process that bipolar branch is too weak, so the second pMOS carries the current when ``vf`` is above ``vo``. The wells on vdd lower the conductance about tenfold by body effect, most at ff where ``vo`` sits lowest, which narrows the spread of the adaptation time over the corners and keeps every well off ``vf``.
+   * - fast-adapt switch
+     - Mdn is also the switch. An inverter from ``adapt_n`` pulls its gate low to close it, and ties the gate to ``vo`` in normal operation.
+     - A slow element leaves the output far from its adapted level for seconds after power-up, so a switch sets the adapted state. With a separate switch on ``vf``, the leakage into ``vf`` reached several times the element's own current, so the switch was merged into the element. Mdn's junctions and gate still leak into ``vf`` (see Adaptation and leakage), and its gate swing at the release of ``adapt_n`` leaves a small step on every output.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 26 40
+
+   * - pin
+     - type
+     - direction
+     - range
+     - function
+   * - pd1 to pd4
+     - analog
+     - input
+     - photocurrent out of the pin, 1 to 100 nA specified
+     - Cathode of each channel's photodiode junction (``vp``). Light on the junction draws the photocurrent from this node into vss. The pin exists for test, and a current drawn from it adds to the photocurrent. Leave it unconnected in normal use.
+   * - out1 to out4
+     - analog
+     - output
+     - see Adapted levels
+     - Buffered receptor outputs, each into up to 2 pF.
+   * - iref
+     - analog
+     - input
+     - 1 uA
+     - Bench current of the bias network. Feed 1 uA into the pin from a current source at vdd. It runs down a string of rppd resistors into the reference diode.
+   * - vpr
+     - analog
+     - bias
+     - leave unconnected
+     - Gate of the amplifiers' pMOS loads and of the level shifts' current sources, a pMOS diode of eighty 1/4 um fingers decoupled to vdd and shared by the four channels. Each finger carries 12.5 nA. You can lower the amplifier current through it (see Light range).
+   * - adapt_n
+     - digital
+     - input
+     - vss or vdd
+     - Low: fast adaptation, with Mdn closed and each feedback gate tied to its amplifier output. High (vdd): normal operation.
+   * - vdd
+     - supply
+     - input
+     - 1.14 to 1.32 V
+     - Supply of the cores, the buffers and the bias network.
+   * - vss
+     - ground
+     - input
+     - 0 V
+     - Ground and substrate.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply vdd
+     - 1.14 to 1.32 V
+   * - temperature
+     - 0 to 70 C
+   * - bench current into iref
+     - 1 uA
+   * - load on each output
+     - up to 2 pF
+   * - photocurrent of each channel
+     - 1 to 100 nA specified (see Light range)
+
+The sign-off corners are tt_1p20V_27C, ss_1p14V_0C with wcs passives and ff_1p32V_70C with bcs passives. Every bench starts from the state that the part is used in, with the supply and the bench current up, ``adapt_n`` high and the element settled. The adapted levels below come from the ``dc_sweep`` bench, which sweeps every photocurrent from 1 nA to 100 nA. The row ``follow_100n`` holds every output to its amplifier output over the sweep.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated levels begins
+   :end-before: .. generated levels ends
+
+Power-up
+--------
+
+Bring up vdd and the bench current with ``adapt_n`` low, and hold ``adapt_n`` low for at least 400 us after both are up. Then take ``adapt_n`` to vdd. While it is low, Mdn conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. At ss 0 C and 100 nA the amplifier slews its output to the adapted level for a large part of that time, and a shorter pulse releases the switch on a moving output. The start-up benches ramp the supply and the bench current in 10 us and release ``adapt_n`` 490 us after the ramp with an edge of 1 us.
+
+At the release, the charge from Mdn's gate swing moves every output for a moment and leaves a step that relaxes with the element's adaptation time. Count the channel ready from the release. The start-up figure counts from the end of the ramp until every ``vp`` holds within 10 mV of its final value and every output follows its amplifier output within 10 mV. The move before the release is read over the 50 us before ``adapt_n`` starts to rise, and the step over the 50 us after.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated power-up begins
+   :end-before: .. generated power-up ends
+
+Electrical characteristics
+--------------------------
+
+The figures below are read by ``make datasheet`` from the values of the sign-off run ``signoff run signoff/beckon_lux.toml`` of this revision. Limits are the specification's. The source column says whether a figure comes from the extracted cores, from schematics (the element, leakage and bias-unit benches read devices inside the cores and run on schematic copies of them, and the buffer loop has no core), or from the model. The sign-off report itself labels every row of this configuration "schematic", because the top is not drawn. A stretch row gates nothing, and a row open in ``signoff/pending`` is printed with its best figure.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated specification-rows begins
+   :end-before: .. generated specification-rows ends
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated project-rows begins
+   :end-before: .. generated project-rows ends
+
+The bias units miss their own 10 % row, because the buffers' output sinks and Qsink sit at the output level, away from the drains of the diodes that they copy. Three attempts to mend it are recorded in Design failures, "Bias units against the output level", and the row stays open.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated checks begins
+   :end-before: .. generated checks ends
+
+Supply ripple and crosstalk
+---------------------------
+
+The ``ripple`` bench drives the supply with an AC magnitude of 1 and reads every output at 1 kHz and 10 kHz, with the switch open and the channels adapted at 1 nA. A ripple of 10 mV on vdd reaches an output as 10 mV times the printed V/V. The ``crosstalk`` bench steps channel 1 alone from 1 nA to 10 nA and back, and reports the largest move of outputs 2 to 4 against a second run of the same deck without the step. The drawn cores alone carry the same row in their own sign-off. The rail figures show how well the shared input rail is held.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated ripple begins
+   :end-before: .. generated ripple ends
+
+Adaptation and leakage
+----------------------
+
+The ``element`` bench reads the element's conductance at the adapted level of a core at 1 nA and the capacitance C2 + Ce across it, on a schematic copy of a core. The sign-off runs it only where its rows bind: at ss, where the element conducts least, at ff, where it conducts most, and at ff 70 C on the lowest supply.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated element begins
+   :end-before: .. generated element ends
+
+With the switch open, ``vf`` is held only by the element, so any leakage into ``vf`` offsets it from ``vo``. The ``leakage`` bench reads each current into ``vf`` of channel 1 at the open operating point at 1 nA, with the element's zero-bias current g0 VT from its admittance at 1 kHz. The element's well junctions dominate at ff 70 C. The offset there is common to every channel, so it moves the output level and not the spread.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated leakage begins
+   :end-before: .. generated leakage ends
+
+Noise
+-----
+
+The ``noise_1n`` bench runs ngspice ``.noise`` on the whole channel with the photocurrent's shot noise 2qI, integrates the output noise from 1 Hz to ten times the receptor's bandwidth and refers it to rms contrast at the input. Delbrück and Mead's estimate ("The Detection Limit (Noise)") does not depend on the intensity. The model integrates each source through its own transfer to ``vo`` and is compared with ``.noise`` at 1 nA and 100 nA. A cell reads "not measured" where the run behind it has not been made.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated noise begins
+   :end-before: .. generated noise ends
+
+Model
+-----
+
+The model follows the small-signal analysis of Delbrück and Mead ("Small-Signal Analysis", "Adaptive Element") with parameters measured from block simulations at the same corner. The specification requires its bandwidth at 1 nA to agree with the transistors within 20 % at every corner (row ``model_bandwidth``).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated model begins
+   :end-before: .. generated model ends
+
+Light range
+-----------
+
+The rows are specified from 1 nA to 100 nA. Outside that window the records of the long runs give the photocurrent where the transient gain and overshoot rows still hold, the dark current below which the output stops following the logarithm, and what ``vpr`` does at low light.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated light begins
+   :end-before: .. generated light ends
+
+At low light the loop's quality factor rises as the photocurrent falls, because the amplifier current stays fixed while the input node slows. You can lower the amplifier current to damp the loop by feeding a current into ``vpr`` from a source at vdd. That current takes part of the 1 uA that the load diode carries, so every load unit and the amplifier current of every channel fall in proportion: the amplifier carries (1 uA - I_vpr)/100. The level shifts of the front ends are fed from ``vpr`` as well and fall with it. The rows from 1 nA up are signed off at the full current only, so lower it only where the light stays below that range.
+
+The drawn cores
+---------------
+
+.. image:: core4_layout.png
+   :alt: the four receptor cores between two dummy slices, inside the substrate ring
+
+The four cores are drawn side by side by ``layout/core4.py`` with a dummy slice at each end and a ring of substrate ties on vss round the block. Each core holds its photodiode window at the top, the divider of 5.8 um MIM cells over the devices, and the amplifier, element and Qfb under metal. You build the layout with ``make layout``, and the drawn cores are checked alone by ``signoff run signoff/core4.toml``. The Layout of the four cores page gives the arrangement in full.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated size begins
+   :end-before: .. generated size ends
+
+``make rules`` measures two of the kit's rules on the drawn GDS. The kit's DRC in the sign-off remains the check, and the measured spaces stand in where its deck does not flag two wide lines side by side.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated margins begins
+   :end-before: .. generated margins ends
+
+``make parasitics`` extracts the cores and sums the wiring capacitors on each core's ``vf`` and ``vo``. These come on top of C1, C2, the element and the gates, and do not depend on the corner. Most of the capacitance on ``vf`` is its Metal5 plate over the Metal4 plane, which raises the divider ratio by a few per cent.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated parasitics begins
+   :end-before: .. generated parasitics ends
+
+Curves
+------
+
+The curves are drawn by ``make curves`` from the records in ``doc/records/``, each of which says in its first line which bench, corner and netlist it comes from.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. generated curves begins
+   :end-before: .. generated curves ends
+
+Remaking this page
+------------------
+
+Run the sign-off once, then write the tables:
+
+::
+
+    make signoff
+    make datasheet
+
+``make datasheet`` does not repeat the sign-off. It reads ``build/signoff/beckon_lux/spec/values.csv``, ``build/signoff/core4/spec/values.csv``, the figures that each run printed into its folder and the two reports, redraws the layout to print its size, runs ``make rules`` and ``make parasitics`` into ``build/datasheet/``, and reads ``doc/records/`` and ``doc/img/`` where they exist. It rewrites ``doc/datasheet_tables.rst`` and the results tables of the README, and stops with an error if a file is missing or a row that it needs has no value.
