@@ -310,11 +310,11 @@ def parse_figures(text, where):
 def run_figures(spec, bench, corner):
     folder = Path(spec) / bench / corner
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "command.log", "post.log"):
         if (folder / log).exists():
             figures.update(figures_in((folder / log).read_text(errors="replace")))
     if not figures:
-        raise DatasheetError(f"{folder} holds no run.log or post.log that prints a figure")
+        raise DatasheetError(f"{folder} holds no run.log, command.log or post.log that prints a figure")
     return figures
 
 
