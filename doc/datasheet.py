@@ -618,20 +618,19 @@ def model_chunk(lines, corners, spec):
     model = model_figures(spec, corners)
     by_name = {line.row.name: line for line in lines}
 
-    def transistors(name):
-        line = by_name[name]
-        return [figure_text(line.cells.get(corner)) for corner in corners]
+    def judged(name):
+        return corner_cells(by_name[name], corners, "not measured")
 
     def printed(name):
         return [model_cell(model[corner], name, f"{spec}/{MODEL_BENCH}/{corner}") for corner in corners]
 
     bench = model_kind(spec)
-    rows = [["bandwidth at 1 nA, kHz (``bandwidth_1n``)", by_name["bandwidth_1n"].source] + transistors("bandwidth_1n"),
+    rows = [["bandwidth at 1 nA, kHz (``bandwidth_1n``)", by_name["bandwidth_1n"].source] + judged("bandwidth_1n"),
             ["bandwidth at 1 nA, kHz, the model bench's own AC run", bench] + printed("transistor_bw_khz"),
             ["bandwidth at 1 nA, kHz", "model"] + printed("model_bw_khz"),
-            ["bandwidth error, % (``model_bandwidth``, at most 20)", "model"] + printed("bw_error_pct"),
+            [f"bandwidth error, % (``model_bandwidth``, {by_name['model_bandwidth'].limit})", "model"] + judged("model_bandwidth"),
             ["adapted-output spread at 1 nA, sigma, mV (``offset_spread``)", by_name["offset_spread"].source]
-            + transistors("offset_spread"),
+            + judged("offset_spread"),
             ["adapted-output spread at 1 nA, sigma, mV", "model"] + printed("model_spread_mv")]
     return list_table(["figure", "source"] + list(corners), rows, f"Model beside the transistors, {RUN}")
 
@@ -648,8 +647,10 @@ def noise_chunk(lines, corners, spec, records):
             + [figure_text(by_name["input_noise_1n"].cells.get(corner)) for corner in corners],
             ["1 nA, ``.noise`` in the model bench", bench, RUN] + printed("spice_noise_1n_pct"),
             ["1 nA", "model", RUN] + printed("model_noise_1n_pct"),
+            ["1 nA, Delbrück and Mead's estimate", "model", RUN] + printed("delbruck_noise_1n_pct"),
             ["100 nA, ``.noise`` in the model bench", bench, RUN] + printed("spice_noise_100n_pct"),
-            ["100 nA", "model", RUN] + printed("model_noise_100n_pct")]
+            ["100 nA", "model", RUN] + printed("model_noise_100n_pct"),
+            ["100 nA, Delbrück and Mead's estimate", "model", RUN] + printed("delbruck_noise_100n_pct")]
 
     # Add the noise record where it exists
     table = read_record(records, "noise", ["corner", "level_na", "noise_pct", "netlist", "miss"])
@@ -665,8 +666,17 @@ def noise_chunk(lines, corners, spec, records):
             rows.append([f"{level:g} nA, ``.noise``, noise record", " and ".join(kinds) or "no run", "make record-noise"] + cells)
     else:
         rows.append(["noise record", "", "make record-noise"] + ["not measured yet"] * len(corners))
-    return list_table(["photocurrent", "source", "run"] + list(corners), rows,
-                      "Input-referred contrast noise, % rms, 1 Hz to ten times the bandwidth")
+    totals = list_table(["photocurrent", "source", "run"] + list(corners), rows,
+                        "Input-referred contrast noise, % rms, 1 Hz to ten times the bandwidth")
+
+    # Split the model's noise by its sources
+    rows = []
+    for level in ("1n", "100n"):
+        for name, text in [("photocurrent", "photocurrent shot noise"), ("qfb", "Qfb shot noise"),
+                           ("amplifier", "amplifier, Qn, Qp and Qsink")]:
+            rows.append([f"{level[:-1]} nA, {text}"] + printed(f"noise_{name}_{level}_pct"))
+    shares = list_table(["source"] + list(corners), rows, f"Share of the model's noise power, %, {RUN}")
+    return totals + [""] + shares
 
 
 # Records of the long runs

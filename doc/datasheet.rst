@@ -180,7 +180,7 @@ With the switch open, ``vf`` is held only by the element, so any leakage into ``
 Noise
 -----
 
-The ``noise_1n`` bench runs ngspice ``.noise`` on the whole channel with the photocurrent's shot noise 2qI, integrates the output noise from 1 Hz to ten times the receptor's bandwidth and refers it to rms contrast at the input. Delbrück and Mead's estimate ("The Detection Limit (Noise)") does not depend on the intensity. The model integrates each source through its own transfer to ``vo`` and is compared with ``.noise`` at 1 nA and 100 nA. A cell reads "not measured" where the run behind it has not been made.
+The ``noise_1n`` bench runs ngspice ``.noise`` on the whole channel with the photocurrent's shot noise 2qI, integrates the output noise from 1 Hz to ten times the receptor's bandwidth and refers it to rms contrast at the input. Delbrück and Mead's estimate ("The Detection Limit (Noise)") does not depend on the intensity. The model integrates each source through its own transfer to ``vo`` and is compared with ``.noise`` at 1 nA and 100 nA. The second table splits the model's noise power by its sources, so you can read which one dominates at each photocurrent. A cell reads "not measured" where the run behind it has not been made.
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated noise begins

@@ -350,3 +350,25 @@ def test_records_and_curves_are_read(tmp_path):
     assert "Its record ``extra_curve.csv`` is not in doc/records" in tables
     assert ".. figure:: img/extra_curve.png" in tables
     assert "* step_1n.png" not in tables and "* step_100n.png" in tables
+
+
+def test_model_figures_stand_beside_the_transistors(tmp_path):
+    lines = value_lines((0, 1, 2)) + [f"model_bandwidth,{corner},{error},%,schematic\n"
+                                      for corner, error in zip(CORNERS, (1.0783, 1.15742, 0.833072))]
+    root = write_project(tmp_path, values=lines)
+    for corner in CORNERS:
+        folder = root / "build/top/spec/model" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* core4, extracted by Magic\n")
+        (folder / "command.log").write_text("model_bw_khz = 26.4935\ntransistor_bw_khz = 26.7825\nmodel_noise_1n_pct = 0.49147\n"
+                                            "noise_amplifier_100n_pct = 94.0353\n")
+    assert datasheet.main(arguments(root)) == 0
+    tables = (root / "tables.rst").read_text()
+
+    print("datasheet test: model bandwidth and noise from the model bench's log")
+    assert "   * - bandwidth at 1 nA, kHz\n     - model\n     - 26.5\n     - 26.5\n     - 26.5" in tables
+    assert "(``model_bandwidth``, at most 20 %)\n     - model\n     - 1.08\n     - 1.16\n     - 0.83" in tables
+    assert "   * - 1 nA\n     - model\n     - sign-off run of this revision\n     - 0.49" in tables
+    assert "100 nA, amplifier, Qn, Qp and Qsink\n     - 94.0" in tables
+    assert "Delbrück and Mead's estimate\n     - model\n     - sign-off run of this revision\n     - not measured" in tables
+    assert "not measured in this run" not in (root / "README.md").read_text()

@@ -44,7 +44,7 @@ These tables are written by `make datasheet` from `build/signoff/beckon_lux/spec
 | supply current per channel (`supply_current`) | at most 20 uA, tt only | 5.68 |  |  | extracted cores | met |
 | overshoot at 1 nA (`receptor_stability_1n`) | at most 25 % | 0.73 | 0.27 | 0.66 | extracted cores | met |
 | start-up at 1 nA (`startup`) | at most 5000 us | 52.2 | 490.6 | 490.6 | extracted cores | met |
-| model bandwidth error at 1 nA (`model_bandwidth`) | at most 20 % | not measured | not measured | not measured | model | not measured, open in signoff/pending |
+| model bandwidth error at 1 nA (`model_bandwidth`) | at most 20 % | 1.08 | 1.16 | 0.83 | model | met |
 | transient gain spread at 1 nA, 16 samples (`gain_spread`) | sigma at most 2 %, tt only | 0.57 |  |  | extracted cores | met (stretch) |
 | input noise at 1 nA (`input_noise_1n`) | at most 1 % | 0.58 | 0.59 | 0.57 | extracted cores | met (stretch) |
 
