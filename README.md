@@ -1,6 +1,6 @@
 # beckon-lux
 
-beckon-lux is a four-channel adaptive logarithmic photoreceptor for IHP SG13G2 at 1.2 V, for optical-encoder and light-curtain chips. Each channel is Delbrück and Mead's continuous-time adaptive receptor ("Analog VLSI Phototransduction by continuous-time, adaptive, logarithmic photoreceptor circuits", section "Adaptive Receptor Circuit"), followed by a unity-gain buffer that drives 2 pF. A photocurrent step is seen at a transient gain of 690 to 780 mV per decade, while a steady photocurrent is seen at 80 to 95 mV per decade, so pixel mismatch stays small beside a contrast change. The four channels share one bias network, which you feed with a bench current of 1 uA.
+beckon-lux is a four-channel adaptive logarithmic photoreceptor for IHP SG13G2 at 1.2 V, for optical-encoder and light-curtain chips. Each channel is Delbrück and Mead's continuous-time adaptive receptor ("Analog VLSI Phototransduction by continuous-time, adaptive, logarithmic photoreceptor circuits", section "Adaptive Receptor Circuit"), followed by a unity-gain buffer that drives 2 pF. A photocurrent step is seen at about ten times the gain per decade with which a steady photocurrent is seen, so pixel mismatch stays small beside a contrast change. The four channels share one bias network, which you feed with a bench current of 1 uA.
 
 ```
              vdd                                          vdd
@@ -77,28 +77,21 @@ The bounding box of the four cores (`core4_area`) is 6915.7 um2, against at most
 
 The drawn cores alone are signed off by `signoff run signoff/core4.toml`, which also requires zero DRC errors and an LVS match. The datasheet in doc/ repeats these tables beside the pins, the power-up sequence, the adapted levels, the rule margins, the extracted capacitance and whichever curves have been drawn. The layout, its rule margins, its extracted capacitance and how the rows moved from the schematic cores are on the Layout of the four cores page in doc/.
 
-The loop's damping is set by ratio. The bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. The open-state offset of each feedback gate against its amplifier output, the leakage that sets it, the saturation margins and the start-up and flash figures are on the Operating point page in doc/. The bias units miss their own 10 % row, because the buffers' output sinks and Qsink sit at the output level, away from the drains of the diodes that they copy. Three attempts to mend it are recorded in Design failures (doc/), and the row stays open in `signoff/pending`. The amplifier current is 3.9 % high at ff.
+The loop's damping is set by ratio. The bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. The open-state offset of each feedback gate against its amplifier output, the leakage that sets it, the saturation margins and the start-up and flash figures are on the Operating point page in doc/. The bias units miss their own 10 % row, because the buffers' output sinks and Qsink sit at the output level, away from the drains of the diodes that they copy. Three attempts to mend it are recorded in Design failures (doc/), and the row stays open in `signoff/pending`.
 
-Each block's shortest bench was also run at the crossings of the specification's ranges (fast and hot at 1.14 V, slow transistors with bcs passives, fast transistors with wcs passives at both supplies). Every row holds there except the bias units, which reach 18.6 % with wcs resistors, and the lowest bandwidth is 23.1 kHz with wcs passives at 1.14 V (Crossings of the ranges, in doc/).
+Each block's shortest bench was also run at the crossings of the specification's ranges (fast and hot at 1.14 V, slow transistors with bcs passives, fast transistors with wcs passives at both supplies). Every row holds there except the bias-unit row, which misses at the crossings as at the sign-off corners (Crossings of the ranges, in doc/).
 
 ## Bias network
 
-The bench current runs down a string of rppd into the reference diode, and every bias line is taken from that string or mirrored from the reference, so no line is set by a device whose drain follows vdd. The load gate `vpr` is a pMOS diode of eighty 1u/4u fingers fed by a cascoded copy of the reference, so each load unit carries 12.5 nA. The sink gate `vsink` copies one load unit and its cascode into five sink units. The cascode gate `vcas` is a tap of the string, which places the fold node from ground. The input rail `vrail` is an nMOS source follower at 5 uA whose gate is another tap, with its drain cascoded and its sink mirrored from the reference. The figures are from the sign-off run.
+The bench current runs down a string of rppd into the reference diode, and every bias line is taken from that string or mirrored from the reference, so no line is set by a device whose drain follows vdd. The load gate `vpr` is a pMOS diode of eighty 1u/4u fingers fed by a cascoded copy of the reference, so each load unit carries 12.5 nA. The sink gate `vsink` copies one load unit and its cascode into five sink units. The cascode gate `vcas` is a tap of the string, which places the fold node from ground. The input rail `vrail` is an nMOS source follower at 5 uA whose gate is another tap, with its drain cascoded and its sink mirrored from the reference. The datasheet gives the rail's level, source impedance and supply rejection at every corner.
 
-| quantity | tt_1p20V_27C | ss_1p14V_0C | ff_1p32V_70C |
-|---|---|---|---|
-| rail level, mV | 233.4 | 244.3 | 225.8 |
-| rail source impedance, 1 to 100 kHz, kohm | 6.1 | 5.8 | 6.5 |
-| rail move per volt of supply, 1 to 10 kHz | 0.0026 | 0.0027 | 0.0024 |
-| amplifier input current Qn against 10 nA, % | -0.6 | -5.3 | +3.9 |
-
-Three benches of the project's own cover the network. `bias_units` prints every unit current at the adapted operating point at 1 nA against its intended value, and the rail figures above. `ripple` drives the supply source `vsup` with an AC magnitude of 1, which stands in for a small sine (10 mV reads as 10 mV times the printed V/V), and reads every output at 1 kHz and 10 kHz. `crosstalk` steps channel 1 alone from 1 nA to 10 nA and back, and compares the other outputs with a second run of the same deck without the step.
+Three benches of the project's own cover the network. `bias_units` prints every unit current at the adapted operating point at 1 nA against its intended value, and the rail's figures. `ripple` drives the supply source `vsup` with an AC magnitude of 1, which stands in for a small sine (10 mV reads as 10 mV times the printed V/V), and reads every output at 1 kHz and 10 kHz. `crosstalk` steps channel 1 alone from 1 nA to 10 nA and back, and compares the other outputs with a second run of the same deck without the step.
 
 ## Power-up and adaptation
 
-Hold `adapt_n` low for at least 400 us after the supply and the bench current are up, then take it to vdd. While it is low, Mdn, one of the element's two devices, conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. At ss 0 C and 100 nA the amplifier needs about 200 us after the ramp to slew its output to the adapted level, so a shorter pulse releases the switch on a moving output. The start-up benches release `adapt_n` 490 us after a 10 us ramp.
+Hold `adapt_n` low for at least 400 us after the supply and the bench current are up, then take it to vdd. While it is low, Mdn, one of the element's two devices, conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. The amplifier slews the divider with nanoamperes, so at ss 0 C and 100 nA a much shorter pulse releases the switch on a moving output. The start-up benches release `adapt_n` 490 us after a 10 us ramp.
 
-At the release, the charge from Mdn's gate swing moves every output by 20 to 30 mV for a moment and leaves a step of 3.7 to 11.9 mV, under 4 % contrast, which relaxes with the element's adaptation time (41 ms at tt, 0.5 s at ss 0 C and 2.3 ms at ff 70 C). Count the channel ready from the release. After a tenfold flash of 1 ms, every output comes back within 10 mV of its level before the flash in 86 ms at tt, 1.10 s at ss 0 C and 3.9 ms at ff 70 C, and ends within 0.4 mV of that level (`make flash`, extracted cores).
+At the release, the charge from Mdn's gate swing moves every output for a moment and leaves a step of a few millivolts, which relaxes with the element's adaptation time. Count the channel ready from the release. The datasheet gives the step at every corner, and the Operating point page in doc/ the recovery after a flash (`make flash`).
 
 ## Using it
 
