@@ -7,7 +7,7 @@ CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv gmid sim bench flash crossings layout layout-png rules parasitics pytest signoff test clean
+.PHONY: all venv gmid sim bench flash crossings records record-intensity record-static record-noise record-vpr record-ac record-spread curves layout layout-png rules parasitics pytest signoff test clean
 
 all: test
 
@@ -40,6 +40,32 @@ flash: venv
 # run each block's shortest bench at the crossings of the ranges, outside sign-off
 crossings: venv
 	$(PYTHON) crossings/run.py
+
+# run the long records of the extracted cores into doc/records, outside sign-off
+record-intensity: layout
+	$(PYTHON) records/run.py intensity
+
+record-static: layout
+	$(PYTHON) records/run.py static
+
+record-noise: layout
+	$(PYTHON) records/run.py noise
+
+record-vpr: layout
+	$(PYTHON) records/run.py vpr
+
+record-ac: layout
+	$(PYTHON) records/run.py ac
+
+record-spread: layout
+	$(PYTHON) records/run.py spread
+
+records: layout
+	$(PYTHON) records/run.py intensity static noise vpr ac spread
+
+# draw the curves in doc/img from the records alone
+curves: venv
+	$(PYTHON) records/curves.py
 
 # draw the four receptor cores: device cells from the kit's PCells, then placement and wiring
 layout: venv

@@ -42,7 +42,7 @@ def thermal_voltage(temperature):
     return BOLTZMANN * (temperature + CELSIUS_ZERO) / CHARGE
 
 
-def step_response(plots, temperature):
+def step_response(plots, temperature, scale=1.0):
     plot = pick_plot(plots, ["time"] + channel_names("out", "light"))
     time = check_time(plot.real("time"))
     gains = {k: [] for k in CHANNELS}
@@ -60,16 +60,16 @@ def step_response(plots, temperature):
             start = edge.start
 
             # Keep neighbouring edges out of the reading windows
-            if number > 0 and edges[number - 1].end > start - 10e-6:
-                raise MeasurementError(f"light{k} moves less than 10 us before the edge at {start * 1e6:.3f} us")
-            if number + 1 < len(edges) and edges[number + 1].start < start + 40e-6:
-                raise MeasurementError(f"light{k} moves again less than 40 us after the edge at {start * 1e6:.3f} us")
+            if number > 0 and edges[number - 1].end > start - 10e-6 * scale:
+                raise MeasurementError(f"light{k} moves less than {10 * scale:g} us before the edge at {start * 1e6:.3f} us")
+            if number + 1 < len(edges) and edges[number + 1].start < start + 40e-6 * scale:
+                raise MeasurementError(f"light{k} moves again less than {40 * scale:g} us after the edge at {start * 1e6:.3f} us")
 
             # Read levels before and after the edge
-            before = window_mean(time, out, start - 10e-6, start, label)
-            settled = window_mean(time, out, start + 30e-6, start + 40e-6, label)
-            current_before = window_mean(time, light, start - 10e-6, start, f"light{k}")
-            current_after = window_mean(time, light, start + 30e-6, start + 40e-6, f"light{k}")
+            before = window_mean(time, out, start - 10e-6 * scale, start, label)
+            settled = window_mean(time, out, start + 30e-6 * scale, start + 40e-6 * scale, label)
+            current_before = window_mean(time, light, start - 10e-6 * scale, start, f"light{k}")
+            current_after = window_mean(time, light, start + 30e-6 * scale, start + 40e-6 * scale, f"light{k}")
             if not (current_before > 0 and current_after > 0 and current_after != current_before):
                 raise MeasurementError(f"light{k} does not step between positive levels at {start * 1e6:.3f} us")
             change = settled - before
@@ -79,7 +79,7 @@ def step_response(plots, temperature):
 
             # Measure the peak beyond the settled level
             direction = np.sign(change)
-            window = (time >= start) & (time <= start + 40e-6)
+            window = (time >= start) & (time <= start + 40e-6 * scale)
             peak = np.max(direction * (out[window] - settled))
             overshoots.append(100 * max(0.0, peak) / abs(change))
 
