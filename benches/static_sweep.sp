@@ -20,8 +20,10 @@ Vadapt adapt_in 0 {vdd}
 * solve each point afresh, twenty a decade
 * A DC sweep carries each solution to the next point, and at ss 0 C it jumped to states with
 * vf 60 mV below vo or vo at ground, which an operating point solved from scratch does not reach.
-* The marker before each point lets the post step drop points that took the transient fallback.
+* The marker before each point lets the post step drop points that took the transient fallback,
+* which is cut to 10 ns because at ss 0 C a fallback of the default 10 us ran for many minutes.
 .control
+optran 1 1 1 1n 10n 0
 let exponent = 3
 while exponent > -5.0001
   let level = 10^exponent
