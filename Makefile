@@ -7,7 +7,7 @@ CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv gmid sim bench flash crossings records record-intensity record-static record-noise record-vpr record-ac record-spread curves layout layout-png rules parasitics pytest signoff datasheet test clean
+.PHONY: all venv gmid sim bench flash crossings records record-intensity record-static record-noise record-vpr record-ac record-spread record-model curves layout layout-png rules parasitics pytest signoff datasheet test clean
 
 all: test
 
@@ -60,8 +60,12 @@ record-ac: layout
 record-spread: layout
 	$(PYTHON) records/run.py spread
 
+# the model's records read the dark current of the static record
+record-model: layout
+	$(PYTHON) records/run.py model
+
 records: layout
-	$(PYTHON) records/run.py intensity static noise vpr ac spread
+	$(PYTHON) records/run.py intensity static noise vpr ac spread model
 
 # draw the curves in doc/img from the records alone
 curves: venv

@@ -1,7 +1,7 @@
 # Receptor model
 
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 
@@ -110,6 +110,33 @@ def quality_factor(p):
     loop = amplifier_gain(p) / closed_loop_gain(p)
     first = tau_p + tau_out + amplifier_gain(p) * p.miller_capacitance / p.source_conductance
     return math.sqrt((1 + loop) * tau_p * tau_out) / first
+
+
+def damping(p):
+    return 1 / (2 * quality_factor(p))
+
+
+def step_overshoot_pct(p):
+    # Overshoot of the second-order step with no zero, the adaptation far below the band
+    zeta = damping(p)
+    if zeta >= 1:
+        return 0.0
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+
+
+def at_photocurrent(p, photocurrent):
+    # Scale Qfb's source conductance with the photocurrent, as in weak inversion; the amplifier's bias stays
+    if not (math.isfinite(photocurrent) and photocurrent > 0):
+        raise MeasurementError(f"photocurrent {photocurrent!r} is not a positive number")
+    scale = photocurrent / p.photocurrent
+    return replace(p, photocurrent=photocurrent, source_conductance=p.source_conductance * scale)
+
+
+def contrast_gain(p, dark_current):
+    # A step in the photocurrent alone moves Qfb's current by the fraction I / (I + I_dark)
+    if not (math.isfinite(dark_current) and dark_current >= 0):
+        raise MeasurementError(f"dark current {dark_current!r} is not a number at or above zero")
+    return transient_gain(p) * p.photocurrent / (p.photocurrent + dark_current)
 
 
 def feedback(p, s, adapting=True):
@@ -244,3 +271,19 @@ def offset_terms(qn_sigma, qfb_sigma, feedback_slope, buffer_sigma, element_offs
 def offset_spread(*arguments, **options):
     terms = offset_terms(*arguments, **options)
     return math.sqrt(sum(term ** 2 for term in terms.values()))
+
+
+def mismatch_record(terms, chips, channels=4, seed=1):
+    # Draw every term of every channel on its own, then judge channel 1 against the mean of its chip as spread_1n does
+    if chips < 2 or channels < 2:
+        raise MeasurementError("the mismatch record needs at least two chips of two channels")
+    if not terms or not all(math.isfinite(term) and term >= 0 for term in terms.values()):
+        raise MeasurementError(f"the offset terms {terms!r} are not all numbers at or above zero")
+    rng = np.random.default_rng(seed)
+    offsets = sum(term * rng.standard_normal((chips, channels)) for term in terms.values())
+    deviations = offsets - offsets.mean(axis=1, keepdims=True)
+    scale = math.sqrt(channels / (channels - 1))
+    return {
+        "channel": deviations[:, 0] * scale,
+        "worst": np.abs(deviations).max(axis=1) * scale,
+    }

@@ -1,5 +1,7 @@
 # Model bench
 
+import dataclasses
+import json
 import math
 import os
 import re
@@ -26,6 +28,7 @@ OUTPUT_BAND = (300.0, 10e3)
 PROBE_HZ = 1e3
 UNIT_CELL = "w=5.8u l=5.8u"
 OPTIONS = ".option gmin=1e-14 reltol=1e-4 itl1=400"
+PARAMETERS = "model_parameters.json"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 TOP = """\
@@ -548,6 +551,7 @@ def main():
             log(f"measuring the parameters at {level} nA")
             results[level] = measure_level(setup, level)
         figures = report(setup, results)
+        write_parameters(setup["folder"], results)
     except MeasurementError as error:
         print(f"model: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
@@ -558,6 +562,17 @@ def main():
             return 1
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def write_parameters(folder, results):
+    # Keep the fitted parameters beside the run, for the records that draw the model's curves
+    table = {f"{level}n": dataclasses.asdict(receptor) for level, (receptor, _) in results.items()}
+    path = os.path.join(folder, PARAMETERS)
+    try:
+        with open(path, "w") as stream:
+            json.dump(table, stream, indent=1)
+    except OSError as error:
+        raise MeasurementError(f"cannot write {path}: {error.strerror}") from None
 
 
 def report(setup, results):

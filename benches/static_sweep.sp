@@ -1,4 +1,4 @@
-static_sweep: adapted output from 1 uA to 10 fA, a fresh operating point at each photocurrent
+static_sweep: adapted output from 1 uA to 3.2 pA, a fresh operating point at each photocurrent
 .include ../ip/core4.sp
 .include ../ip/beckon_lux.sp
 .include models/photodiode.sp
@@ -15,9 +15,13 @@ Iref vdd irefin 1u
 Vadapt adapt_in 0 {vdd}
 
 * allow Newton 400 iterations, which the open state needs at ss 0 C
-.option gmin=1e-14 reltol=1e-4 itl1=400
+* gmin is 1e-13 and not 1e-14 as in the other benches: at ss 0 C near 5 pA no operating point
+* was found with 1e-14, with a transient fallback of 10 ns, 100 ns or 1 us alike; at tt the
+* static slope and the dark current move by 0.2 % or less between the two
+.option gmin=1e-13 reltol=1e-4 itl1=400
 
-* solve each point afresh, twenty a decade
+* solve each point afresh, twenty a decade, down to 3.2 pA: the static slope halves above 3.2 pA
+* at every corner, and at ss 0 C the points near 1 pA ran for many minutes each
 * A DC sweep carries each solution to the next point, and at ss 0 C it jumped to states with
 * vf 60 mV below vo or vo at ground, which an operating point solved from scratch does not reach.
 * The marker before each point lets the post step drop points that took the transient fallback,
@@ -25,7 +29,7 @@ Vadapt adapt_in 0 {vdd}
 .control
 optran 1 1 1 1n 10n 0
 let exponent = 3
-while exponent > -5.0001
+while exponent > -2.5001
   let level = 10^exponent
   alter vlight dc = $&level
   echo "static point $&level"

@@ -743,6 +743,28 @@ def vpr_rows(corners, entries):
             "overshoot, %", "transient gain, mV/dec", "source"], rows
 
 
+def model_range_rows(corners, entries):
+    rows = []
+    for corner in corners:
+        entry = by_corner(entries, corner)
+        rows.append([corner, record_cell(entry, "lowest_na"), record_cell(entry, "highest_na"),
+                     f"model, parameters from the {entry['netlist']}" if entry else ""])
+    return ["corner", "lowest, nA", "highest, nA", "source"], rows
+
+
+def model_spread_rows(corners, entries):
+    rows = []
+    for corner in corners:
+        entry = by_corner(entries, corner)
+        rows.append([corner, record_cell(entry, "model_sigma_mv"), record_cell(entry, "record_sigma_mv"),
+                     record_cell(entry, "channel_q999_mv"), record_cell(entry, "worst_of_four_q999_mv"),
+                     record_cell(entry, "set_sigma_q999_mv"),
+                     f"{entry['sets_above_limit']} of {entry['sets']}" if entry else "not run"])
+    return ["corner", "model sigma, mV", "sigma of the record, mV", "99.9 % of channels within, mV",
+            "99.9 % of chips, worst of four within, mV", "99.9 % of 30-chip sigmas below, mV",
+            "30-chip sigmas above 15 mV"], rows
+
+
 LIGHT = [
     ("intensity_range", ["corner", "lowest_na", "highest_na", "lowest_run_na", "highest_run_na", "netlist", "miss"],
      range_rows, "Photocurrent where transient gain and overshoot hold",
@@ -751,6 +773,13 @@ LIGHT = [
      dark_rows, "Dark current", "The dark current", "make record-static"),
     ("vpr", ["corner", "level_na", "pull_ua", "vpr_mv", "amplifier_na", "overshoot_pct", "gain_mv_dec", "netlist", "miss"],
      vpr_rows, "Current fed into vpr", "The effect of ``vpr`` at low light", "make record-vpr"),
+    ("model_range", ["corner", "lowest_na", "highest_na", "netlist", "miss"],
+     model_range_rows, "Photocurrent where the model's transient gain and overshoot hold",
+     "The model's photocurrent range", "make record-model"),
+    ("model_spread", ["corner", "chips", "seed", "model_sigma_mv", "record_sigma_mv", "channel_q999_mv",
+                      "worst_of_four_q999_mv", "sets", "set_sigma_q999_mv", "sets_above_limit", "netlist"],
+     model_spread_rows, "Mismatch record of the model, channel 1 against the mean of four",
+     "The model's mismatch record", "make record-model"),
 ]
 
 

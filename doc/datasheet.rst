@@ -191,6 +191,8 @@ Model
 
 The model follows the small-signal analysis of Delbrück and Mead ("Small-Signal Analysis", "Adaptive Element") with parameters measured from block simulations at the same corner. The specification requires its bandwidth at 1 nA to agree with the transistors within 20 % at every corner (row ``model_bandwidth``).
 
+Away from 1 nA the model scales Qfb's source conductance with the photocurrent, as in weak inversion, and keeps the amplifier's bias; its step overshoot is that of the second-order loop with the damping that it reads off the transfer function. Its long mismatch record draws each offset term of every channel of 100000 four-channel chips at each corner, with a fixed seed, and reads channel 1 against the mean of its chip as the ``spread_1n`` bench does. It gives the tails that 30 transistor samples cannot: the offset that 99.9 % of channels stay within, the same for the worst of four on a chip, and how far a sigma read from 30 samples can scatter. Its tables are in Light range.
+
 .. include:: datasheet_tables.rst
    :start-after: .. generated model begins
    :end-before: .. generated model ends
@@ -198,13 +200,15 @@ The model follows the small-signal analysis of Delbrück and Mead ("Small-Signal
 Light range
 -----------
 
-The rows are specified from 1 nA to 100 nA. Outside that window the records of the long runs give the photocurrent where the transient gain and overshoot rows still hold, the dark current below which the output stops following the logarithm, and what ``vpr`` does at low light.
+The rows are specified from 1 nA to 100 nA. Outside that window the records of the long runs give the photocurrent where the transient gain and overshoot rows still hold, the dark current below which the output stops following the logarithm, and what ``vpr`` does at low light. The transistor records (``make record-intensity``, ``make record-static``, ``make record-vpr``) run the extracted cores at the three corners, outside the sign-off; the model's records (``make record-model``) evaluate the model with the parameters that its bench measures at 1 nA on the extracted cores at each corner.
+
+At low light two things bound the range. The overshoot grows as the input node slows, and below the lowest level of the range it is over its limit at every corner. The transient gain falls because a step of the photocurrent moves Qfb's current only by the fraction I/(I + I_dark), where I_dark is the dark current of the static record; the model with that fraction follows the transistor points down to 100 pA, and at ff 70 C, where the dark current is largest, the gain at 100 pA is closest to its floor. From 10 nA up the transistors read a higher transient gain than the model (the curve of gain against photocurrent); the model's parameters measured at 100 nA give the same gain as those at 1 nA, so the difference is not in Qfb's slope factor as the model measures it, and its cause is not found yet.
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated light begins
    :end-before: .. generated light ends
 
-At low light the loop's quality factor rises as the photocurrent falls, because the amplifier current stays fixed while the input node slows. You can lower the amplifier current to damp the loop by feeding a current into ``vpr`` from a source at vdd. That current takes part of the 1 uA that the load diode carries, so every load unit and the amplifier current of every channel fall in proportion: the amplifier carries (1 uA - I_vpr)/100. The level shifts of the front ends are fed from ``vpr`` as well and fall with it. The rows from 1 nA up are signed off at the full current only, so lower it only where the light stays below that range.
+At low light the loop's quality factor rises as the photocurrent falls, because the amplifier current stays fixed while the input node slows. You can lower the amplifier current to damp the loop by feeding a current into ``vpr`` from a source at vdd. That current takes part of the 1 uA that the load diode carries, so every load unit and the amplifier current of every channel fall in proportion: the amplifier carries (1 uA - I_vpr)/100. The level shifts of the front ends are fed from ``vpr`` as well and fall with it. The rows from 1 nA up are signed off at the full current only, so lower it only where the light stays below that range. Less amplifier current also lowers the amplifier's gain, and the transient gain with it, most at ff 70 C (the table's last column), so feed only as much as the overshoot needs.
 
 The drawn cores
 ---------------

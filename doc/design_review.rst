@@ -118,8 +118,8 @@ The first circuit changed the plan: a folded cascode whose four input sources sh
    * - C6
      - The light range is narrower than the part suggests: overshoot of 35 to 41 % at 100 pA, and a dark current near 100 pA at ff 70 C.
      - moderate
-     - The datasheet will state the range, the dark current and the use of ``vpr`` at low light.
-     - The datasheet is not written yet (``signoff/pending``).
+     - The datasheet states the range, the dark current and the use of ``vpr`` at low light, from records of the extracted cores and of the model.
+     - ``make record-intensity``: the rows hold from 0.2 nA to 1 uA at every corner, 0.1 nA overshoots 28 / 30 / 33 %. ``make record-static``: dark current 40.1 / 23.5 / 118 pA. ``make record-vpr``: at 0.1 nA and tt, 0.75 uA into ``vpr`` takes the overshoot from 28 % to 8.7 %. ``make record-model``: the model's range starts at 0.20 / 0.20 / 0.16 nA. All from the extracted cores at tt / ss / ff.
    * - C7
      - The bias unit currents were unverified, and Mn1's drain sat 0.6 V above the reference's.
      - minor

@@ -73,7 +73,7 @@ Rule margins
      - 0.6 um
      - 1.0 um
 
-Metal2 and Metal3 have wide lines but none faces another edge over a run above 1 um, and TopMetal2 has none over a run above 50 um. The kit's deck, as the sign-off runs it, flags a wide line beside a narrow one but not two wide lines side by side at the same spacing, so the measured spaces above stand in for that case (``signoff/pending``).
+Metal2 and Metal3 have wide lines but none faces another edge over a run above 1 um, and TopMetal2 has none over a run above 50 um. The kit's deck, as the sign-off runs it, flags a wide line beside a narrow one but not two wide lines side by side at the same spacing, so the measured spaces above stand in for that case. The sign-off holds no pending row for it, because no drawn pair fails the kit's deck; the gap is in what the deck checks, not in the cores.
 
 Extracted capacitance
 ---------------------

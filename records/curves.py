@@ -102,8 +102,8 @@ def frequency_response(records, images):
         plt.close(figure)
         raise MissingRecord(f"no {records}/ac_1n_CORNER.csv is present")
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("out1 / photocurrent (dB re 1 V/nA)")
-    axes.set_title("Frequency response at 1 nA")
+    axes.set_ylabel("output / photocurrent (dB re 1 V/nA)")
+    axes.set_title("Frequency response at 1 nA\n(transistors: out1 of the extracted cores; model: vo)", fontsize="medium")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize="small")
     finish(figure, images / "ac_1n.png")
@@ -139,14 +139,27 @@ def intensity(records, images):
         if not chosen:
             continue
         level = 1e-9 * column(chosen, "level_na")
-        gain_axes.semilogx(level, column(chosen, "gain_mv_dec"), "o-", color=COLOURS[corner], label=corner)
-        overshoot_axes.semilogx(level, column(chosen, "overshoot_pct"), "o-", color=COLOURS[corner], label=corner)
+        gain_axes.semilogx(level, column(chosen, "gain_mv_dec"), "o", color=COLOURS[corner], label=f"{corner}, transistors")
+        overshoot_axes.semilogx(level, column(chosen, "overshoot_pct"), "o", color=COLOURS[corner])
+
+    # Draw the model's lines where they have been written
+    path = records / "model_intensity.csv"
+    if path.is_file():
+        rows = read_table(path)
+        for corner in CORNERS:
+            chosen = [row for row in rows if row["corner"] == corner]
+            if not chosen:
+                continue
+            level = 1e-9 * column(chosen, "level_na")
+            gain_axes.semilogx(level, column(chosen, "gain_mv_dec"), "-", color=COLOURS[corner], label=f"{corner}, model")
+            overshoot_axes.semilogx(level, column(chosen, "overshoot_pct"), "-", color=COLOURS[corner])
     gain_axes.axhline(GAIN_FLOOR, color="black", linestyle=":")
     overshoot_axes.axhline(OVERSHOOT_CEILING, color="black", linestyle=":")
     gain_axes.set_ylabel("transient gain (mV/dec)")
     overshoot_axes.set_ylabel("overshoot (%)")
     overshoot_axes.set_xlabel("photocurrent (A)")
     gain_axes.set_title("10 % steps against the photocurrent (dotted: limits)")
+    overshoot_axes.set_xlim(5e-11, 2e-6)
     for axes in (gain_axes, overshoot_axes):
         axes.grid(True, which="both", alpha=0.3)
     gain_axes.legend(fontsize="small")
@@ -182,12 +195,25 @@ def spread(records, images):
     bins = np.linspace(np.floor(values.min()), np.ceil(values.max()), 16)
     for corner, value in offsets.items():
         value = value[np.isfinite(value)]
-        axes.hist(value, bins=bins, histtype="step", linewidth=1.5, color=COLOURS[corner],
+        axes.hist(value, bins=bins, density=True, histtype="step", linewidth=1.5, color=COLOURS[corner],
                   label=f"{corner}, sigma {np.std(value, ddof=1):.2f} mV, {value.size} samples")
+
+    # Draw the model's long record as a density where it has been written
+    path = records / "model_spread_histogram.csv"
+    if path.is_file():
+        rows = read_table(path)
+        centre = column(rows, "offset_mv")
+        width = np.median(np.diff(centre))
+        for corner in CORNERS:
+            if f"{corner}_chips" in rows[0]:
+                chips = column(rows, f"{corner}_chips")
+                axes.plot(centre, chips / (chips.sum() * width), color=COLOURS[corner], linestyle="--",
+                          label=f"{corner}, model, {int(chips.sum())} chips")
     axes.set_xlabel("offset of channel 1 against the mean of four, scaled (mV)")
-    axes.set_ylabel("samples")
-    axes.set_title("Offset spread at 1 nA, mismatch samples")
-    axes.legend(fontsize="small")
+    axes.set_ylabel("share of samples per mV")
+    axes.set_title("Offset spread at 1 nA, extracted cores and model")
+    axes.set_xlim(-40, 40)
+    axes.legend(fontsize="x-small", loc="upper left")
     finish(figure, images / "spread.png")
 
 

@@ -300,3 +300,62 @@ def test_bench_refuses_a_held_vf_that_drives_nothing():
     for probe in (0.0, 15e-9, 62e-9):
         with pytest.raises(MeasurementError, match="held vf"):
             model_bench.check_gate_probe(probe, 30.9e-9)
+
+
+def test_step_overshoot_of_known_damping():
+    # Q = 1 gives zeta 0.5 and the textbook overshoot of 16.3 %; Q below 0.5 gives none
+    p = second_order(10e-6, 10e-6, 3.0)
+    assert model.quality_factor(p) == pytest.approx(1.0, rel=1e-6)
+    assert model.step_overshoot_pct(p) == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=1e-6)
+    assert model.step_overshoot_pct(second_order(1e-6, 100e-6, 0.1)) == 0.0
+
+
+def test_overshoot_against_a_simulated_step():
+    # Integrate a second-order system of the same natural frequency and damping, and compare its peak with the formula
+    p = second_order(10e-6, 20e-6, 5.0)
+    omega = 2 * math.pi * model.natural_frequency(p)
+    zeta = model.damping(p)
+    step = 1e-8
+    y, v, peak = 0.0, 0.0, 0.0
+    for _ in range(200000):
+        a = omega * omega * (1 - y) - 2 * zeta * omega * v
+        v += a * step
+        y += v * step
+        peak = max(peak, y)
+    assert 100 * (peak - 1) == pytest.approx(model.step_overshoot_pct(p), abs=0.05)
+
+
+def test_photocurrent_scaling_keeps_the_amplifier():
+    p = receptor()
+    low = model.at_photocurrent(p, 0.1e-9)
+    assert low.source_conductance == pytest.approx(0.1 * p.source_conductance)
+    assert low.transconductance == p.transconductance
+    assert model.transient_gain(low) == pytest.approx(model.transient_gain(p))
+    # Less light slows the input node, so the bandwidth falls
+    assert model.bandwidth(low)[0] < model.bandwidth(p)[0]
+    with pytest.raises(MeasurementError):
+        model.at_photocurrent(p, 0.0)
+
+
+def test_dark_current_lowers_the_contrast_gain():
+    p = receptor()
+    assert model.contrast_gain(p, 0.0) == pytest.approx(model.transient_gain(p))
+    assert model.contrast_gain(p, 1e-9) == pytest.approx(0.5 * model.transient_gain(p))
+    with pytest.raises(MeasurementError):
+        model.contrast_gain(p, float("nan"))
+
+
+def test_mismatch_record_of_known_terms():
+    # Terms of 3 and 4 mV add to 5 mV; channel 1 against the mean of four, rescaled, keeps that sigma
+    terms = {"a": 3e-3, "b": 4e-3}
+    record = model.mismatch_record(terms, 200000, seed=7)
+    assert np.std(record["channel"], ddof=1) == pytest.approx(5e-3, rel=0.01)
+    assert np.all(record["worst"] >= np.abs(record["channel"]))
+    again = model.mismatch_record(dict(reversed(list(terms.items()))), 200000, seed=7)
+    assert np.std(again["channel"], ddof=1) == pytest.approx(5e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("terms, chips", [({}, 100), ({"a": float("nan")}, 100), ({"a": 1e-3}, 1)])
+def test_mismatch_record_refuses_bad_input(terms, chips):
+    with pytest.raises(MeasurementError):
+        model.mismatch_record(terms, chips)
