@@ -90,9 +90,9 @@ parasitics: layout
 	signoff extract signoff/core4.toml core4
 	$(PYTHON) layout/parasitics.py build/extracted/core4.spice
 
-# write the datasheet's tables and the README's results from the last sign-off run, which it does not repeat;
-# core4.py runs a second time so that the size line it prints can be kept
-datasheet: layout
+# redraw the curves from the records, then write the datasheet's tables and the README's results from the
+# last sign-off run, which it does not repeat; core4.py runs a second time so that the size line it prints can be kept
+datasheet: layout curves
 	mkdir -p build/datasheet
 	$(PYTHON) layout/core4.py > build/datasheet/layout.txt
 	$(PYTHON) layout/rules.py build/layout/core4.gds core4 > build/datasheet/rules.txt

@@ -253,4 +253,4 @@ Run the sign-off once, then write the tables:
     make signoff
     make datasheet
 
-``make datasheet`` does not repeat the sign-off. It reads ``build/signoff/beckon_lux/spec/values.csv``, ``build/signoff/core4/spec/values.csv``, the figures that each run printed into its folder and the two reports, redraws the layout to print its size, runs ``make rules`` and ``make parasitics`` into ``build/datasheet/``, and reads ``doc/records/`` and ``doc/img/`` where they exist. It rewrites ``doc/datasheet_tables.rst`` and the results tables of the README, and stops with an error if a file is missing or a row that it needs has no value.
+``make datasheet`` does not repeat the sign-off. It reads ``build/signoff/beckon_lux/spec/values.csv``, ``build/signoff/core4/spec/values.csv``, the figures that each run printed into its folder and the two reports, redraws the curves in ``doc/img/`` from the records in ``doc/records/`` (``make curves``, which fails if a record is missing), redraws the layout to print its size, runs ``make rules`` and ``make parasitics`` into ``build/datasheet/``, and reads the records. It rewrites ``doc/datasheet_tables.rst`` and the results tables of the README, and stops with an error if a file is missing or a row that it needs has no value.
