@@ -7,7 +7,7 @@ CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv gmid sim bench flash crossings records record-intensity record-static record-noise record-vpr record-ac record-spread record-model curves layout layout-png rules parasitics pytest signoff datasheet test clean
+.PHONY: all venv gmid sim bench flash crossings records record-intensity record-static record-noise record-vpr record-ac record-spread record-model record-units curves layout layout-png rules parasitics pytest signoff datasheet test clean
 
 all: test
 
@@ -64,8 +64,11 @@ record-spread: layout
 record-model: layout
 	$(PYTHON) records/run.py model
 
+record-units: venv
+	$(PYTHON) records/run.py units
+
 records: layout
-	$(PYTHON) records/run.py intensity static noise vpr ac spread model
+	$(PYTHON) records/run.py intensity static noise vpr ac spread model units
 
 # draw the curves in doc/img from the records alone
 curves: venv

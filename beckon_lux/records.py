@@ -19,6 +19,9 @@ FIT_RANGE = (1.0, 10.0)
 DARK_SHARE = 0.5
 SINK_SHARE = 0.2
 POINT_MARK = "static point"
+UNIT_VARIANTS = ("drawn", "matched", "stacked")
+UNIT_CURRENT = 0.5e-6
+UNIT_DRAINS = (0.25, 0.75)
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -195,6 +198,31 @@ def noise_figures(plots):
     return [("level_na", level)] + noise(plots, None)
 
 
+def unit_drain_figures(plots):
+    # Read each unit's error at its reference's own drain level and at the ends of the output range
+    levels = pick_plot(plots, [f"{name}_ref" for name in UNIT_VARIANTS], single_point=True)
+    sweep = pick_plot(plots, ["drain"] + list(UNIT_VARIANTS), single_point=False)
+    drain = sweep.real("drain")
+    if not np.all(np.diff(drain) > 0):
+        raise MeasurementError("the drain sweep does not rise")
+    figures = []
+    for name in UNIT_VARIANTS:
+        error = 100 * (sweep.real(name) / UNIT_CURRENT - 1)
+        reference = float(levels.real(f"{name}_ref")[0])
+        points = [reference] + list(UNIT_DRAINS)
+        if min(points) < drain[0] or max(points) > drain[-1]:
+            raise MeasurementError(f"the drain sweep from {drain[0]:g} to {drain[-1]:g} V misses {name}'s levels")
+        low, high = np.interp(UNIT_DRAINS, drain, error)
+        figures += [
+            (f"{name}_ref_mv", 1e3 * reference),
+            (f"{name}_at_ref_pct", float(np.interp(reference, drain, error))),
+            (f"{name}_low_pct", float(low)),
+            (f"{name}_high_pct", float(high)),
+            (f"{name}_change_pct", float(high - low)),
+        ]
+    return figures
+
+
 def read_figures(text, source="the log"):
     figures = {}
     for line in text.splitlines():
@@ -245,6 +273,7 @@ def holding_range(rows):
 
 
 RECORDS = {
+    "unit_drain": unit_drain_figures,
     "step_level": step_figures,
     "step_vpr": vpr_figures,
     "noise_level": noise_figures,

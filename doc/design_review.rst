@@ -124,7 +124,7 @@ The first circuit changed the plan: a folded cascode whose four input sources sh
      - The bias unit currents were unverified, and Mn1's drain sat 0.6 V above the reference's.
      - minor
      - Mn1 has a cascode that holds its drain near the reference's. A bias bench prints every unit.
-     - ``bias_units``: row ``bias_unit_error``, 10.4 / 9.3 / 11.1 %, open after three attempts (see D4).
+     - ``bias_units``: row ``bias_unit_error``, 10.4 / 9.3 / 11.1 %, open after three attempts (see D4). ``make record-units``: a 1u/1u unit moves 36.0 / 33.8 / 37.0 % as its drain goes from 0.25 to 0.75 V, a stacked pair 16.6 / 16.9 / 16.1 % (schematic devices).
    * - C8
      - The first circuit's documents made claims that the runs contradicted.
      - minor

@@ -81,6 +81,8 @@ Spread samples at ss without an operating point
 Bias units against the output level
    Cause: the buffer's tail and output sinks copy the reference diode, but the sinks sit at the output level (0.26 to 0.73 V over the corners) against the diode's 0.20 to 0.33 V, and the kit's lv nMOS at 1 to 2 um length changes its current by about 10 % for 0.2 V of drain voltage. The worst unit reads 10.4 % high at tt (a buffer's output sink) and 11.1 % at ff (Qsink, which carries the load diode's 4.3 % on top of its own drain error). Three attempts were run with ``bias_units`` at the three corners. Two 1 um reference fingers, so that the copies match in geometry, gave 20.8 % at tt, because the narrow-width offset of the single 2 um diode had hidden part of the drain error. Diodes, copies and buffer units 2 um long at the same W/L gave 14.7 % (a tail, whose drain sits below the diode's) and lowered the rail by 27 mV, which took the ff output from 258 mV to 226 mV. The same with matched fingers gave 27.0 % at ss. A cascode on the output sinks does not fit under the lowest output at ff. The first circuit's sizes stand, and the row ``bias_unit_error`` stays open in ``signoff/pending`` with its best figure.
 
+   The ``unit_drain`` record (``make record-units``, schematic devices at the three corners) measures the unit alone. A 1u/1u unit moves its current by 34 to 39 % as its drain goes from 0.25 V to 0.75 V, whether it copies the drawn 2u/1u diode or a matched reference of two 1u/1u fingers. The drawn copy also starts 9.0 % low at tt and 17.6 % low at ss at the diode's own drain level, because of the width, and that offset is what keeps the drawn units near 10 %. A stacked pair of units copying a stacked reference still moves 16 to 17 % over the same range. A replica that holds the reference's drain at the output level does not help in use, because each sink's drain follows its own channel's output, and the four outputs differ with the light. Only a cascode on every unit would hold the row, and under the lowest output at ff (0.26 V at 1 nA) it has no room.
+
 Fast-adapt pulse shorter than the amplifier's slew
    Cause: the start-up benches released adapt_n 90 us after the supply ramp. At ss 0 C and 100 nA the bias lines take about 50 us to come up, and the amplifier then slews its 1.1 pF of divider with about 8 nA, so vo was 835 mV at the release against 869 mV settled. It rose to 1063 mV, which took Qcas out of saturation, and needed about 0.25 s to come within 10 mV of its adapted level. The start-up row passed, because it judges vp and the buffers only. Fix: adapt_n is held low until 500 us in both start-up benches, and two rows require every vo to move less than 2 mV over the 50 us before the release. vo settles by 200 us at ss and 100 nA.
 

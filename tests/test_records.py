@@ -210,3 +210,28 @@ def test_command_fails_on_a_missing_raw_file(tmp_path, capsys):
     (tmp_path / "run.log").write_text("")
     assert records.main(["static_sweep", "--raw", str(tmp_path / "static_sweep.raw")]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def unit_plots(slopes, references=(0.27, 0.27, 0.31), offsets=(0.0, 0.0, 0.0)):
+    # Give each unit a straight error line through its offset at its reference's drain level
+    drain = np.arange(0.02, 1.0 + 1e-9, 0.01)
+    operating = {f"{name}_ref": [level] for name, level in zip(records.UNIT_VARIANTS, references)}
+    sweep = {"drain": drain}
+    for name, slope, level, offset in zip(records.UNIT_VARIANTS, slopes, references, offsets):
+        sweep[name] = records.UNIT_CURRENT * (1 + (offset + slope * (drain - level)) / 100)
+    return [("Operating Point", operating), ("DC transfer characteristic", sweep)]
+
+
+def test_unit_drain_reads_known_lines(tmp_path):
+    write_raw(tmp_path / "unit_drain.raw", unit_plots((72.0, 76.0, 33.0), offsets=(-9.0, 0.0, 0.0)))
+    figures = dict(records.unit_drain_figures(read_raw(tmp_path / "unit_drain.raw")))
+    assert figures["drawn_at_ref_pct"] == pytest.approx(-9.0, abs=1e-6)
+    assert figures["drawn_change_pct"] == pytest.approx(36.0, abs=1e-6)
+    assert figures["stacked_high_pct"] == pytest.approx(33.0 * (0.75 - 0.31), abs=1e-6)
+    assert figures["matched_ref_mv"] == pytest.approx(270.0)
+
+
+def test_unit_drain_refuses_a_reference_off_the_sweep(tmp_path):
+    write_raw(tmp_path / "unit_drain.raw", unit_plots((70.0, 70.0, 30.0), references=(0.27, 1.2, 0.31)))
+    with pytest.raises(MeasurementError, match="misses matched"):
+        records.unit_drain_figures(read_raw(tmp_path / "unit_drain.raw"))

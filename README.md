@@ -83,7 +83,7 @@ Each block's shortest bench was also run at the crossings of the specification's
 
 ## Release
 
-`signoff run --release`, which allows nothing open, was run on both configurations of this revision. The drawn cores (`signoff/core4.toml`) end SIGNOFF PASS under it. The models configuration (`signoff/beckon_lux.toml`) ends SIGNOFF FAIL on one item alone, the row `bias_unit_error`; every other row, the lock and both planted faults pass. That row is the one thing that stands between the project and a release. It has missed after three recorded attempts (Design failures, "Bias units against the output level"), and it stays printed in `signoff/pending` with its best figures. The specification lets a release be cut past such a row only once it is accepted as out of reach; a cascode on the sinks does not fit under the lowest output at ff, and a step not yet tried is a replica that holds the reference diode's drain at the output level, so that the diode and its copies see the same drain voltage. Nothing else of the specification is unbuilt: `signoff/pending` holds that row alone.
+`signoff run --release`, which allows nothing open, was run on both configurations of this revision. The drawn cores (`signoff/core4.toml`) end SIGNOFF PASS under it. The models configuration (`signoff/beckon_lux.toml`) ends SIGNOFF FAIL on one item alone, the row `bias_unit_error`; every other row, the lock and both planted faults pass. That row is the one thing that stands between the project and a release. It has missed after three recorded attempts (Design failures, "Bias units against the output level"), and it stays printed in `signoff/pending` with its best figures. The specification lets a release be cut past such a row only once it is accepted as out of reach. The record of a bias unit against its drain voltage (`make record-units`) and the failure note give the analysis: over the range of the output level, a unit of the kit's lv nMOS moves its current by several times the row's limit, a stacked unit by more than the limit, and a cascode on the sinks does not fit under the lowest output at ff. Nothing else of the specification is unbuilt: `signoff/pending` holds that row alone.
 
 ## Bias network
 
@@ -111,7 +111,7 @@ Run the tests and the whole sign-off, as CI does:
 
 CI (`.ci/run`) installs what it needs, remakes the gm/ID tables, and runs `make test`. It also builds the layout, runs both sign-off configurations, and prints the rule margins and the extracted capacitance. On a clean clone with an empty HOME it took 165 s on this machine's 8 cores.
 
-`make layout` draws the four cores into `build/layout/core4.gds`, `make rules` prints the margins of two kit rules on it, `make parasitics` extracts it and prints the capacitance on every vf and vo, `make bench BENCH=ac_1n CORNER=ss_1p14V_0C` runs one bench at one corner, `make gmid` remakes the gm/ID tables, `make flash` runs the flash-recovery bench at the three corners, and `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the crossing table in doc/. `make records` runs the long records outside the sign-off into `doc/records/`: the gain and overshoot against the photocurrent from 100 pA to 1 uA (`make record-intensity`), the static transfer and the dark current (`make record-static`), the noise spectra at tt (`make record-noise`), the damping against the current fed into `vpr` (`make record-vpr`), the frequency response (`make record-ac`) and the 30 mismatch samples (`make record-spread`), all on the extracted cores and, but for the noise, at the three corners, and the model's curves and its long mismatch record (`make record-model`, after `make record-static`, whose dark current it reads). `make curves` draws the datasheet's curves in `doc/img/` from those records alone. `make datasheet` redraws those curves and reads the last sign-off run, with the rule margins, the extracted capacitance and the records in doc/records/, and rewrites the tables of the datasheet and the results above. Run `make signoff` first, as it does not repeat the sign-off. Each target makes its own Python environment in `build/venv` on first use.
+`make layout` draws the four cores into `build/layout/core4.gds`, `make rules` prints the margins of two kit rules on it, `make parasitics` extracts it and prints the capacitance on every vf and vo, `make bench BENCH=ac_1n CORNER=ss_1p14V_0C` runs one bench at one corner, `make gmid` remakes the gm/ID tables, `make flash` runs the flash-recovery bench at the three corners, and `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the crossing table in doc/. `make records` runs the long records outside the sign-off into `doc/records/`: the gain and overshoot against the photocurrent from 100 pA to 1 uA (`make record-intensity`), the static transfer and the dark current (`make record-static`), the noise spectra at tt (`make record-noise`), the damping against the current fed into `vpr` (`make record-vpr`), the frequency response (`make record-ac`) and the 30 mismatch samples (`make record-spread`), all on the extracted cores and, but for the noise, at the three corners, the model's curves and its long mismatch record (`make record-model`, after `make record-static`, whose dark current it reads), and a bias unit's current against its drain voltage on schematic devices (`make record-units`). `make curves` draws the datasheet's curves in `doc/img/` from those records alone. `make datasheet` redraws those curves and reads the last sign-off run, with the rule margins, the extracted capacitance and the records in doc/records/, and rewrites the tables of the datasheet and the results above. Run `make signoff` first, as it does not repeat the sign-off. Each target makes its own Python environment in `build/venv` on first use.
 
 ## Layout of the project
 
