@@ -6,8 +6,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
 PYTHON_EXE ?= /opt/eda/bin/python3
+RECORDS := intensity static noise vpr ac spread model units
+RECORD_TARGETS := $(addprefix record-,$(RECORDS))
 
-.PHONY: all venv gmid sim bench flash crossings records record-intensity record-static record-noise record-vpr record-ac record-spread record-model record-units curves layout layout-png rules parasitics pytest signoff datasheet test clean
+.PHONY: all venv gmid sim bench flash crossings records $(RECORD_TARGETS) curves layout layout-png rules parasitics pytest signoff datasheet test clean
 
 all: test
 
@@ -41,34 +43,12 @@ flash: venv
 crossings: venv
 	$(PYTHON) crossings/run.py
 
-# run the long records of the extracted cores into doc/records, outside sign-off
-record-intensity: layout
-	$(PYTHON) records/run.py intensity
-
-record-static: layout
-	$(PYTHON) records/run.py static
-
-record-noise: layout
-	$(PYTHON) records/run.py noise
-
-record-vpr: layout
-	$(PYTHON) records/run.py vpr
-
-record-ac: layout
-	$(PYTHON) records/run.py ac
-
-record-spread: layout
-	$(PYTHON) records/run.py spread
-
-# the model's records read the dark current of the static record
-record-model: layout
-	$(PYTHON) records/run.py model
-
-record-units: venv
-	$(PYTHON) records/run.py units
+# run the long records into doc/records, outside sign-off; the model's records read the dark current of the static record
+$(RECORD_TARGETS): record-%: layout
+	$(PYTHON) records/run.py $*
 
 records: layout
-	$(PYTHON) records/run.py intensity static noise vpr ac spread model units
+	$(PYTHON) records/run.py $(RECORDS)
 
 # draw the curves in doc/img from the records alone
 curves: venv

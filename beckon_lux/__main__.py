@@ -35,16 +35,18 @@ def raw_path(bench, given):
     return os.path.join(folder, f"{bench}.raw")
 
 
-def check_run_log(raw):
+def read_run_log(raw):
     path = os.path.join(os.path.dirname(os.path.abspath(raw)), "run.log")
     try:
         with open(path, errors="replace") as stream:
-            text = stream.read()
+            return stream.read()
     except OSError as error:
         raise MeasurementError(f"cannot read the run log {path}: {error.strerror}") from None
 
+
+def check_run_log(raw):
     # Refuse an operating point that ngspice reached by its transient fallback
-    if "Transient op" in text:
+    if "Transient op" in read_run_log(raw):
         raise MeasurementError("ngspice reached an operating point by its transient fallback (the run log says 'Transient op'), which is not the adapted state")
 
 
@@ -58,19 +60,26 @@ def main(arguments=None):
     parser.add_argument("--raw")
     options = parser.parse_args(arguments)
 
-    try:
+    def figures():
         if options.bench not in BENCHES:
             raise MeasurementError(f"unknown bench, known are {' '.join(sorted(BENCHES))}")
         path = raw_path(options.bench, options.raw)
         check_run_log(path)
-        temperature = temperature_from_environment()
-        figures = measure(options.bench, read_raw(path), temperature)
+        return measure(options.bench, read_raw(path), temperature_from_environment())
+
+    return print_figures(f"beckon_lux {options.bench}", figures)
+
+
+def print_figures(label, figures):
+    # Print one figure a line for the sign-off, or the error on one line and exit 1
+    try:
+        values = figures()
     except MeasurementError as error:
         message = " ".join(str(error).split())
-        print(f"beckon_lux {options.bench}: {message}", file=sys.stderr)
+        print(f"{label}: {message}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
+    for name, value in values:
         print(f"{name} = {format_number(value)}")
     return 0
 

@@ -1,13 +1,14 @@
 # Long-record measurements
 
 import argparse
+import csv
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .__main__ import check_run_log, format_number, raw_path
+from .__main__ import check_run_log, print_figures, raw_path, read_run_log
 from .benches import ADAPTED_LIMIT, CHANNELS, noise, pick_plot, step_response
 from .errors import MeasurementError
 from .rawfile import read_raw
@@ -241,12 +242,20 @@ def read_figures(text, source="the log"):
     return figures
 
 
-def read_run_log(raw):
-    path = Path(raw).resolve().parent / "run.log"
+def read_table(path):
+    """Rows of a record in doc/records, whose first line says how it was generated."""
+    path = Path(path)
     try:
-        return path.read_text(errors="replace")
+        with open(path, newline="") as stream:
+            first = stream.readline()
+            rows = list(csv.DictReader(stream))
     except OSError as error:
-        raise MeasurementError(f"cannot read the run log {path}: {error.strerror}") from None
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    if not first.startswith("#"):
+        raise MeasurementError(f"{path} does not begin with its generated line")
+    if not rows:
+        raise MeasurementError(f"{path} holds no rows")
+    return rows
 
 
 def holds(gain, overshoot):
@@ -289,21 +298,14 @@ def main(arguments=None):
     parser.add_argument("--raw")
     options = parser.parse_args(arguments)
 
-    try:
+    def figures():
         path = raw_path(options.bench, options.raw)
         if options.bench in LOGGED_RECORDS:
-            figures = LOGGED_RECORDS[options.bench](read_raw(path), read_run_log(path))
-        else:
-            check_run_log(path)
-            figures = RECORDS[options.bench](read_raw(path))
-    except MeasurementError as error:
-        message = " ".join(str(error).split())
-        print(f"beckon_lux.records {options.bench}: {message}", file=sys.stderr)
-        return 1
+            return LOGGED_RECORDS[options.bench](read_raw(path), read_run_log(path))
+        check_run_log(path)
+        return RECORDS[options.bench](read_raw(path))
 
-    for name, value in figures:
-        print(f"{name} = {format_number(value)}")
-    return 0
+    return print_figures(f"beckon_lux.records {options.bench}", figures)
 
 
 if __name__ == "__main__":

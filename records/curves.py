@@ -1,7 +1,6 @@
 # Curves of the records
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -10,6 +9,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from beckon_lux.errors import MeasurementError  # noqa: E402
+from beckon_lux.records import read_table as read_record_table  # noqa: E402
 
 CORNERS = ["tt_1p20V_27C", "ss_1p14V_0C", "ff_1p32V_70C"]
 COLOURS = {"tt_1p20V_27C": "tab:blue", "ss_1p14V_0C": "tab:green", "ff_1p32V_70C": "tab:red"}
@@ -24,17 +28,10 @@ class MissingRecord(Exception):
 
 
 def read_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MissingRecord(f"{path} is missing")
-    with open(path, newline="") as stream:
-        first = stream.readline()
-        if not first.startswith("#"):
-            raise MissingRecord(f"{path} does not begin with its generated line")
-        rows = list(csv.DictReader(stream))
-    if not rows:
-        raise MissingRecord(f"{path} holds no rows")
-    return rows
+    try:
+        return read_record_table(path)
+    except MeasurementError as error:
+        raise MissingRecord(str(error)) from None
 
 
 def column(rows, name):
@@ -131,28 +128,25 @@ def static_transfer(records, images):
     finish(figure, images / "static.png")
 
 
-def intensity(records, images):
-    rows = read_table(records / "intensity.csv")
-    figure, (gain_axes, overshoot_axes) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+def draw_levels(gain_axes, overshoot_axes, rows, style, source):
     for corner in CORNERS:
         chosen = [row for row in rows if row["corner"] == corner]
         if not chosen:
             continue
         level = 1e-9 * column(chosen, "level_na")
-        gain_axes.semilogx(level, column(chosen, "gain_mv_dec"), "o", color=COLOURS[corner], label=f"{corner}, transistors")
-        overshoot_axes.semilogx(level, column(chosen, "overshoot_pct"), "o", color=COLOURS[corner])
+        gain_axes.semilogx(level, column(chosen, "gain_mv_dec"), style, color=COLOURS[corner], label=f"{corner}, {source}")
+        overshoot_axes.semilogx(level, column(chosen, "overshoot_pct"), style, color=COLOURS[corner])
+
+
+def intensity(records, images):
+    rows = read_table(records / "intensity.csv")
+    figure, (gain_axes, overshoot_axes) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    draw_levels(gain_axes, overshoot_axes, rows, "o", "transistors")
 
     # Draw the model's lines where they have been written
     path = records / "model_intensity.csv"
     if path.is_file():
-        rows = read_table(path)
-        for corner in CORNERS:
-            chosen = [row for row in rows if row["corner"] == corner]
-            if not chosen:
-                continue
-            level = 1e-9 * column(chosen, "level_na")
-            gain_axes.semilogx(level, column(chosen, "gain_mv_dec"), "-", color=COLOURS[corner], label=f"{corner}, model")
-            overshoot_axes.semilogx(level, column(chosen, "overshoot_pct"), "-", color=COLOURS[corner])
+        draw_levels(gain_axes, overshoot_axes, read_table(path), "-", "model")
     gain_axes.axhline(GAIN_FLOOR, color="black", linestyle=":")
     overshoot_axes.axhline(OVERSHOOT_CEILING, color="black", linestyle=":")
     gain_axes.set_ylabel("transient gain (mV/dec)")

@@ -19,7 +19,7 @@ from beckon_lux.errors import MeasurementError  # noqa: E402
 from beckon_lux.rawfile import read_raw  # noqa: E402
 from beckon_lux.benches import pick_plot  # noqa: E402
 from beckon_lux.records import (GAIN_FLOOR, OVERSHOOT_CEILING, holding_range, holds, noise_spectrum,  # noqa: E402
-                                read_figures, read_run_log, static_points)
+                                read_figures, read_run_log, read_table, static_points)
 
 CONFIG = "records/beckon_lux.toml"
 CORNERS = ["tt_1p20V_27C", "ss_1p14V_0C", "ff_1p32V_70C"]
@@ -356,14 +356,8 @@ def spread(jobs):
 
 def dark_currents():
     # Take the dark current of each corner from the static record, as the model has no part for it
-    path = RECORDS / "dark_current.csv"
-    try:
-        with open(path) as stream:
-            rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}; run make record-static first") from None
     currents = {}
-    for row in rows:
+    for row in read_table(RECORDS / "dark_current.csv"):
         try:
             currents[row["corner"]] = 1e-12 * float(row["dark_equivalent_pa"])
         except (KeyError, ValueError):
