@@ -114,4 +114,4 @@ Model noise without flicker
    Cause: the first model counted shot noise only, and read 15 % under ngspice's ``.noise`` at 1 nA and 35 to 49 % under it at 100 nA, where the amplifier's and Qfb's flicker noise rises above the white floor below a few kilohertz. Fitting Qfb's current noise with vf free also mixed in the element's noise as a 1/f² term, and missed by up to 80 %. Fix: the model bench fits white plus K/f noise to the amplifier and to Qfb with vo, vp and vf held, and the model carries each K/f through its own transfer. It now reads 2 to 7 % under ``.noise``. ngspice 45 gives all-zero per-source flicker vectors for the kit's OSDI devices and wrong per-device integrated totals, so the split by device takes each device's total spectrum less its white parts.
 
 Static sweep without an operating point in the dark at ss
-   Cause: the static record solves a fresh operating point at each photocurrent. At ss 0 C, where the element conducts about 0.1 pS, ngspice found no operating point near 5 pA with gmin at 1e-14 S, with a transient fallback of 10 ns, 100 ns or 1 us alike, and with the default fallback of 10 us single points ran for minutes; with gmin at 1e-13 S the point near 1.1 pA still ran for more than five minutes. The ss column of the record stayed empty. Fix: the static sweep runs with gmin at 1e-13 S, which moves the static slope and the dark current at tt by 0.2 % or less, and stops at 3.2 pA, since the static slope halves above that at every corner (about 17 mV/dec between 4 and 8 pA at ss against 78 mV/dec from 1 to 100 nA). Points that ngspice reaches by its transient fallback are dropped from the record and listed in it.
+   Cause: the static record solves a fresh operating point at each photocurrent. At ss 0 C, where the element conducts about 0.1 pS, ngspice found no operating point near 5 pA with gmin at 1e-14 S, with a transient fallback of 10 ns, 100 ns or 1 us alike, and with the default fallback of 10 us single points ran for minutes; with gmin at 1e-13 S the point near 1.1 pA still ran for more than five minutes. The ss column of the record stayed empty. Fix: the static sweep runs with gmin at 1e-13 S, which moves the static slope and the dark current at tt by 0.2 % or less (the same record run with both values), and stops at 3.2 pA, since the static slope halves above that at every corner (about 17 mV/dec between 4 and 8 pA at ss against 78 mV/dec from 1 to 100 nA, in the static record of the extracted cores, ``make record-static``). Points that ngspice reaches by its transient fallback are dropped from the record and listed in it.
