@@ -6,10 +6,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/beckon_lux.toml
 CORNER := tt_1p20V_27C
 PYTHON_EXE ?= /opt/eda/bin/python3
-RECORDS := intensity static noise vpr ac spread model units
+RECORDS := intensity static noise vpr ac spread model units large-step
 RECORD_TARGETS := $(addprefix record-,$(RECORDS))
 
-.PHONY: all venv gmid sim bench flash crossings records $(RECORD_TARGETS) curves layout layout-png rules parasitics pytest signoff datasheet test clean
+.PHONY: all venv gmid sim bench flash crossings records $(RECORD_TARGETS) curves layout layout-png rules density parasitics pytest signoff datasheet test clean
 
 all: test
 
@@ -67,6 +67,10 @@ layout-png: layout
 # measure the LU.b and wide-line spacing margins of the drawn cores
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/core4.gds core4
+
+# print the metal coverage of the drawn cores against the kit's global density window
+density: layout
+	$(PYTHON) layout/density.py build/layout/core4.gds core4
 
 # extract the drawn cores and print the capacitance on every vf and vo
 parasitics: layout

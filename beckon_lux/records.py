@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from .__main__ import check_run_log, print_figures, raw_path, read_run_log
-from .benches import ADAPTED_LIMIT, CHANNELS, noise, pick_plot, step_response
+from .benches import ADAPTED_LIMIT, CHANNELS, channel_names, noise, pick_plot, step_response
 from .errors import MeasurementError
 from .rawfile import read_raw
+from .waveform import check_time, find_edges, settle_time, window_mean
 
 GAIN_FLOOR = 350.0
 OVERSHOOT_CEILING = 25.0
@@ -23,6 +24,8 @@ POINT_MARK = "static point"
 UNIT_VARIANTS = ("drawn", "matched", "stacked")
 UNIT_CURRENT = 0.5e-6
 UNIT_DRAINS = (0.25, 0.75)
+RECOVERY_LIMITS = (10e-3, 3e-3)
+LEVEL_WINDOW = 100e-6
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -224,6 +227,40 @@ def unit_drain_figures(plots):
     return figures
 
 
+def large_step_figures(plots):
+    plot = pick_plot(plots, ["time", "vo1"] + channel_names("out", "light"), single_point=False)
+    time = check_time(plot.real("time"))
+    edges = find_edges(time, plot.real("light1"), "light1")
+    if len(edges) != 2:
+        raise MeasurementError(f"light1 has {len(edges)} edges, a step up and back has 2")
+    rise, fall = edges[0].start, edges[1].start
+
+    # Take the level before the step and the extremes while the light is high
+    out = plot.real("out1")
+    level = window_mean(time, out, rise - LEVEL_WINDOW, rise, "out1 before the step")
+    high = (time >= rise) & (time <= fall)
+    figures = [
+        ("level_mv", 1e3 * level),
+        ("out_peak_mv", 1e3 * np.max(out[high])),
+        ("vo_peak_mv", 1e3 * np.max(plot.real("vo1")[high])),
+    ]
+
+    # Time the return to the level before the step
+    for limit in RECOVERY_LIMITS:
+        settled = settle_time(time, out - level, limit, fall, "out1 after the step back")
+        figures.append((f"recover_{1e3 * limit:g}mv_ms", 1e3 * (settled - fall)))
+    figures.append(("shift_mv", 1e3 * (out[-1] - level)))
+
+    # Take the largest move of the other channels from their own level before the step
+    moves = []
+    for k in CHANNELS[1:]:
+        other = plot.real(f"out{k}")
+        before = window_mean(time, other, rise - LEVEL_WINDOW, rise, f"out{k} before the step")
+        moves.append(np.max(np.abs(other[time >= rise] - before)))
+    figures.append(("others_mv", 1e3 * max(moves)))
+    return figures
+
+
 def read_figures(text, source="the log"):
     figures = {}
     for line in text.splitlines():
@@ -283,6 +320,7 @@ def holding_range(rows):
 
 RECORDS = {
     "unit_drain": unit_drain_figures,
+    "large_step": large_step_figures,
     "step_level": step_figures,
     "step_vpr": vpr_figures,
     "noise_level": noise_figures,

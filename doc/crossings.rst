@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The sign-off corners pair slow transistors with the cold end and low supply, and fast transistors with the hot end and high supply. The specification's ranges also allow the crossings in between, so each block's shortest bench is run once at four more points, outside CI. You run them with ``make crossings``, which reads ``crossings/beckon_lux.toml``. That configuration includes the sign-off configuration and adds the three corners whose passives differ from the sign-off corners. The supply crossing of the ff corner runs through ``--at vdd=1.14``.
+The sign-off corners pair slow transistors with the cold end and low supply, and fast transistors with the hot end and high supply. The specification's ranges also allow the crossings in between, so each block's shortest bench is run once at five more points, outside CI. You run them with ``make crossings``, which reads ``crossings/beckon_lux.toml``. That configuration includes the sign-off configuration and adds the three corners whose passives differ from the sign-off corners. The supply crossing of the ff corner runs through ``--at vdd=1.14``, and the middle of the ranges with ss transistors through ``--at vdd=1.26 --at temp=40``.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +31,16 @@ The sign-off corners pair slow transistors with the cold end and low supply, and
      - wcs
      - 1.14 V
      - 70 C
+   * - ``ss_1p14V_0C`` at vdd=1.26 and temp=40
+     - ss
+     - wcs
+     - 1.26 V
+     - 40 C
 
-Every block works at every crossing, and every row that a bench carries is met except ``bias_unit_error``. The bias units read 11.0 % at the supply crossing and 11.4 % at ``ss_bcs_1p14V_0C``, where the tails fall short, and 18.6 % and 18.3 % at the two wcs crossings, where the higher resistor string lifts the rail to 257 mV and Qsink carries 18.6 % too much. That row is open at the sign-off corners as well, and stays in ``signoff/pending`` with these figures. The crossing of the element's adaptation time with the supply is a sign-off row of its own (``adaptation_time_crossing``), and reads 1.16 ms at the supply crossing. The tightest saturation margin is Qcas at ``ss_bcs_1p14V_0C``, 13.6 mV above 4 VT at the top of the 1 to 100 nA window, and the lowest bandwidth at 1 nA is 23.1 kHz at ``ff_wcs_1p14V_70C``, against the 20 kHz of ``bandwidth_1n``.
+Every block works at every crossing, and every row that a bench carries is met except ``bias_unit_error`` and ``release_step``, which are open at the sign-off corners as well and stay in ``signoff/pending``. The bias units read 11.0 % at the supply crossing and 11.4 % at ``ss_bcs_1p14V_0C``, and 18.6 % and 18.3 % at the two wcs crossings, where the higher resistor string lifts the rail and Qsink carries 18.6 % too much. The release step at 1 nA reads 3.2 to 9.0 mV at the crossings against the 3 mV of ``release_step``. The crossing of the element's adaptation time with the supply is a sign-off row of its own (``adaptation_time_crossing``), and reads 1.16 ms at the supply crossing. The tightest saturation margin is Qcas at ``ss_bcs_1p14V_0C``, 13.6 mV above 4 VT at the top of the 1 to 100 nA window.
 
-The table below is written by ``crossings/run.py`` from the last ``make crossings`` run of this revision (extracted cores with the schematic bias network and buffers, no mismatch, fast-adapt switch open and settled). The element and bias-unit benches run on schematic copies of the cores.
+The bandwidth at 1 nA is lowest at the crossings, not at the sign-off corners: 23.1 kHz at ``ff_wcs_1p14V_70C`` and 24.3 kHz in the middle of the ranges with ss transistors, against 25.6 kHz at the lowest sign-off corner and the 20 kHz of ``bandwidth_1n``. The datasheet states the lower figure.
+
+The table below, and every figure a line in ``doc/records/crossings.csv``, are written by ``crossings/run.py`` from the last ``make crossings`` run of this revision (extracted cores with the schematic bias network and buffers, no mismatch, fast-adapt switch open and settled). The element and bias-unit benches run on schematic copies of the cores.
 
 .. include:: crossings_table.rst

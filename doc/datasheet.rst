@@ -197,6 +197,8 @@ Away from 1 nA the model scales Qfb's source conductance with the photocurrent, 
    :start-after: .. generated model begins
    :end-before: .. generated model ends
 
+The bandwidth at 1 nA is lowest at the crossings of the ranges, not at the sign-off corners. ``make crossings`` reads 23.1 kHz with ff transistors and wcs passives at 70 C and 1.14 V, and 24.3 kHz with ss transistors at 1.26 V and 40 C, against 25.6 kHz at the lowest sign-off corner (Crossings of the ranges). Take 23.1 kHz as the part's bandwidth at 1 nA.
+
 Light range
 -----------
 
@@ -207,6 +209,8 @@ At low light two things bound the range. The overshoot grows as the input node s
 .. include:: datasheet_tables.rst
    :start-after: .. generated light begins
    :end-before: .. generated light ends
+
+A thousandfold step is outside the specified range but happens when a beam is uncovered in a dark enclosure. The large-step record (``make record-large-step``, ``doc/records/large_step.csv``, extracted cores) steps channel 1 from 1 nA to 1 uA for 2 ms and back. While the light is high, ``vo1`` rises to 1.04 V at tt, 1.13 V at ss and 0.79 V at ff, and at ss the buffer clips it at 1.09 V. After the step back, out1 comes within 10 mV of its earlier level after 86 ms at tt, 1.1 s at ss and 3.8 ms at ff, and within 3 mV after 140 ms, 1.8 s and 6.4 ms. The recovery is logarithmic and is set by the element, so it is slowest where the element conducts least. The other outputs move by at most 1.8 mV at every corner.
 
 At low light the loop's quality factor rises as the photocurrent falls, because the amplifier current stays fixed while the input node slows. You can lower the amplifier current to damp the loop by feeding a current into ``vpr`` from a source at vdd. That current takes part of the 1 uA that the load diode carries, so every load unit and the amplifier current of every channel fall in proportion: the amplifier carries (1 uA - I_vpr)/100. The level shifts of the front ends are fed from ``vpr`` as well and fall with it. The rows from 1 nA up are signed off at the full current only, so lower it only where the light stays below that range. Less amplifier current also lowers the amplifier's gain, and the transient gain with it, most at ff 70 C (the table's last column), so feed only as much as the overshoot needs.
 
@@ -221,6 +225,8 @@ The four cores are drawn side by side by ``layout/core4.py`` with a dummy slice 
 .. include:: datasheet_tables.rst
    :start-after: .. generated size begins
    :end-before: .. generated size ends
+
+``make density`` prints the metal coverage of the block's bounding box. The block alone covers 90.5 % of its area with Metal4, 61.4 % with Metal5 and 81.9 % with TopMetal2, against the kit's global maxima of 60 % and 70 %, because the Metal4 plane and the shield metals above it cover the cores. The lower metals are below the kit's global minimum of 35 %. The kit's density rules apply to the finished chip, so you must fill and check the surrounding tile with the block placed. Antenna rules are not run on the block either, and the sign-off's DRC runs the kit's deck without its antenna and density rules. Check both on the finished tile.
 
 ``make rules`` measures two of the kit's rules on the drawn GDS. The kit's DRC in the sign-off remains the check, and the measured spaces stand in where its deck does not flag two wide lines side by side.
 

@@ -182,3 +182,73 @@ The repairs of the first circuit changed its architecture: a ground-referenced b
      - The sign-off verdict, which fails on a pending row under which nothing fails.
 
 The same review found the supply ripple, the rail, the crosstalk, the loop's stability, the bandwidth, the gain and the adaptation time sound in its own runs, with the narrowest headroom at Qcas (12.5 mV at the ss and bcs crossing) and Qfb's drain (101 mV above vp against 94 mV of 4 VT at ss and 100 nA). It did not run the full sign-off, noise at ss and ff, light outside 1 to 100 nA, large supply dips, or stray light on the junctions.
+
+Review of the drawn circuit
+---------------------------
+
+The drawn receptor was reviewed against the specification once it met every row at the corners and the crossings. The review read the netlists, the operating point, the layout and its extraction, and ran stimuli that no bench ran. Only part of its fixes are built in this revision. Each case that is still open names the row or the pending entry that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - ``bias_unit_error`` was taken as out of reach after attempts with 1 and 2 um units, but 1u/4u units copying a reference whose drain is held near 0.43 V read 4.2 % worst in scratch unit decks at all three corners.
+     - serious
+     - Long units with the reference's drain held at the copies' level, and Qsink's reference at Qsink's drain level. Not built yet, so the row stays open and no longer counts as out of reach.
+     - ``bias_units``: row ``bias_unit_error`` (``signoff/pending``).
+   * - E2
+     - Mp2, the copy of Qp that sets the sink gate, is out of saturation at ss 0 C, because its cascode runs at five times Qcas's density. The follower's sink Msks is in triode at every corner, and the buffer tail has 32 mV over its saturation voltage at ff.
+     - serious
+     - Every replica at the density and drain voltage of the device it copies, and the saturation margin of every current source printed. Not built yet.
+     - ``bias_units`` (open with E1).
+   * - E3
+     - A thousandfold step on channel 1 at ss 0 C rails ``vo1`` and clips the buffer, and out1 needs about 1.1 s to come back within 10 mV.
+     - minor
+     - None in the circuit, since the step is outside the specified light range. The datasheet states the recovery at every corner.
+     - ``make record-large-step`` (Light range in the datasheet).
+   * - E4
+     - The release of ``adapt_n`` leaves a step of 4.6 to 11.9 mV on the outputs of the extracted cores, about 3 % contrast, which a change detector after the channel reads as an event.
+     - serious
+     - The release charge of Mdn is to be made smaller or cancelled. Two rows of the project's own now hold the step to 3 mV at 1 nA and at 100 nA, and both are open.
+     - ``startup`` and ``startup_100n``: rows ``release_step`` and ``release_step_100n`` (``signoff/pending``).
+   * - E5
+     - The transient gain rises from 754 mV/dec at 1 nA to about 1430 at 1 uA (tt), and the model keeps its 1 nA parameters.
+     - serious
+     - Scratch runs point to Qfb's drain: its drain-source voltage falls below its saturation voltage toward 1 uA, because its drain cascode Mcfb was sized for weak inversion up to 100 nA. Not built yet.
+     - None yet. The gain against photocurrent is in the intensity record.
+   * - E6
+     - The dummies are Qn-sized only, 4 to 12 um from the matched rows, with no pMOS dummy, and Qfb's neighbour differs between core 1 and the others.
+     - moderate
+     - Dummies of each matched device's own W/L at its pitch. Not drawn yet.
+     - None yet.
+   * - E7
+     - C2 sits 3.7 um off C1's centroid, and 14 of C1's 18 cells lie on the array's edge where no C2 cell does.
+     - moderate
+     - C2 on the common centroid with equal surroundings. Not drawn yet.
+     - None yet.
+   * - E8
+     - Each ``vf`` runs between the full-width ``vpr`` and ``vcas`` lines, about 2 fF each.
+     - minor
+     - ``vf`` routed with vss on both sides. Not drawn yet.
+     - ``make parasitics`` prints the capacitance on every ``vf``.
+   * - E9
+     - No collector lies between neighbouring photodiodes, so carriers from deep absorption reach the next channel.
+     - moderate
+     - An n-well collector on vdd round each photodiode. Not drawn yet.
+     - None yet.
+   * - E10
+     - The block covers most of its area with Metal4 and TopMetal2, above the kit's global maxima, and antenna rules are not run on it.
+     - minor
+     - None in the block. The datasheet states both for the integrator.
+     - The datasheet, The drawn cores.
+   * - E11
+     - ss transistors at 1.26 V and 40 C give 24.3 kHz at 1 nA, below every sign-off corner.
+     - minor
+     - None. That point is a crossing of its own, and the datasheet states the bandwidth as the lowest of the corners and the crossings.
+     - ``make crossings``.

@@ -115,3 +115,6 @@ Model noise without flicker
 
 Static sweep without an operating point in the dark at ss
    Cause: the static record solves a fresh operating point at each photocurrent. At ss 0 C, where the element conducts about 0.1 pS, ngspice found no operating point near 5 pA with gmin at 1e-14 S, with a transient fallback of 10 ns, 100 ns or 1 us alike, and with the default fallback of 10 us single points ran for minutes; with gmin at 1e-13 S the point near 1.1 pA still ran for more than five minutes. The ss column of the record stayed empty. Fix: the static sweep runs with gmin at 1e-13 S, which moves the static slope and the dark current at tt by 0.2 % or less (the same record run with both values), and stops at 3.2 pA, since the static slope halves above that at every corner (about 17 mV/dec between 4 and 8 pA at ss against 78 mV/dec from 1 to 100 nA, in the static record of the extracted cores, ``make record-static``). Points that ngspice reaches by its transient fallback are dropped from the record and listed in it.
+
+Thousandfold step stopped at its edge
+   Cause: the large-step record first drove channel 1 from 1 nA to 1 uA with a single pair of corners at each edge, and at ss 0 C ngspice came into the edge from a 100 us step and stopped with a timestep too small on the photodiode junction, with 1 us and 100 us edges alike and with trap integration or reltol 1e-3. A run with a 5 us maximum step finished. At tt the run then stopped inside the falling edge. Fix: the bench puts extra corners of equal level around both edges and through the first milliseconds of recovery, and corners on the falling edge itself, each a breakpoint, so the step shrinks gradually. The 4 s run at ss then takes about 35 s (``make record-large-step``).

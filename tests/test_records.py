@@ -249,3 +249,50 @@ def test_read_table_needs_its_generated_line_and_rows(tmp_path):
         records.read_table(path)
     with pytest.raises(MeasurementError, match="cannot read"):
         records.read_table(tmp_path / "missing.csv")
+
+
+def large_step_plots(recovery, others=(0.5e-3, 1e-3, 2e-3), length=4.0):
+    # Let out1 come back exponentially from 80 mV above its level with the given time constant
+    time = np.concatenate((np.arange(0, 3e-3, 1e-6), np.arange(3e-3, length, 1e-4)))
+    rise, fall = 200e-6, 2.2e-3
+    light = ramp_levels(time, [0, rise, rise + 1e-6, fall, fall + 1e-6, length], [1, 1, 1000, 1000, 1, 1])
+    after = np.clip(time - fall, 0, None)
+    out1 = 0.5 + np.where((time > rise) & (time <= fall), 0.3, 0.0) + np.where(time > fall, 0.08 * np.exp(-after / recovery), 0.0)
+    vectors = {"time": time, "v(vo1)": out1 + 0.01, "v(out1)": out1}
+    for k, move in zip(CHANNELS[1:], others):
+        vectors[f"v(out{k})"] = 0.45 + np.where(time > rise, move, 0.0)
+    for k in CHANNELS:
+        vectors[f"v(light{k})"] = light if k == 1 else np.ones_like(time)
+    return [("Transient Analysis", vectors)]
+
+
+def test_large_step_recovery_and_neighbours(tmp_path):
+    print("large step: known recovery time constant and neighbour moves")
+    figures = dict(records.large_step_figures(through_file(tmp_path, large_step_plots(0.1))))
+    assert figures["recover_10mv_ms"] == pytest.approx(1e3 * 0.1 * np.log(8), rel=0.02)
+    assert figures["recover_3mv_ms"] == pytest.approx(1e3 * 0.1 * np.log(80 / 3), rel=0.02)
+    assert figures["out_peak_mv"] == pytest.approx(800, abs=0.1)
+    assert figures["vo_peak_mv"] == pytest.approx(810, abs=0.1)
+    assert figures["level_mv"] == pytest.approx(500, abs=0.1)
+
+
+def test_large_step_neighbours_in_both_orders(tmp_path):
+    print("large step: the worst neighbour is found wherever it sits")
+    for others in ((0.5e-3, 1e-3, -2e-3), (-2e-3, 1e-3, 0.5e-3)):
+        figures = dict(records.large_step_figures(through_file(tmp_path, large_step_plots(0.1, others))))
+        assert figures["others_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_large_step_fails_without_recovery(tmp_path):
+    print("large step: a run that ends before out1 comes back fails")
+    with pytest.raises(MeasurementError):
+        records.large_step_figures(through_file(tmp_path, large_step_plots(2.0)))
+
+
+def test_large_step_fails_on_a_truncated_file(tmp_path):
+    print("large step: a truncated raw file fails")
+    path = tmp_path / "records.raw"
+    write_raw(path, large_step_plots(0.1))
+    path.write_bytes(path.read_bytes()[:-4000])
+    with pytest.raises(MeasurementError):
+        records.large_step_figures(read_raw(path))

@@ -83,7 +83,7 @@ Each block's shortest bench was also run at the crossings of the specification's
 
 ## Release
 
-`signoff run --release`, which allows nothing open, was run on both configurations of this revision. The drawn cores (`signoff/core4.toml`) end SIGNOFF PASS under it. The models configuration (`signoff/beckon_lux.toml`) ends SIGNOFF FAIL on one item alone, the row `bias_unit_error`; every other row, the lock and both planted faults pass. That row is the one thing that stands between the project and a release. It has missed after three recorded attempts (Design failures, "Bias units against the output level"), and it stays printed in `signoff/pending` with its best figures. The specification lets a release be cut past such a row only once it is accepted as out of reach. The record of a bias unit against its drain voltage (`make record-units`) and the failure note give the analysis: over the range of the output level, a unit of the kit's lv nMOS moves its current by several times the row's limit, a stacked unit by more than the limit, and a cascode on the sinks does not fit under the lowest output at ff. Nothing else of the specification is unbuilt: `signoff/pending` holds that row alone.
+`signoff run --release` allows nothing open, so the models configuration (`signoff/beckon_lux.toml`) cannot pass it while rows stay in `signoff/pending`. It was not run on this revision. The row `bias_unit_error` misses at 10.4 % (tt), 9.3 % (ss) and 11.1 % (ff) against 10 %. Its three recorded attempts used 1 and 2 um units, and a design review since showed that longer units copying a reference whose drain is held at the copies' level reach it, so the row is to be met and is no longer taken as out of reach (Design review, "Review of the drawn circuit"). Two rows of the project's own are open beside it, `release_step` and `release_step_100n`, which hold the step that the release of `adapt_n` leaves on the outputs to 3 mV, so that a change detector after the channel does not fire on it. The start-up benches read 4.6 to 11.9 mV, and the cancellation of Mdn's release charge is not built yet. Nothing of the specification is unbuilt.
 
 ## Bias network
 
@@ -95,7 +95,7 @@ Three benches of the project's own cover the network. `bias_units` prints every 
 
 Hold `adapt_n` low for at least 400 us after the supply and the bench current are up, then take it to vdd. While it is low, Mdn, one of the element's two devices, conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. The amplifier slews the divider with nanoamperes, so at ss 0 C and 100 nA a much shorter pulse releases the switch on a moving output. The start-up benches release `adapt_n` 490 us after a 10 us ramp.
 
-At the release, the charge from Mdn's gate swing moves every output for a moment and leaves a step of a few millivolts, which relaxes with the element's adaptation time. Count the channel ready from the release. The datasheet gives the step at every corner, and the Operating point page in doc/ the recovery after a flash (`make flash`).
+At the release, the charge from Mdn's gate swing moves every output for a moment and leaves a step of 4 to 12 mV, which relaxes with the element's adaptation time. The rows `release_step` and `release_step_100n` hold it to 3 mV and are open in `signoff/pending`. Count the channel ready from the release. The datasheet gives the step at every corner, and the Operating point page in doc/ the recovery after a flash (`make flash`).
 
 ## Using it
 
@@ -111,7 +111,7 @@ Run the tests and the whole sign-off, as CI does:
 
 CI (`.ci/run`) installs what it needs, remakes the gm/ID tables, and runs `make test`. It also builds the layout, runs both sign-off configurations, and prints the rule margins and the extracted capacitance. On a clean clone with an empty HOME it took 165 s on this machine's 8 cores.
 
-`make layout` draws the four cores into `build/layout/core4.gds`, `make rules` prints the margins of two kit rules on it, `make parasitics` extracts it and prints the capacitance on every vf and vo, `make bench BENCH=ac_1n CORNER=ss_1p14V_0C` runs one bench at one corner, `make gmid` remakes the gm/ID tables, `make flash` runs the flash-recovery bench at the three corners, and `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the crossing table in doc/. `make records` runs the long records outside the sign-off into `doc/records/`: the gain and overshoot against the photocurrent from 100 pA to 1 uA (`make record-intensity`), the static transfer and the dark current (`make record-static`), the noise spectra at tt (`make record-noise`), the damping against the current fed into `vpr` (`make record-vpr`), the frequency response (`make record-ac`) and the 30 mismatch samples (`make record-spread`), all on the extracted cores and, but for the noise, at the three corners, the model's curves and its long mismatch record (`make record-model`, after `make record-static`, whose dark current it reads), and a bias unit's current against its drain voltage on schematic devices (`make record-units`). `make curves` draws the datasheet's curves in `doc/img/` from those records alone. `make datasheet` redraws those curves and reads the last sign-off run, with the rule margins, the extracted capacitance and the records in doc/records/, and rewrites the tables of the datasheet and the results above. Run `make signoff` first, as it does not repeat the sign-off. Each target makes its own Python environment in `build/venv` on first use.
+`make layout` draws the four cores into `build/layout/core4.gds`, `make rules` prints the margins of two kit rules on it, `make density` prints its metal coverage against the kit's global density window, `make parasitics` extracts it and prints the capacitance on every vf and vo, `make bench BENCH=ac_1n CORNER=ss_1p14V_0C` runs one bench at one corner, `make gmid` remakes the gm/ID tables, `make flash` runs the flash-recovery bench at the three corners, and `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the crossing table in doc/. `make records` runs the long records outside the sign-off into `doc/records/`: the gain and overshoot against the photocurrent from 100 pA to 1 uA (`make record-intensity`), the static transfer and the dark current (`make record-static`), the noise spectra at tt (`make record-noise`), the damping against the current fed into `vpr` (`make record-vpr`), the frequency response (`make record-ac`) and the 30 mismatch samples (`make record-spread`), all on the extracted cores and, but for the noise, at the three corners, the model's curves and its long mismatch record (`make record-model`, after `make record-static`, whose dark current it reads), a bias unit's current against its drain voltage on schematic devices (`make record-units`), and the recovery after a thousandfold step on channel 1 at the three corners (`make record-large-step`). `make curves` draws the datasheet's curves in `doc/img/` from those records alone. `make datasheet` redraws those curves and reads the last sign-off run, with the rule margins, the extracted capacitance and the records in doc/records/, and rewrites the tables of the datasheet and the results above. Run `make signoff` first, as it does not repeat the sign-off. Each target makes its own Python environment in `build/venv` on first use.
 
 ## Layout of the project
 
