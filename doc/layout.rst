@@ -23,7 +23,7 @@ Each core is a slice 36 um wide, and a dummy slice 8 um wide stands at each end 
    * - wiring channels
      - Metal1 and Metal2 tracks for the shared bias lines and each core's nets, joined by Metal3 spines
    * - divider, over the devices
-     - a 4 by 5 array of 5.8 um cap_cmim cells on one Metal5 plate that is ``vf``. C2's two cells sit inside the array, and C1 takes the other eighteen.
+     - a 4 by 5 array of 5.8 um cap_cmim cells on one Metal5 plate that is ``vf``. C2's two cells sit one above the other in the middle column, on the common centroid of the array and of C1, which takes the other eighteen. Neither C2 cell is on the array's edge while 14 of C1's cells are, because the array has no dummy ring yet.
    * - top
      - the photodiode window (dantenna, 11 by 11 um), the amplifier's load cell and the vo stack up to TopMetal2
 

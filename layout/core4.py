@@ -58,7 +58,7 @@ RIM_VIAS = 3
 RIM_VIA_PITCH = 1.9
 ARRAY_X, ARRAY_Y = 1.7, 0.6
 ARRAY_COLS, ARRAY_ROWS = 5, 4
-C2_SLOTS = [(2, 1), (2, 2)]
+C2_SLOTS = [(1, 2), (2, 2)]
 TM2_SPACE = 2.0
 
 DIODE_X, DIODE_Y = 1.0, 28.5
@@ -221,10 +221,10 @@ for row in range(ARRAY_ROWS):
 
 # draw the vo island of TopMetal2 over C2, the load cell and the vo stack
 c2x0, c2y0 = mim_slot(*C2_SLOTS[0])
-c2x1, _ = mim_slot(*C2_SLOTS[-1])
+c2x1, c2y1 = mim_slot(*C2_SLOTS[-1])
 stack_x, stack_y = VO_STACK
 island = [
-    gdstk.rectangle((c2x0 + PLATE_INSET, c2y0 + PLATE_INSET), (c2x1 + MIM - PLATE_INSET, c2y0 + MIM - PLATE_INSET)),
+    gdstk.rectangle((c2x0 + PLATE_INSET, c2y0 + PLATE_INSET), (c2x1 + MIM - PLATE_INSET, c2y1 + MIM - PLATE_INSET)),
     gdstk.rectangle((stack_x - TIE_PAD, c2y0 + PLATE_INSET), (stack_x + TIE_PAD, stack_y)),
     gdstk.rectangle((stack_x - TIE_PAD, stack_y - TIE_PAD),
                     (LOAD_X + MIM / 2 + TIE_PAD, LOAD_Y + MIM / 2 + TIE_PAD)),
