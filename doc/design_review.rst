@@ -230,8 +230,8 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E7
      - C2 sits 3.7 um off C1's centroid, and 14 of C1's 18 cells lie on the array's edge where no C2 cell does.
      - moderate
-     - C2 on the common centroid with equal surroundings. Not drawn yet.
-     - None yet.
+     - C2 on the common centroid with equal surroundings. C2's two cells now sit one above the other in the middle column, on the centroid of the array and of C1. The equal surroundings (a dummy ring or matched edge cells) are not drawn yet.
+     - ``signoff run signoff/core4.toml`` (DRC, LVS, ``core4_crosstalk``). The Layout of the four cores page gives the arrangement.
    * - E8
      - Each ``vf`` runs between the full-width ``vpr`` and ``vcas`` lines, about 2 fF each.
      - minor
