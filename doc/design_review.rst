@@ -200,7 +200,7 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E1
      - ``bias_unit_error`` was taken as out of reach after attempts with 1 and 2 um units, but 1u/4u units copying a reference whose drain is held near 0.43 V read 4.2 % worst in scratch unit decks at all three corners.
      - serious
-     - Long units with the reference's drain held at the copies' level, and Qsink's reference at Qsink's drain level. Not built yet, so the row stays open and no longer counts as out of reach.
+     - Long units with the reference's drain held at the copies' level, and Qsink's reference at Qsink's drain level. A netlist built so read 5.09 / 8.63 / 7.38 % but left the model bench without an operating point at ss (Design failures, "Bias units against the output level"), so it is not in this revision. The row stays open and no longer counts as out of reach.
      - ``bias_units``: row ``bias_unit_error`` (``signoff/pending``).
    * - E2
      - Mp2, the copy of Qp that sets the sink gate, is out of saturation at ss 0 C, because its cascode runs at five times Qcas's density. The follower's sink Msks is in triode at every corner, and the buffer tail has 32 mV over its saturation voltage at ff.
