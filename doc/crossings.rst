@@ -41,6 +41,6 @@ Every block works at every crossing, and every row that a bench carries is met e
 
 The bandwidth at 1 nA is lowest at the crossings, not at the sign-off corners: 23.1 kHz at ``ff_wcs_1p14V_70C`` and 24.3 kHz in the middle of the ranges with ss transistors, against 25.6 kHz at the lowest sign-off corner and the 20 kHz of ``bandwidth_1n``. The datasheet states the lower figure.
 
-The table below, and every figure a line in ``doc/records/crossings.csv``, are written by ``crossings/run.py`` from the last ``make crossings`` run of this revision (extracted cores with the schematic bias network and buffers, no mismatch, fast-adapt switch open and settled). The element and bias-unit benches run on schematic copies of the cores.
+The table below is written by ``crossings/run.py`` from the last ``make crossings`` run of this revision (extracted cores with the schematic bias network and buffers, no mismatch, fast-adapt switch open and settled). The element and bias-unit benches run on schematic copies of the cores.
 
 .. include:: crossings_table.rst
