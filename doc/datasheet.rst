@@ -197,7 +197,7 @@ Away from 1 nA the model scales Qfb's source conductance with the photocurrent, 
    :start-after: .. generated model begins
    :end-before: .. generated model ends
 
-The bandwidth at 1 nA is lowest at the crossings of the ranges, not at the sign-off corners. ``make crossings`` reads 23.1 kHz with ff transistors and wcs passives at 70 C and 1.14 V, and 24.3 kHz with ss transistors at 1.26 V and 40 C, against 25.6 kHz at the lowest sign-off corner (Crossings of the ranges). Take 23.1 kHz as the part's bandwidth at 1 nA.
+The bandwidth at 1 nA is lowest at the crossings of the ranges, not at the sign-off corners. ``make crossings``, on the extracted cores with the schematic bias network and buffers, reads 23.1 kHz with ff transistors and wcs passives at 70 C and 1.14 V, and 24.3 kHz with ss transistors at 1.26 V and 40 C, against 25.6 kHz at the lowest sign-off corner (Crossings of the ranges). Take 23.1 kHz as the part's bandwidth at 1 nA.
 
 Light range
 -----------
@@ -226,7 +226,7 @@ The four cores are drawn side by side by ``layout/core4.py`` with a dummy slice 
    :start-after: .. generated size begins
    :end-before: .. generated size ends
 
-``make density`` prints the metal coverage of the block's bounding box. The block alone covers 90.5 % of its area with Metal4, 61.4 % with Metal5 and 81.5 % with TopMetal2, against the kit's global maxima of 60 % and 70 %, because the Metal4 plane and the shield metals above it cover the cores. The lower metals are below the kit's global minimum of 35 %. The kit's density rules apply to the finished chip, so you must fill and check the surrounding tile with the block placed. Antenna rules are not run on the block either, and the sign-off's DRC runs the kit's deck without its antenna and density rules. Check both on the finished tile.
+``make density`` prints the metal coverage of the block's bounding box, read from the drawn layout. On the layout of this revision the block alone covers 90.5 % of its area with Metal4, 61.4 % with Metal5 and 81.5 % with TopMetal2, against the kit's global maxima of 60 % and 70 %, because the Metal4 plane and the shield metals above it cover the cores. The lower metals are below the kit's global minimum of 35 %. The kit's density rules apply to the finished chip, so you must fill and check the surrounding tile with the block placed. Antenna rules are not run on the block either, and the sign-off's DRC runs the kit's deck without its antenna and density rules. Check both on the finished tile.
 
 ``make rules`` measures two of the kit's rules on the drawn GDS. The kit's DRC in the sign-off remains the check, and the measured spaces stand in where its deck does not flag two wide lines side by side.
 

@@ -83,7 +83,7 @@ Each block's shortest bench was also run at the crossings of the specification's
 
 ## Release
 
-`signoff run --release` allows nothing open, so the models configuration (`signoff/beckon_lux.toml`) cannot pass it while rows stay in `signoff/pending`. It was not run on this revision. The row `bias_unit_error` misses at 10.4 % (tt), 9.3 % (ss) and 11.1 % (ff) against 10 %. Its three recorded attempts used 1 and 2 um units, and a design review since showed that longer units copying a reference whose drain is held at the copies' level reach it, so the row is to be met and is no longer taken as out of reach (Design review, "Review of the drawn circuit"). Two rows of the project's own are open beside it, `release_step` and `release_step_100n`, which hold the step that the release of `adapt_n` leaves on the outputs to 3 mV, so that a change detector after the channel does not fire on it. The start-up benches read 4.6 to 11.9 mV, and the cancellation of Mdn's release charge is not built yet. Nothing of the specification is unbuilt.
+`signoff run --release` allows nothing open, so the models configuration (`signoff/beckon_lux.toml`) cannot pass it while rows stay in `signoff/pending`. It was not run on this revision. The row `bias_unit_error` misses at 10.4 % (tt), 9.3 % (ss) and 11.1 % (ff) against 10 %. Its three recorded attempts used 1 and 2 um units, and a design review since showed that longer units copying a reference whose drain is held at the copies' level reach it, so the row is to be met and is no longer taken as out of reach (Design review, "Review of the drawn circuit"). Two rows of the project's own are open beside it, `release_step` and `release_step_100n`, which hold the step that the release of `adapt_n` leaves on the outputs to 3 mV, so that a change detector after the channel does not fire on it. The start-up benches (`startup` and `startup_100n` through `signoff sim` at the three corners, extracted cores) read 4.6 to 11.9 mV, and the cancellation of Mdn's release charge is not built yet. Nothing of the specification is unbuilt.
 
 ## Bias network
 
