@@ -42,11 +42,12 @@ def thermal_voltage(temperature):
     return BOLTZMANN * (temperature + CELSIUS_ZERO) / CHARGE
 
 
-def step_response(plots, temperature, scale=1.0):
+def step_gains(plots, scale=1.0):
     plot = pick_plot(plots, ["time"] + channel_names("out", "light"))
     time = check_time(plot.real("time"))
     gains = {k: [] for k in CHANNELS}
-    overshoots = []
+    overshoots = {k: [] for k in CHANNELS}
+    levels = {}
 
     for k in CHANNELS:
         out = plot.real(f"out{k}")
@@ -72,6 +73,8 @@ def step_response(plots, temperature, scale=1.0):
             current_after = window_mean(time, light, start + 30e-6 * scale, start + 40e-6 * scale, f"light{k}")
             if not (current_before > 0 and current_after > 0 and current_after != current_before):
                 raise MeasurementError(f"light{k} does not step between positive levels at {start * 1e6:.3f} us")
+            if number == 0:
+                levels[k] = current_before
             change = settled - before
             if change == 0:
                 raise MeasurementError(f"{label} does not move")
@@ -81,16 +84,52 @@ def step_response(plots, temperature, scale=1.0):
             direction = np.sign(change)
             window = (time >= start) & (time <= start + 40e-6 * scale)
             peak = np.max(direction * (out[window] - settled))
-            overshoots.append(100 * max(0.0, peak) / abs(change))
+            overshoots[k].append(100 * max(0.0, peak) / abs(change))
+    return gains, overshoots, levels
 
+
+def step_response(plots, temperature, scale=1.0):
+    gains, overshoots, _ = step_gains(plots, scale)
     channel_gains = np.array([np.mean(gains[k]) for k in CHANNELS])
     mean_gain = np.mean(channel_gains)
     if mean_gain == 0:
         raise MeasurementError("the mean transient gain is zero")
     figures = [("gain_mv_dec", min(min(gains[k]) for k in CHANNELS))]
     figures += [(f"gain{k}_mv_dec", gain) for k, gain in zip(CHANNELS, channel_gains)]
-    figures.append(("overshoot_pct", max(overshoots)))
+    figures.append(("overshoot_pct", max(max(overshoots[k]) for k in CHANNELS)))
     figures.append(("gain_dev_pct", 100 * (channel_gains[0] - mean_gain) / mean_gain * SPREAD_SCALE))
+    return figures
+
+
+GAIN_PAIRS = ((1, 2), (3, 4))
+LEVEL_SPAN = 100
+
+
+def gain_ratio(plots, temperature):
+    gains, overshoots, levels = step_gains(plots)
+    channel_gains = {k: np.mean(gains[k]) for k in CHANNELS}
+    ratios = []
+
+    # Read each bright channel against its dim neighbour in the same run
+    for dim, bright in GAIN_PAIRS:
+        if not levels[bright] >= LEVEL_SPAN * levels[dim]:
+            raise MeasurementError(f"light{bright} starts at {levels[bright]:g}, not at least {LEVEL_SPAN} times light{dim} at {levels[dim]:g}")
+        if channel_gains[dim] == 0:
+            raise MeasurementError(f"out{dim} has a zero transient gain")
+        ratios.append(channel_gains[bright] / channel_gains[dim])
+
+    # Take the ratio farthest from one on a log scale, and a ratio of the wrong sign before any
+    worst = max(ratios, key=lambda ratio: np.inf if ratio <= 0 else abs(np.log(ratio)))
+    dims = [dim for dim, _ in GAIN_PAIRS]
+    brights = [bright for _, bright in GAIN_PAIRS]
+    figures = [
+        ("gain_ratio_1u", worst),
+        ("gain_1n_mv_dec", min(min(gains[k]) for k in dims)),
+        ("gain_1u_mv_dec", min(min(gains[k]) for k in brights)),
+        ("overshoot_1u_pct", max(max(overshoots[k]) for k in brights)),
+    ]
+    figures += [(f"gain{k}_mv_dec", channel_gains[k]) for k in CHANNELS]
+    figures += [(f"gain_ratio{bright}_{dim}", ratio) for (dim, bright), ratio in zip(GAIN_PAIRS, ratios)]
     return figures
 
 
@@ -451,6 +490,7 @@ def bias_units(plots, temperature):
 BENCHES = {
     "step_1n": step_response,
     "step_100n": step_response,
+    "step_1u": gain_ratio,
     "dc_sweep": dc_sweep,
     "ac_1n": ac_response,
     "spread_1n": spread,

@@ -35,18 +35,19 @@ def overshoot_of(zeta):
     return 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2)) if zeta < 1 else 0.0
 
 
-def step_plots(gains, zetas=(0.7,) * 4, current=1.0, contrast=1.1, down_scale=(1.0,) * 4):
+def step_plots(gains, zetas=(0.7,) * 4, current=1.0, contrast=1.1, down_scale=(1.0,) * 4, currents=None):
     time = np.arange(0, 250e-6, 20e-9)
     up, down = 50e-6, 150e-6
-    light = ramp_levels(time, [0, up, up + 1e-6, down, down + 1e-6, 1], [current, current, current * contrast, current * contrast, current, current])
+    currents = (current,) * 4 if currents is None else currents
     decade = np.log10(contrast)
     vectors = {"time": time}
     for k, gain, zeta, scale in zip(CHANNELS, gains, zetas, down_scale):
         rise = second_order_step(time - up, zeta, 100e3)
         fall = second_order_step(time - down, zeta, 100e3)
         vectors[f"v(out{k})"] = 0.6 + 1e-3 * gain * decade * (rise - scale * fall)
-    for k in CHANNELS:
-        vectors[f"v(light{k})"] = light
+    for k, level in zip(CHANNELS, currents):
+        vectors[f"v(light{k})"] = ramp_levels(time, [0, up, up + 1e-6, down, down + 1e-6, 1],
+                                              [level, level, level * contrast, level * contrast, level, level])
     return [("Transient Analysis", vectors)]
 
 
