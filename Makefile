@@ -43,7 +43,7 @@ flash: venv
 crossings: venv
 	$(PYTHON) crossings/run.py
 
-# run the long records into doc/records, outside sign-off; the model's records read the dark current of the static record
+# run the long records into doc/records, outside sign-off
 $(RECORD_TARGETS): record-%: layout
 	$(PYTHON) records/run.py $*
 

@@ -39,14 +39,33 @@ class Receptor:
 
     @classmethod
     def from_values(cls, values):
-        missing = [field.name for field in fields(cls) if field.name not in values]
-        if missing:
-            raise MeasurementError(f"the model lacks {' '.join(missing)}")
-        for field in fields(cls):
-            value = values[field.name]
-            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-                raise MeasurementError(f"model parameter {field.name} is {value!r}, it must be a positive number")
-        return cls(**{field.name: float(values[field.name]) for field in fields(cls)})
+        return positive_fields(cls, values)
+
+
+@dataclass(frozen=True)
+class Feedback:
+    reference_current: float          # Qfb's current at 1 nA of light, dark current included, A
+    dark_current: float               # Qfb's current without light, A
+    slope_factor: float               # n of Qfb
+    specific_current: float           # I_spec of Qfb, A
+    early_voltage: float              # V_E of Qfb in saturation, V
+    drain_voltage: float              # V_DS of Qfb at the reference current, V
+    cascode_specific_current: float   # I_spec of the drain cascode, A
+
+    @classmethod
+    def from_values(cls, values):
+        return positive_fields(cls, values)
+
+
+def positive_fields(cls, values):
+    missing = [field.name for field in fields(cls) if field.name not in values]
+    if missing:
+        raise MeasurementError(f"the model lacks {' '.join(missing)}")
+    for field in fields(cls):
+        value = values[field.name]
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise MeasurementError(f"model parameter {field.name} is {value!r}, it must be a positive number")
+    return cls(**{field.name: float(values[field.name]) for field in fields(cls)})
 
 
 def thermal_voltage(celsius):
@@ -132,11 +151,83 @@ def at_photocurrent(p, photocurrent):
     return replace(p, photocurrent=photocurrent, source_conductance=p.source_conductance * scale)
 
 
-def contrast_gain(p, dark_current):
-    # A step in the photocurrent alone moves Qfb's current by the fraction I / (I + I_dark)
-    if not (math.isfinite(dark_current) and dark_current >= 0):
-        raise MeasurementError(f"dark current {dark_current!r} is not a number at or above zero")
-    return transient_gain(p) * p.photocurrent / (p.photocurrent + dark_current)
+# feedback transistor from weak to moderate inversion
+
+def inversion(level):
+    # Take EKV's interpolation, the current over I_spec against (V_P - V)/VT
+    half = level / 2
+    charge = half + math.log1p(math.exp(-half)) if half > 0 else math.log1p(math.exp(half))
+    return charge ** 2
+
+
+def inversion_slope(level):
+    root = math.sqrt(inversion(level))
+    return root * -math.expm1(-root)
+
+
+def inversion_level(share):
+    if not (math.isfinite(share) and share > 0):
+        raise MeasurementError(f"inversion coefficient {share!r} is not a positive number")
+    root = math.sqrt(share)
+    return 2 * (root + math.log(-math.expm1(-root)))
+
+
+def cascode_drain(f, current, thermal):
+    # Qfb's drain is the cascode's source under a gate held a fixed shift above vp, so it falls
+    # by VT for every neper of current in weak inversion and faster in moderate inversion
+    shift = inversion_level(current / f.cascode_specific_current) - inversion_level(f.reference_current / f.cascode_specific_current)
+    return f.drain_voltage - thermal * shift
+
+
+def channel_levels(specific_current, current, drain, thermal):
+    # Solve I = I_spec (F(v_s) - F(v_s - V_DS/VT)) for the source-side level v_s
+    if not drain > 0:
+        raise MeasurementError(f"Qfb's drain sits {1e3 * drain:.1f} mV from its source at {current:g} A, at or below it")
+    share = current / specific_current
+    span = drain / thermal
+
+    def excess(level):
+        return inversion(level) - inversion(level - span) - share
+
+    low = inversion_level(share)
+    high = low + 1.0
+    while excess(high) < 0:
+        high += 2 * (high - low)
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    level = 0.5 * (low + high)
+    return level, level - span
+
+
+def feedback_conductances(f, current, thermal):
+    drain = cascode_drain(f, current, thermal)
+    source_level, drain_level = channel_levels(f.specific_current, current, drain, thermal)
+    unit = f.specific_current / thermal
+    source = unit * inversion_slope(source_level)
+    reverse = unit * inversion_slope(drain_level)
+    return {
+        "gate": (source - reverse) / f.slope_factor,
+        "source": source,
+        "drain": reverse + current / f.early_voltage,
+        "cascode": f.cascode_specific_current / thermal * inversion_slope(inversion_level(current / f.cascode_specific_current)),
+        "drain_voltage": drain,
+    }
+
+
+def contrast_gain(p, f, photocurrent):
+    # A step of light moves vf while the loop holds vp, and Qfb's drain follows Qfb's own current
+    # through the cascode, so di (1 + g_d/g_c) = g_m (dvf - n dvp) with dvf = dvo/A_div and dvp = -dvo/A_amp.
+    # Qfb also carries the dark current, which the light does not step.
+    if not (math.isfinite(photocurrent) and photocurrent > 0):
+        raise MeasurementError(f"photocurrent {photocurrent!r} is not a positive number")
+    g = feedback_conductances(f, photocurrent + f.dark_current, p.thermal)
+    degeneration = 1 + g["drain"] / g["cascode"]
+    loop = g["gate"] / divider_ratio_of(p) + f.slope_factor * g["gate"] / amplifier_gain(p)
+    return LOG_TEN * photocurrent * degeneration / loop
 
 
 def feedback(p, s, adapting=True):

@@ -18,6 +18,7 @@ from .waveform import integrate_density
 
 CHANNELS = (1, 2, 3, 4)
 LEVELS_NA = (1, 100)
+FEEDBACK_LEVELS_NA = (1, 1000)
 SWEEP = "dec 20 0.01 10meg"
 NOISE_SWEEP = "dec 20 0.1 10meg"
 FLICKER_SWEEP = "dec 20 1 100k"
@@ -175,6 +176,22 @@ def schematic_deck(setup, level, point):
     return text
 
 
+def feedback_deck(setup, level):
+    # Read Qfb and its drain cascode on the schematic copies, at the level of every channel
+    text = head(f"model: feedback transistor at {level} nA", setup)
+    text += (f".include {setup['root']}/benches/schematic_cores.sp\n.include {setup['root']}/benches/fixture.sp\n"
+             "Vsup vsup 0 {vdd}\nIref vdd irefin 1u\nVadapt adapt_in 0 {vdd}\n" + lights(level, False))
+    text += f"{OPTIONS}\n.control\nop\n"
+    front = "@n.xdut.xcores.xcore1.xfront"
+    for name, device in (("fb", "xmfb"), ("cascode", "xmcfb")):
+        for quantity in ("ids", "gm", "gmb", "gds"):
+            text += f"let {name}_{quantity} = {front}.{device}.nsg13_lv_nmos[{quantity}]\n"
+    text += "let fb_vds = v(xdut.xcores.xcore1.xfront.drain) - v(pd1)\n"
+    names = " ".join(f"{name}_{quantity}" for name in ("fb", "cascode") for quantity in ("ids", "gm", "gmb", "gds"))
+    text += f"write feedback_{level}n.raw {names} fb_vds\n.endc\n.end\n"
+    return text
+
+
 # runs
 
 def run_deck(folder, name, text):
@@ -303,6 +320,64 @@ def fit_flicker(frequency, density, band=FLICKER_BAND):
     return white, coefficient
 
 
+def feedback_point(plot):
+    names = ["fb_ids", "fb_gm", "fb_gmb", "fb_gds", "cascode_ids", "cascode_gm", "cascode_gmb", "cascode_gds", "fb_vds"]
+    point = {name: float(plot.real(name)[0]) for name in names}
+    if not all(math.isfinite(value) and value > 0 for value in point.values()):
+        raise MeasurementError(f"the feedback operating point holds a value at or below zero: {point}")
+    return point
+
+
+def solve_log(function, low, high, label):
+    # Bisect a function that rises with its argument on a log scale, between low and high
+    if not function(low) < 0 < function(high):
+        raise MeasurementError(f"no {label} between {low:g} and {high:g}")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def efficiency(specific, current, drain, thermal):
+    # g_m n VT / I of the EKV channel at a given drain-source voltage
+    source, reverse = model.channel_levels(specific, current, drain, thermal)
+    return specific * (model.inversion_slope(source) - model.inversion_slope(reverse)) / current
+
+
+def fit_feedback(low, high, photocurrent, thermal):
+    # Take I_spec of the cascode from the fall of Qfb's drain between the two levels
+    fall = low["fb_vds"] - high["fb_vds"]
+
+    def drain_excess(specific):
+        return thermal * (model.inversion_level(high["fb_ids"] / specific) - model.inversion_level(low["fb_ids"] / specific)) - fall
+
+    # The fall shrinks towards VT ln(I_high/I_low) as I_spec grows
+    cascode = solve_log(lambda specific: -drain_excess(specific), 1e-12, 1.0, "cascode specific current that gives the fall of Qfb's drain")
+
+    # Take I_spec of Qfb from the drop of g_m/I between the levels, which n does not move
+    drop = (high["fb_gm"] / high["fb_ids"]) / (low["fb_gm"] / low["fb_ids"])
+
+    def drop_excess(specific):
+        return (efficiency(specific, high["fb_ids"], high["fb_vds"], thermal)
+                / efficiency(specific, low["fb_ids"], low["fb_vds"], thermal)) - drop
+
+    specific = solve_log(drop_excess, 1e-12, 1.0, "specific current of Qfb that gives its drop of gm/I")
+    slope = efficiency(specific, low["fb_ids"], low["fb_vds"], thermal) * low["fb_ids"] / (low["fb_gm"] * thermal)
+    values = {
+        "reference_current": low["fb_ids"],
+        "dark_current": low["fb_ids"] - photocurrent,
+        "slope_factor": slope,
+        "specific_current": specific,
+        "early_voltage": low["fb_ids"] / low["fb_gds"],
+        "drain_voltage": low["fb_vds"],
+        "cascode_specific_current": cascode,
+    }
+    return model.Feedback.from_values(values)
+
+
 def check_gate_probe(current, gate):
     # A held vf that missed the inner node drives nothing, and Qfb's current then carries the element's noise
     probe = abs(current)
@@ -408,6 +483,15 @@ def measure_level(setup, level):
         "feedback_white": feedback_white / (slope * source) ** 2,
     }
     return receptor, extra
+
+
+def measure_feedback(setup):
+    points = []
+    for level in FEEDBACK_LEVELS_NA:
+        log(f"reading the feedback transistor at {level} nA")
+        run_deck(setup["folder"], f"feedback_{level}n", feedback_deck(setup, level))
+        points.append(feedback_point(load(setup["folder"], f"feedback_{level}n.raw")))
+    return fit_feedback(points[0], points[-1], 1e-9 * FEEDBACK_LEVELS_NA[0], setup["thermal"]), points
 
 
 def spice_noise_pct(extra, current):
@@ -550,8 +634,9 @@ def main():
         for level in LEVELS_NA:
             log(f"measuring the parameters at {level} nA")
             results[level] = measure_level(setup, level)
-        figures = report(setup, results)
-        write_parameters(setup["folder"], results)
+        feedback, points = measure_feedback(setup)
+        figures = report(setup, results) + feedback_figures(results[1][0], feedback, points, setup["thermal"])
+        write_parameters(setup["folder"], results, feedback)
     except MeasurementError as error:
         print(f"model: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
@@ -564,15 +649,37 @@ def main():
     return 0
 
 
-def write_parameters(folder, results):
+def write_parameters(folder, results, feedback):
     # Keep the fitted parameters beside the run, for the records that draw the model's curves
     table = {f"{level}n": dataclasses.asdict(receptor) for level, (receptor, _) in results.items()}
+    table["feedback"] = dataclasses.asdict(feedback)
     path = os.path.join(folder, PARAMETERS)
     try:
         with open(path, "w") as stream:
             json.dump(table, stream, indent=1)
     except OSError as error:
         raise MeasurementError(f"cannot write {path}: {error.strerror}") from None
+
+
+def feedback_figures(receptor, feedback, points, thermal):
+    # Give the feedback transistor's parameters and the model's gain at both ends of the light range
+    low, high = (1e-9 * level for level in (FEEDBACK_LEVELS_NA[0], FEEDBACK_LEVELS_NA[-1]))
+    gain_low = model.contrast_gain(receptor, feedback, low)
+    gain_high = model.contrast_gain(receptor, feedback, high)
+    drain_high = model.cascode_drain(feedback, high + feedback.dark_current, thermal)
+    return [
+        ("dark_pa", 1e12 * feedback.dark_current),
+        ("fb_n", feedback.slope_factor),
+        ("fb_ispec_na", 1e9 * feedback.specific_current),
+        ("fb_early_mv", 1e3 * feedback.early_voltage),
+        ("cascode_ispec_na", 1e9 * feedback.cascode_specific_current),
+        ("fb_vds_1n_mv", 1e3 * points[0]["fb_vds"]),
+        ("fb_vds_1u_mv", 1e3 * points[-1]["fb_vds"]),
+        ("model_fb_vds_1u_mv", 1e3 * drain_high),
+        ("model_gain_1n_mv_dec", 1e3 * gain_low),
+        ("model_gain_1u_mv_dec", 1e3 * gain_high),
+        ("model_gain_ratio_1u", gain_high / gain_low),
+    ]
 
 
 def report(setup, results):

@@ -337,12 +337,135 @@ def test_photocurrent_scaling_keeps_the_amplifier():
         model.at_photocurrent(p, 0.0)
 
 
-def test_dark_current_lowers_the_contrast_gain():
-    p = receptor()
-    assert model.contrast_gain(p, 0.0) == pytest.approx(model.transient_gain(p))
-    assert model.contrast_gain(p, 1e-9) == pytest.approx(0.5 * model.transient_gain(p))
+def feedback_device(**changes):
+    # Deep weak inversion, a drain far above saturation and an ideal cascode unless changed
+    values = {
+        "reference_current": 1e-9,
+        "dark_current": 1e-21,
+        "slope_factor": 1.25,
+        "specific_current": 1.0,
+        "early_voltage": 1e9,
+        "drain_voltage": 0.6,
+        "cascode_specific_current": 1.0,
+    }
+    values.update(changes)
+    return model.Feedback.from_values(values)
+
+
+def ideal_loop(**changes):
+    return receptor(output_conductance=1e-15, **changes)
+
+
+def test_weak_inversion_gain_is_the_divider_times_n_vt_ln10():
+    p, f = ideal_loop(), feedback_device()
+    expected = 10 * 1.25 * THERMAL * math.log(10)
+    print(f"model: weak inversion, A_div 10, n 1.25: {1e3 * model.contrast_gain(p, f, 1e-9):.2f} mV/dec against {1e3 * expected:.2f}")
+    assert model.contrast_gain(p, f, 1e-9) == pytest.approx(expected, rel=1e-4)
+    assert model.contrast_gain(p, f, 1e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_dark_current_equal_to_the_light_halves_the_gain():
+    p = ideal_loop()
+    lit = model.contrast_gain(p, feedback_device(), 1e-9)
+    assert model.contrast_gain(p, feedback_device(dark_current=1e-9), 1e-9) == pytest.approx(0.5 * lit, rel=1e-4)
+
+
+def test_moderate_inversion_raises_the_gain():
+    # At I = I_spec, EKV's g_m n VT / I is 1 - 1/e, so the gain rises by e/(e - 1)
+    p = ideal_loop()
+    weak = model.contrast_gain(p, feedback_device(), 1e-9)
+    moderate = model.contrast_gain(p, feedback_device(specific_current=1e-9 + 1e-21), 1e-9)
+    assert moderate / weak == pytest.approx(math.e / (math.e - 1), rel=1e-4)
+
+
+def test_drain_at_vt_ln2_doubles_the_gain():
+    # In weak inversion the reverse current is half the forward one there, and g_d equals the cascode's I/VT
+    p = ideal_loop()
+    saturated = model.contrast_gain(p, feedback_device(), 1e-9)
+    collapsed = model.contrast_gain(p, feedback_device(drain_voltage=THERMAL * math.log(2)), 1e-9)
+    assert collapsed / saturated == pytest.approx(2.0, rel=1e-3)
+
+
+def test_early_voltage_adds_vt_over_ve():
+    p = ideal_loop()
+    saturated = model.contrast_gain(p, feedback_device(), 1e-9)
+    assert model.contrast_gain(p, feedback_device(early_voltage=0.5), 1e-9) / saturated == pytest.approx(1 + THERMAL / 0.5, rel=1e-4)
+
+
+def test_finite_amplifier_gain_lowers_the_gain():
+    # A_amp of 200 against A_div n of 12.5
+    p = receptor(transconductance=200e-9, output_conductance=1e-9)
+    ideal = model.contrast_gain(ideal_loop(), feedback_device(), 1e-9)
+    assert model.contrast_gain(p, feedback_device(), 1e-9) == pytest.approx(ideal / (1 + 12.5 / 200), rel=1e-4)
+
+
+def test_cascode_drain_falls_vt_per_neper_in_weak_inversion():
+    f = feedback_device()
+    assert model.cascode_drain(f, 1e-6, THERMAL) == pytest.approx(0.6 - THERMAL * math.log(1000), abs=1e-4)
+    # A cascode in moderate inversion takes more of the headroom
+    assert model.cascode_drain(feedback_device(cascode_specific_current=1e-6), 1e-6, THERMAL) < 0.6 - THERMAL * math.log(1000) - 0.01
+
+
+def test_drain_below_the_source_fails():
+    with pytest.raises(MeasurementError, match="drain sits"):
+        model.contrast_gain(ideal_loop(), feedback_device(drain_voltage=0.15), 1e-6)
+
+
+@pytest.mark.parametrize("change", [{"dark_current": 0.0}, {"specific_current": float("nan")}, {"slope_factor": -1.25}])
+def test_feedback_refuses_bad_parameters(change):
     with pytest.raises(MeasurementError):
-        model.contrast_gain(p, float("nan"))
+        feedback_device(**change)
+
+
+def test_feedback_refuses_a_missing_parameter():
+    values = {"reference_current": 1e-9, "dark_current": 1e-11}
+    with pytest.raises(MeasurementError, match="lacks"):
+        model.Feedback.from_values(values)
+
+
+def synthetic_feedback_point(current, drain, specific, slope, early):
+    source, reverse = model.channel_levels(specific, current, drain, THERMAL)
+    gate = specific * (model.inversion_slope(source) - model.inversion_slope(reverse)) / (slope * THERMAL)
+    return {"fb_ids": current, "fb_gm": gate, "fb_gmb": 0.2 * gate, "fb_gds": current / early, "fb_vds": drain,
+            "cascode_ids": current, "cascode_gm": gate, "cascode_gmb": 0.2 * gate, "cascode_gds": 0.01 * gate}
+
+
+def test_feedback_fit_recovers_known_parameters():
+    known = feedback_device(reference_current=1.05e-9, dark_current=5e-11, slope_factor=1.3, specific_current=2e-6,
+                            early_voltage=0.5, drain_voltage=0.3, cascode_specific_current=5e-6)
+    high_current = 1e-6 + known.dark_current
+    high_drain = model.cascode_drain(known, high_current, THERMAL)
+    low = synthetic_feedback_point(known.reference_current, known.drain_voltage, 2e-6, 1.3, 0.5)
+    high = synthetic_feedback_point(high_current, high_drain, 2e-6, 1.3, 0.5)
+    fitted = model_bench.fit_feedback(low, high, 1e-9, THERMAL)
+    print(f"model: fitted {fitted}")
+    for name in ("reference_current", "dark_current", "slope_factor", "specific_current", "drain_voltage", "cascode_specific_current"):
+        assert getattr(fitted, name) == pytest.approx(getattr(known, name), rel=1e-3)
+    assert fitted.early_voltage == pytest.approx(0.5, rel=1e-3)
+
+
+def test_feedback_fit_refuses_a_drain_that_falls_too_little():
+    # Less than VT ln(1000) over three decades fits no cascode
+    low = synthetic_feedback_point(1e-9, 0.3, 2e-6, 1.3, 0.5)
+    high = synthetic_feedback_point(1e-6, 0.3 - 0.5 * THERMAL * math.log(1000), 2e-6, 1.3, 0.5)
+    with pytest.raises(MeasurementError, match="cascode"):
+        model_bench.fit_feedback(low, high, 0.9e-9, THERMAL)
+
+
+def test_feedback_point_refuses_a_missing_or_negative_value(tmp_path):
+    point = synthetic_feedback_point(1e-9, 0.3, 2e-6, 1.3, 0.5)
+    write_raw(tmp_path / "whole.raw", [("Operating Point", {name: np.array([value]) for name, value in point.items()})])
+    assert model_bench.feedback_point(model_bench.load(str(tmp_path), "whole.raw")) == pytest.approx(point)
+
+    point["fb_vds"] = -0.01
+    write_raw(tmp_path / "negative.raw", [("Operating Point", {name: np.array([value]) for name, value in point.items()})])
+    with pytest.raises(MeasurementError, match="at or below zero"):
+        model_bench.feedback_point(model_bench.load(str(tmp_path), "negative.raw"))
+
+    del point["fb_gm"]
+    write_raw(tmp_path / "short.raw", [("Operating Point", {name: np.array([value]) for name, value in point.items()})])
+    with pytest.raises(MeasurementError, match="fb_gm"):
+        model_bench.feedback_point(model_bench.load(str(tmp_path), "short.raw"))
 
 
 def test_mismatch_record_of_known_terms():
