@@ -186,9 +186,10 @@ def feedback_deck(setup, level):
     for name, device in (("fb", "xmfb"), ("cascode", "xmcfb")):
         for quantity in ("ids", "gm", "gmb", "gds"):
             text += f"let {name}_{quantity} = {front}.{device}.nsg13_lv_nmos[{quantity}]\n"
+    text += f"let fb_vdss = {front}.xmfb.nsg13_lv_nmos[vdss]\n"
     text += "let fb_vds = v(xdut.xcores.xcore1.xfront.drain) - v(pd1)\n"
     names = " ".join(f"{name}_{quantity}" for name in ("fb", "cascode") for quantity in ("ids", "gm", "gmb", "gds"))
-    text += f"write feedback_{level}n.raw {names} fb_vds\n.endc\n.end\n"
+    text += f"write feedback_{level}n.raw {names} fb_vdss fb_vds\n.endc\n.end\n"
     return text
 
 
@@ -321,7 +322,7 @@ def fit_flicker(frequency, density, band=FLICKER_BAND):
 
 
 def feedback_point(plot):
-    names = ["fb_ids", "fb_gm", "fb_gmb", "fb_gds", "cascode_ids", "cascode_gm", "cascode_gmb", "cascode_gds", "fb_vds"]
+    names = ["fb_ids", "fb_gm", "fb_gmb", "fb_gds", "cascode_ids", "cascode_gm", "cascode_gmb", "cascode_gds", "fb_vdss", "fb_vds"]
     point = {name: float(plot.real(name)[0]) for name in names}
     if not all(math.isfinite(value) and value > 0 for value in point.values()):
         raise MeasurementError(f"the feedback operating point holds a value at or below zero: {point}")
@@ -675,6 +676,9 @@ def feedback_figures(receptor, feedback, points, thermal):
         ("cascode_ispec_na", 1e9 * feedback.cascode_specific_current),
         ("fb_vds_1n_mv", 1e3 * points[0]["fb_vds"]),
         ("fb_vds_1u_mv", 1e3 * points[-1]["fb_vds"]),
+        ("fb_vdsat_1n_mv", 1e3 * points[0]["fb_vdss"]),
+        ("fb_vdsat_1u_mv", 1e3 * points[-1]["fb_vdss"]),
+        ("fb_gm_id_drop_pct", 100 * (1 - (points[-1]["fb_gm"] / points[-1]["fb_ids"]) / (points[0]["fb_gm"] / points[0]["fb_ids"]))),
         ("model_fb_vds_1u_mv", 1e3 * drain_high),
         ("model_gain_1n_mv_dec", 1e3 * gain_low),
         ("model_gain_1u_mv_dec", 1e3 * gain_high),

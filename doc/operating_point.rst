@@ -92,7 +92,7 @@ The post step of every bench reads the ngspice log and refuses a run whose opera
 Leakage into vf
 ---------------
 
-The ``leakage`` bench runs on schematic copies of the cores, because it reads the currents of devices inside them. It takes the open operating point at 1 nA and reads each current into vf of channel 1, with the element's zero-bias current g0 VT from its admittance at 1 kHz. Currents are in fA and positive into vf.
+The ``leakage`` bench runs on schematic copies of the cores, because it reads the currents of devices inside them. It takes the open operating point at 1 nA and reads each current into vf of channel 1, with the element's zero-bias current g0 VT from its admittance at 1 kHz. Currents are in fA and positive into vf. The figures are from ``signoff sim signoff/beckon_lux.toml leakage`` at each corner on the 3.6 um Qfb of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -102,35 +102,35 @@ The ``leakage`` bench runs on schematic copies of the cores, because it reads th
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - element zero-bias current g0 VT
-     - 64.1
-     - 5.4
-     - 1080.8
+     - 51.8
+     - 4.7
+     - 866.5
    * - net leakage into vf
-     - 7.8
-     - -0.7
-     - 1017.4
+     - 26.1
+     - -1.2
+     - 1600.4
    * - Qfb gate
-     - 0.5
-     - -0.9
-     - 104.0
+     - 19.4
+     - -1.5
+     - 659.3
    * - switch (Mdn) gate
-     - -0.3
-     - 0.06
-     - -14.3
+     - -1.3
+     - 0.14
+     - -24.1
    * - element junctions
-     - 7.6
-     - 0.15
-     - 927.7
+     - 8.0
+     - 0.16
+     - 965.2
    * - leakage against g0 VT, % (stretch row ``leakage_share``)
-     - 12.2
-     - 12.6
-     - 94.1
+     - 50.3
+     - 25.7
+     - 184.7
    * - offset vf - vo, mV
-     - +3.1
-     - -3.3
-     - +24.5
+     - +12.8
+     - -7.1
+     - +40.8
 
-The element's well junctions dominate at ff 70 C. Both element devices are 0.3 um wide for that reason, and the offset of 24.5 mV at ff is common to every channel, so it moves the output level and not the spread.
+The element's well junctions and Qfb's drain overlap dominate at ff 70 C. Both element devices are 0.3 um wide for that reason. Qfb is as wide as the transient gain at 1 uA needs, and the stretch row ``leakage_share`` is missed at ff (Design failures, "Wider feedback transistor against the leakage into vf"). The offset of 40.8 mV at ff is common to every channel, so it moves the output level and not the spread.
 
 Element and divider
 -------------------

@@ -427,7 +427,8 @@ def synthetic_feedback_point(current, drain, specific, slope, early):
     source, reverse = model.channel_levels(specific, current, drain, THERMAL)
     gate = specific * (model.inversion_slope(source) - model.inversion_slope(reverse)) / (slope * THERMAL)
     return {"fb_ids": current, "fb_gm": gate, "fb_gmb": 0.2 * gate, "fb_gds": current / early, "fb_vds": drain,
-            "cascode_ids": current, "cascode_gm": gate, "cascode_gmb": 0.2 * gate, "cascode_gds": 0.01 * gate}
+            "cascode_ids": current, "cascode_gm": gate, "cascode_gmb": 0.2 * gate, "cascode_gds": 0.01 * gate,
+            "fb_vdss": 4 * THERMAL}
 
 
 def test_feedback_fit_recovers_known_parameters():
