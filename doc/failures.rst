@@ -126,3 +126,6 @@ Transient gain rising with the light
 
 Wider feedback transistor against the leakage into vf
    Cause: the wider Qfb and cascode lift Qfb's drain at 1 nA from 283 mV to 343 mV above vp at ff 70 C, and Qfb's drain overlap, three times as wide, tunnels 659 fA into vf there against 104 fA before. ``leakage`` reads 185 % at ff against at most 100 % (stretch row ``leakage_share``, schematic copies), and the open-state offset vf - vo grows from 24.5 mV to 40.8 mV. Three smaller sizes were run with ``leakage`` at ff and ``step_1u`` at the three corners (schematic). Qfb 1.2/0.33 um under the 12/0.5 um cascode read 102 % and a gain ratio of 1.44, 1.19 and 1.52. Qfb 2.4/0.33 um read 142 % and 1.28, 1.15 and 1.36. Qfb 1.2/0.13 um read 65 % and 1.12 at tt and 1.28 at ff, but at ss its threshold lifts vo to 1.07 V at 1 uA, where Qcas leaves saturation and the ratio reads 0.32. A 24/0.5 um cascode under the 3.6 um Qfb read 201 % and 1.29 at ff. No size holds both rows, because a cascode whose gate follows vp moves Qfb's drain by at least VT ln 1000 over three decades, so a Qfb that is saturated at 1 uA at ff needs about 340 mV of drain at 1 nA, where its overlap tunnels about 180 fA per micron of width, and the element's zero-bias current leaves Qfb about 100 fA beside the element's own junctions. The sizes that hold ``gain_ratio_1u`` stay, and ``leakage_share`` stays missed at ff.
+
+Held operating point of the model bench at ss with the wider Qfb
+   Cause: with Qfb 3.6 um wide, the model bench's deck that holds vo1 at its closed-loop level found no operating point at ss 0 C with reltol 1e-4 (schematic cores). Newton, gmin and source stepping failed, also with 1000 iterations, nodesets at the closed-loop levels, KLU or vntol 1e-5, and ngspice took its transient fallback, which the bench refuses, so ``model_bandwidth`` had no value at ss. Fix: the model bench runs with reltol 2e-4, which converges at ss and leaves the bandwidth error at tt and ff unchanged to four digits (0.338 % and 0.225 %, schematic cores). The bench still refuses a held operating point more than 1 mV from the closed loop's.
