@@ -36,6 +36,7 @@ LABELS = {
     "startup_100n": "start-up at 100 nA",
     "follow_100n": "follower error, 1 to 100 nA",
     "gain_100n": "transient gain at 100 nA",
+    "gain_ratio_1u": "transient gain at 1 uA over that at 1 nA",
     "adaptation_time_fast": "adaptation time, lower bound",
     "adaptation_time_slow": "adaptation time, upper bound",
     "adapted_state": "open state against a settled transient",
