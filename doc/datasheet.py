@@ -355,9 +355,9 @@ def source(spec, row, value):
 def limit_text(row, corners):
     bound = []
     if row.minimum is not None:
-        bound.append(f"at least {row.minimum:g} {row.unit}")
+        bound.append(f"at least {row.minimum:g} {row.unit}".rstrip())
     if row.maximum is not None:
-        bound.append(f"at most {row.maximum:g} {row.unit}")
+        bound.append(f"at most {row.maximum:g} {row.unit}".rstrip())
     text = " and ".join(bound)
     if row.statistic:
         text = f"{row.statistic} {text}"
