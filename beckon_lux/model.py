@@ -211,7 +211,6 @@ def feedback_conductances(f, current, thermal):
     reverse = unit * inversion_slope(drain_level)
     return {
         "gate": (source - reverse) / f.slope_factor,
-        "source": source,
         "drain": reverse + current / f.early_voltage,
         "cascode": f.cascode_specific_current / thermal * inversion_slope(inversion_level(current / f.cascode_specific_current)),
         "drain_voltage": drain,
@@ -221,7 +220,7 @@ def feedback_conductances(f, current, thermal):
 def contrast_gain(p, f, photocurrent):
     # A step of light moves vf while the loop holds vp, and Qfb's drain follows Qfb's own current
     # through the cascode, so di (1 + g_d/g_c) = g_m (dvf - n dvp) with dvf = dvo/A_div and dvp = -dvo/A_amp.
-    # Qfb also carries the dark current, which the light does not step.
+    # Qfb also carries the dark current, which the light does not step, so di is the step of the light alone.
     if not (math.isfinite(photocurrent) and photocurrent > 0):
         raise MeasurementError(f"photocurrent {photocurrent!r} is not a positive number")
     g = feedback_conductances(f, photocurrent + f.dark_current, p.thermal)
