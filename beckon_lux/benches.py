@@ -401,13 +401,14 @@ BIAS_UNITS = {
     "qp": 12.5e-9,
     "qsink": 2.5e-9,
     "qn": 10e-9,
-    "tail": 0.5e-6,
+    "tail": 0.25e-6,
     "osink": 0.5e-6,
 }
 BIAS_REFERENCES = {
     "reference": 1e-6,
     "load_ref": 1e-6,
     "sink_ref": 12.5e-9,
+    "buffer_ref": 0.5e-6,
     "rail_follower": 5e-6,
     "rail_sink": 5e-6,
 }

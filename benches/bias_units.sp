@@ -53,9 +53,10 @@ let osink4 = @n.xdut.xbuf4.xm7a.nsg13_lv_nmos[ids]
 let reference = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
 let load_ref = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 let sink_ref = @n.xdut.xbias.xmnsk.nsg13_lv_nmos[ids]
+let buffer_ref = @n.xdut.xbias.xmbr.nsg13_lv_nmos[ids]
 let rail_follower = @n.xdut.xbias.xmrf.nsg13_lv_nmos[ids]
 let rail_sink = @n.xdut.xbias.xmrs.nsg13_lv_nmos[ids]
-write bias_units.raw vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4 vrail qp1 qp2 qp3 qp4 qsink1 qsink2 qsink3 qsink4 qn1 qn2 qn3 qn4 tail1 tail2 tail3 tail4 osink1 osink2 osink3 osink4 reference load_ref sink_ref rail_follower rail_sink
+write bias_units.raw vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4 vrail qp1 qp2 qp3 qp4 qsink1 qsink2 qsink3 qsink4 qn1 qn2 qn3 qn4 tail1 tail2 tail3 tail4 osink1 osink2 osink3 osink4 reference load_ref sink_ref buffer_ref rail_follower rail_sink
 set appendwrite
 
 * rail impedance, 1 A into the rail
