@@ -414,6 +414,24 @@ BIAS_REFERENCES = {
 }
 RAIL_BAND = (1e3, 10e3)
 
+# current sources whose margin over the saturation voltage is printed
+CHANNEL_SOURCES = ("qp", "qcas", "qsink", "shift", "tail", "osink", "mirror")
+SHARED_SOURCES = ("load_ref", "load_cascode", "sink_load", "sink_cascode", "sink_ref", "buffer_load", "buffer_ref",
+                  "rail_follower", "rail_cascode", "rail_sink", "follower_sink")
+# The follower's sink only pulls vsink down and runs in triode by design, so it stays out of the worst
+TRIODE_SOURCES = ("follower_sink",)
+
+
+def saturation_margins(plots):
+    # Take vds - vdss of every source, the worst of the four channels for each channel's own
+    names = [f"{source}{k}" for source in CHANNEL_SOURCES for k in CHANNELS] + list(SHARED_SOURCES)
+    voltages = pick_plot(plots, [f"{name}_{part}" for name in names for part in ("vds", "vdss")], single_point=True)
+    margin = {name: voltages.real(f"{name}_vds")[0] - voltages.real(f"{name}_vdss")[0] for name in names}
+    margins = [(source, min(margin[f"{source}{k}"] for k in CHANNELS)) for source in CHANNEL_SOURCES]
+    margins += [(source, margin[source]) for source in SHARED_SOURCES]
+    worst = min(value for source, value in margins if source not in TRIODE_SOURCES)
+    return [("sat_margin_mv", 1e3 * worst)] + [(f"{source}_margin_mv", 1e3 * value) for source, value in margins]
+
 
 def bias_units(plots, temperature):
     check_adapted(plots)
@@ -432,6 +450,7 @@ def bias_units(plots, temperature):
     worst = max(errors, key=lambda item: abs(item[1]))
     figures = [("unit_err_pct", abs(worst[1]))]
     figures += [(f"{name}_err_pct", error) for name, error in errors]
+    figures += saturation_margins(plots)
 
     # Read the rail's level, source impedance and supply rejection
     impedance = pick_plot(plots, ["frequency", "zrail"], complex_data=True)

@@ -59,6 +59,88 @@ let rail_sink = @n.xdut.xbias.xmrs.nsg13_lv_nmos[ids]
 write bias_units.raw vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4 vrail qp1 qp2 qp3 qp4 qsink1 qsink2 qsink3 qsink4 qn1 qn2 qn3 qn4 tail1 tail2 tail3 tail4 osink1 osink2 osink3 osink4 reference load_ref sink_ref buffer_ref rail_follower rail_sink
 set appendwrite
 
+* gather the drain and saturation voltages of every current source
+let qp1_vds = @n.xdut.xcores.xcore1.xamp.xmp.nsg13_lv_pmos[vds]
+let qp1_vdss = @n.xdut.xcores.xcore1.xamp.xmp.nsg13_lv_pmos[vdss]
+let qcas1_vds = @n.xdut.xcores.xcore1.xamp.xmcas.nsg13_lv_pmos[vds]
+let qcas1_vdss = @n.xdut.xcores.xcore1.xamp.xmcas.nsg13_lv_pmos[vdss]
+let qsink1_vds = @n.xdut.xcores.xcore1.xamp.xmsink.nsg13_lv_nmos[vds]
+let qsink1_vdss = @n.xdut.xcores.xcore1.xamp.xmsink.nsg13_lv_nmos[vdss]
+let shift1_vds = @n.xdut.xcores.xcore1.xfront.xmsrc.nsg13_lv_pmos[vds]
+let shift1_vdss = @n.xdut.xcores.xcore1.xfront.xmsrc.nsg13_lv_pmos[vdss]
+let qp2_vds = @n.xdut.xcores.xcore2.xamp.xmp.nsg13_lv_pmos[vds]
+let qp2_vdss = @n.xdut.xcores.xcore2.xamp.xmp.nsg13_lv_pmos[vdss]
+let qcas2_vds = @n.xdut.xcores.xcore2.xamp.xmcas.nsg13_lv_pmos[vds]
+let qcas2_vdss = @n.xdut.xcores.xcore2.xamp.xmcas.nsg13_lv_pmos[vdss]
+let qsink2_vds = @n.xdut.xcores.xcore2.xamp.xmsink.nsg13_lv_nmos[vds]
+let qsink2_vdss = @n.xdut.xcores.xcore2.xamp.xmsink.nsg13_lv_nmos[vdss]
+let shift2_vds = @n.xdut.xcores.xcore2.xfront.xmsrc.nsg13_lv_pmos[vds]
+let shift2_vdss = @n.xdut.xcores.xcore2.xfront.xmsrc.nsg13_lv_pmos[vdss]
+let qp3_vds = @n.xdut.xcores.xcore3.xamp.xmp.nsg13_lv_pmos[vds]
+let qp3_vdss = @n.xdut.xcores.xcore3.xamp.xmp.nsg13_lv_pmos[vdss]
+let qcas3_vds = @n.xdut.xcores.xcore3.xamp.xmcas.nsg13_lv_pmos[vds]
+let qcas3_vdss = @n.xdut.xcores.xcore3.xamp.xmcas.nsg13_lv_pmos[vdss]
+let qsink3_vds = @n.xdut.xcores.xcore3.xamp.xmsink.nsg13_lv_nmos[vds]
+let qsink3_vdss = @n.xdut.xcores.xcore3.xamp.xmsink.nsg13_lv_nmos[vdss]
+let shift3_vds = @n.xdut.xcores.xcore3.xfront.xmsrc.nsg13_lv_pmos[vds]
+let shift3_vdss = @n.xdut.xcores.xcore3.xfront.xmsrc.nsg13_lv_pmos[vdss]
+let qp4_vds = @n.xdut.xcores.xcore4.xamp.xmp.nsg13_lv_pmos[vds]
+let qp4_vdss = @n.xdut.xcores.xcore4.xamp.xmp.nsg13_lv_pmos[vdss]
+let qcas4_vds = @n.xdut.xcores.xcore4.xamp.xmcas.nsg13_lv_pmos[vds]
+let qcas4_vdss = @n.xdut.xcores.xcore4.xamp.xmcas.nsg13_lv_pmos[vdss]
+let qsink4_vds = @n.xdut.xcores.xcore4.xamp.xmsink.nsg13_lv_nmos[vds]
+let qsink4_vdss = @n.xdut.xcores.xcore4.xamp.xmsink.nsg13_lv_nmos[vdss]
+let shift4_vds = @n.xdut.xcores.xcore4.xfront.xmsrc.nsg13_lv_pmos[vds]
+let shift4_vdss = @n.xdut.xcores.xcore4.xfront.xmsrc.nsg13_lv_pmos[vdss]
+let load_ref_vds = @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds]
+let load_ref_vdss = @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
+let load_cascode_vds = @n.xdut.xbias.xmn1c.nsg13_lv_nmos[vds]
+let load_cascode_vdss = @n.xdut.xbias.xmn1c.nsg13_lv_nmos[vdss]
+let sink_load_vds = @n.xdut.xbias.xmp2.nsg13_lv_pmos[vds]
+let sink_load_vdss = @n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss]
+let sink_cascode_vds = @n.xdut.xbias.xmp2c.nsg13_lv_pmos[vds]
+let sink_cascode_vdss = @n.xdut.xbias.xmp2c.nsg13_lv_pmos[vdss]
+let sink_ref_vds = @n.xdut.xbias.xmnsk.nsg13_lv_nmos[vds]
+let sink_ref_vdss = @n.xdut.xbias.xmnsk.nsg13_lv_nmos[vdss]
+let buffer_load_vds = @n.xdut.xbias.xmpb.nsg13_lv_pmos[vds]
+let buffer_load_vdss = @n.xdut.xbias.xmpb.nsg13_lv_pmos[vdss]
+let buffer_ref_vds = @n.xdut.xbias.xmbr.nsg13_lv_nmos[vds]
+let buffer_ref_vdss = @n.xdut.xbias.xmbr.nsg13_lv_nmos[vdss]
+let rail_follower_vds = @n.xdut.xbias.xmrf.nsg13_lv_nmos[vds]
+let rail_follower_vdss = @n.xdut.xbias.xmrf.nsg13_lv_nmos[vdss]
+let rail_cascode_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
+let rail_cascode_vdss = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
+let rail_sink_vds = @n.xdut.xbias.xmrs.nsg13_lv_nmos[vds]
+let rail_sink_vdss = @n.xdut.xbias.xmrs.nsg13_lv_nmos[vdss]
+let follower_sink_vds = @n.xdut.xbias.xmsks.nsg13_lv_nmos[vds]
+let follower_sink_vdss = @n.xdut.xbias.xmsks.nsg13_lv_nmos[vdss]
+let tail1_vds = @n.xdut.xbuf1.xm5.nsg13_lv_nmos[vds]
+let tail1_vdss = @n.xdut.xbuf1.xm5.nsg13_lv_nmos[vdss]
+let osink1_vds = @n.xdut.xbuf1.xm7a.nsg13_lv_nmos[vds]
+let osink1_vdss = @n.xdut.xbuf1.xm7a.nsg13_lv_nmos[vdss]
+let mirror1_vds = @n.xdut.xbuf1.xm4.nsg13_lv_pmos[vds]
+let mirror1_vdss = @n.xdut.xbuf1.xm4.nsg13_lv_pmos[vdss]
+let tail2_vds = @n.xdut.xbuf2.xm5.nsg13_lv_nmos[vds]
+let tail2_vdss = @n.xdut.xbuf2.xm5.nsg13_lv_nmos[vdss]
+let osink2_vds = @n.xdut.xbuf2.xm7a.nsg13_lv_nmos[vds]
+let osink2_vdss = @n.xdut.xbuf2.xm7a.nsg13_lv_nmos[vdss]
+let mirror2_vds = @n.xdut.xbuf2.xm4.nsg13_lv_pmos[vds]
+let mirror2_vdss = @n.xdut.xbuf2.xm4.nsg13_lv_pmos[vdss]
+let tail3_vds = @n.xdut.xbuf3.xm5.nsg13_lv_nmos[vds]
+let tail3_vdss = @n.xdut.xbuf3.xm5.nsg13_lv_nmos[vdss]
+let osink3_vds = @n.xdut.xbuf3.xm7a.nsg13_lv_nmos[vds]
+let osink3_vdss = @n.xdut.xbuf3.xm7a.nsg13_lv_nmos[vdss]
+let mirror3_vds = @n.xdut.xbuf3.xm4.nsg13_lv_pmos[vds]
+let mirror3_vdss = @n.xdut.xbuf3.xm4.nsg13_lv_pmos[vdss]
+let tail4_vds = @n.xdut.xbuf4.xm5.nsg13_lv_nmos[vds]
+let tail4_vdss = @n.xdut.xbuf4.xm5.nsg13_lv_nmos[vdss]
+let osink4_vds = @n.xdut.xbuf4.xm7a.nsg13_lv_nmos[vds]
+let osink4_vdss = @n.xdut.xbuf4.xm7a.nsg13_lv_nmos[vdss]
+let mirror4_vds = @n.xdut.xbuf4.xm4.nsg13_lv_pmos[vds]
+let mirror4_vdss = @n.xdut.xbuf4.xm4.nsg13_lv_pmos[vdss]
+write bias_units.raw qp1_vds qp1_vdss qcas1_vds qcas1_vdss qsink1_vds qsink1_vdss shift1_vds shift1_vdss qp2_vds qp2_vdss qcas2_vds qcas2_vdss qsink2_vds qsink2_vdss shift2_vds shift2_vdss qp3_vds qp3_vdss qcas3_vds qcas3_vdss qsink3_vds qsink3_vdss shift3_vds shift3_vdss qp4_vds qp4_vdss qcas4_vds qcas4_vdss qsink4_vds qsink4_vdss shift4_vds shift4_vdss load_ref_vds load_ref_vdss load_cascode_vds load_cascode_vdss sink_load_vds sink_load_vdss sink_cascode_vds sink_cascode_vdss sink_ref_vds sink_ref_vdss buffer_load_vds buffer_load_vdss buffer_ref_vds buffer_ref_vdss rail_follower_vds rail_follower_vdss rail_cascode_vds rail_cascode_vdss rail_sink_vds rail_sink_vdss follower_sink_vds follower_sink_vdss tail1_vds tail1_vdss osink1_vds osink1_vdss mirror1_vds mirror1_vdss tail2_vds tail2_vdss osink2_vds osink2_vdss mirror2_vds mirror2_vdss tail3_vds tail3_vdss osink3_vds osink3_vdss mirror3_vds mirror3_vdss tail4_vds tail4_vdss osink4_vds osink4_vdss mirror4_vds mirror4_vdss
+set appendwrite
+
 * rail impedance, 1 A into the rail
 alter irail acmag = 1
 ac dec 10 1k 100k

@@ -5,9 +5,9 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-iref vdd nbias dc 1u
+iref vdd nbias dc 0.5u
 rref vdd nbias 100meg
-xmb nbias nbias 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bias reference, 1 uA
+xmb nbias nbias 0 0 sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ bias reference, four 1u/4u units at 0.5 uA
 
 * receptor output
 * Drive inp through 100 Mohm and 50 fF, the amplifier's high output resistance and the divider's capacitance.

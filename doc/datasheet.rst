@@ -147,7 +147,7 @@ The figures below are read by ``make datasheet`` from the values of the sign-off
    :start-after: .. generated project-rows begins
    :end-before: .. generated project-rows ends
 
-The bias units miss their own 10 % row, because the buffers' output sinks and Qsink sit at the output level, away from the drains of the diodes that they copy. Three attempts to mend it are recorded in Design failures, "Bias units against the output level", and the row stays open. The record of one unit against its drain voltage (``make record-units``, ``doc/records/unit_drain.csv``) shows why: the sinks' drains follow their own channels' outputs, and over that range the kit's lv nMOS unit moves its current by several times the row's limit.
+The bias units meet their own 10 % row because each one is a 1u/4u copy whose reference drain sits near its own drain level: a follower holds the buffer reference's drain a short device's gate-source voltage above ``nbias``, which follows the adapted output over the corners, and Qsink's reference drain sits within about 30 mV of ``vo``. The record of one unit against its drain voltage (``make record-units``, ``doc/records/unit_drain.csv``) shows why shorter units missed it: over the range of the outputs the kit's lv nMOS unit at 1 um moves its current by several times the row's limit.
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated checks begins

@@ -200,13 +200,13 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E1
      - ``bias_unit_error`` was taken as out of reach after attempts with 1 and 2 um units, but 1u/4u units copying a reference whose drain is held near 0.43 V read 4.2 % worst in scratch unit decks at all three corners.
      - serious
-     - Long units with the reference's drain held at the copies' level, and Qsink's reference at Qsink's drain level. A netlist built so read 5.09 / 8.63 / 7.38 % but left the model bench without an operating point at ss (Design failures, "Bias units against the output level"), so it is not in this revision. The row stays open and no longer counts as out of reach.
-     - ``bias_units``: row ``bias_unit_error`` (``signoff/pending``).
+     - The buffer's tail and sinks are 1u/4u units copying four such units, whose drain a follower holds a short device's gate-source voltage above ``nbias``, near the adapted output. Qsink's reference drain sits within about 30 mV of ``vo``. ``bias_units`` reads 5.09 / 8.63 / 7.38 % at tt / ss / ff on this netlist (``signoff sim``, schematic bias and buffers). The model bench, which had once reached its held operating point at ss only by ngspice's transient fallback with this netlist, found it directly at all three corners in this revision's runs.
+     - ``bias_units``: row ``bias_unit_error``.
    * - E2
      - Mp2, the copy of Qp that sets the sink gate, is out of saturation at ss 0 C, because its cascode runs at five times Qcas's density. The follower's sink Msks is in triode at every corner, and the buffer tail has 32 mV over its saturation voltage at ff.
      - serious
-     - Every replica at the density and drain voltage of the device it copies, and the saturation margin of every current source printed. Not built yet.
-     - ``bias_units`` (open with E1).
+     - Mp2's cascode has five Qcas fingers, so it runs at Qcas's density, and the buffer's tail is two 1u/4u units at 0.25 uA. ``bias_units`` prints the margin of the drain-source voltage over the saturation voltage of every current source and cascode. The least is 27 mV (Qp and Mp2 at ss), and the buffer tail has 55 mV at ff. Msks stays in triode, since it only pulls the follower's source down, and is printed but left out of the worst.
+     - ``bias_units``: row ``bias_saturation`` (at least 0 mV).
    * - E3
      - A thousandfold step on channel 1 at ss 0 C rails ``vo1`` and clips the buffer, and out1 needs about 1.1 s to come back within 10 mV.
      - minor

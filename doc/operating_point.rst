@@ -60,7 +60,94 @@ The ``dc_sweep`` bench takes the open-switch operating point at 1 nA and sweeps 
      - 0.25
      - 0.04
 
-The buffer follows its input within 10 mV from 0 V to 1.145 V at tt, to 1.075 V at ss and to 1.275 V at ff (``benches/buffer_follow.sp``, run once per corner while the buffer was designed), so every window lies inside its range. ``buffer_loop`` reads the phase margin with its input at 0.25 V and at 0.90 V, which spans the windows of all three corners.
+The buffer follows its input within 10 mV from 0 V to 1.134 V at tt, to 1.063 V at ss and to 1.266 V at ff (``benches/buffer_follow.sp``, run by hand once per corner on the buffer with its 0.25 uA tail), so every window lies inside its range. ``buffer_loop`` reads the phase margin with its input at 0.25 V and at 0.90 V, which spans the windows of all three corners.
+
+Bias units
+----------
+
+``bias_units`` runs on schematic copies of the cores and prints every unit current against its intended value and, for every current source and cascode, its drain-source voltage less the saturation voltage that the kit's model reports. The figures below are from ``signoff sim signoff/beckon_lux.toml bias_units --samples 0`` at each corner on this revision, in mV. Msks, the sink under the follower that drives ``vsink``, runs in triode on purpose and is left out of the row ``bias_saturation``. Channel sources show the least of the four channels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - tt_1p20V_27C
+     - ss_1p14V_0C
+     - ff_1p32V_70C
+   * - Qp (``qp``)
+     - 216.8
+     - 27.2
+     - 480.4
+   * - Qcas (``qcas``)
+     - 252.3
+     - 186.5
+     - 338.7
+   * - Qsink (``qsink``)
+     - 411.5
+     - 635.8
+     - 136.5
+   * - level-shift source Msrc (``shift``)
+     - 346.5
+     - 130.2
+     - 648.9
+   * - buffer tail (``tail``)
+     - 228.2
+     - 368.1
+     - 55.1
+   * - buffer output sink (``osink``)
+     - 399.7
+     - 625.3
+     - 122.5
+   * - buffer mirror (``mirror``)
+     - 208.4
+     - 284.8
+     - 108.0
+   * - load reference Mn1 (``load_ref``)
+     - 144.9
+     - 182.8
+     - 101.2
+   * - Mn1's cascode (``load_cascode``)
+     - 484.0
+     - 340.0
+     - 700.7
+   * - Mp2 (``sink_load``)
+     - 216.4
+     - 27.1
+     - 480.9
+   * - Mp2's cascode (``sink_cascode``)
+     - 228.3
+     - 177.1
+     - 365.8
+   * - sink reference Mnsk (``sink_ref``)
+     - 435.9
+     - 645.4
+     - 109.0
+   * - buffer reference load Mpb (``buffer_load``)
+     - 663.7
+     - 477.4
+     - 929.0
+   * - buffer reference Mbr (``buffer_ref``)
+     - 310.9
+     - 457.2
+     - 134.1
+   * - rail follower Mrf (``rail_follower``)
+     - 132.7
+     - 169.3
+     - 91.6
+   * - rail cascode Mrc (``rail_cascode``)
+     - 611.5
+     - 524.6
+     - 750.1
+   * - rail sink Mrs (``rail_sink``)
+     - 112.8
+     - 134.8
+     - 88.8
+   * - follower's sink Msks (``follower_sink``)
+     - -136.1
+     - -77.8
+     - -216.3
+
+The worst unit current is 5.09 % high at tt, 8.63 % at ss and 7.38 % at ff. Qp sits 125 mV under vdd at ss, so its gm/gds falls from above 800 at tt to about 150 there.
 
 Two methods for the open state
 ------------------------------

@@ -77,13 +77,13 @@ The bounding box of the four cores (`core4_area`) is 6915.7 um2, against at most
 
 The drawn cores alone are signed off by `signoff run signoff/core4.toml`, which also requires zero DRC errors and an LVS match. The datasheet in doc/ repeats these tables beside the pins, the power-up sequence, the adapted levels, the rule margins, the extracted capacitance, the light range, the model's long records and the main curves. The layout, its rule margins, its extracted capacitance and how the rows moved from the schematic cores are on the Layout of the four cores page in doc/.
 
-The loop's damping is set by ratio. The bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. The open-state offset of each feedback gate against its amplifier output, the leakage that sets it, the saturation margins and the start-up and flash figures are on the Operating point page in doc/. The bias units miss their own 10 % row, because the buffers' output sinks and Qsink sit at the output level, away from the drains of the diodes that they copy. Three attempts to mend it are recorded in Design failures (doc/), and the row stays open in `signoff/pending`.
+The loop's damping is set by ratio. The bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. The open-state offset of each feedback gate against its amplifier output, the leakage that sets it, the saturation margins and the start-up and flash figures are on the Operating point page in doc/. Every bias unit is copied at its own density and near its own drain level: the buffers' units are 1u/4u copies of a reference whose drain a follower holds near the adapted output, and Qsink's reference drain sits beside `vo`. The worst unit reads 5.1 / 8.6 / 7.4 % (tt / ss / ff) against its 10 % row, and every current source keeps its drain above its saturation voltage, by 27 mV at the least (Qp at ss).
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (fast and hot at 1.14 V, slow transistors with bcs passives, fast transistors with wcs passives at both supplies). Every row holds there except the bias-unit row, which misses at the crossings as at the sign-off corners (Crossings of the ranges, in doc/).
 
 ## Release
 
-`signoff run --release` allows nothing open, so the models configuration (`signoff/beckon_lux.toml`) cannot pass it while rows stay in `signoff/pending`. It was not run on this revision. The row `bias_unit_error` misses at 10.4 % (tt), 9.3 % (ss) and 11.1 % (ff) against 10 %. Its three recorded attempts used 1 and 2 um units, and a design review since showed that longer units copying a reference whose drain is held at the copies' level reach it, so the row is to be met and is no longer taken as out of reach (Design review, "Review of the drawn circuit"). Two rows of the project's own are open beside it, `release_step` and `release_step_100n`, which hold the step that the release of `adapt_n` leaves on the outputs to 3 mV, so that a change detector after the channel does not fire on it. The start-up benches (`startup` and `startup_100n` through `signoff sim` at the three corners, extracted cores) read 4.6 to 11.9 mV, and the cancellation of Mdn's release charge is not built yet. Nothing of the specification is unbuilt.
+`signoff run --release` allows nothing open, so the models configuration (`signoff/beckon_lux.toml`) cannot pass it while rows stay in `signoff/pending`. It was not run on this revision. Two rows of the project's own are open, `release_step` and `release_step_100n`, which hold the step that the release of `adapt_n` leaves on the outputs to 3 mV, so that a change detector after the channel does not fire on it. The start-up benches (`startup` and `startup_100n` through `signoff sim` at the three corners, extracted cores) read 4.6 to 11.9 mV, and the cancellation of Mdn's release charge is not built yet. Nothing of the specification is unbuilt.
 
 ## Bias network
 
