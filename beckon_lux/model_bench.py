@@ -27,7 +27,8 @@ INPUT_BAND = (1e3, 20e3)
 OUTPUT_BAND = (300.0, 10e3)
 PROBE_HZ = 1e3
 UNIT_CELL = "w=5.8u l=5.8u"
-OPTIONS = ".option gmin=1e-14 reltol=1e-4 itl1=400"
+# Allow Newton 1000 iterations, which the held point at ss 0 C needs on the extracted cores
+OPTIONS = ".option gmin=1e-14 reltol=1e-4 itl1=1000"
 PARAMETERS = "model_parameters.json"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 

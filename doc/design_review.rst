@@ -200,7 +200,7 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E1
      - ``bias_unit_error`` was taken as out of reach after attempts with 1 and 2 um units, but 1u/4u units copying a reference whose drain is held near 0.43 V read 4.2 % worst in scratch unit decks at all three corners.
      - serious
-     - The buffer's tail and sinks are 1u/4u units copying four such units, whose drain a follower holds a short device's gate-source voltage above ``nbias``, near the adapted output. Qsink's reference drain sits within about 30 mV of ``vo``. ``bias_units`` reads 5.09 / 8.63 / 7.38 % at tt / ss / ff on this netlist (``signoff sim``, schematic bias and buffers). The model bench, which had once reached its held operating point at ss only by ngspice's transient fallback with this netlist, found it directly at all three corners in this revision's runs.
+     - The buffer's tail and sinks are 1u/4u units copying four such units, whose drain a follower holds a short device's gate-source voltage above ``nbias``, near the adapted output. Qsink's reference drain sits within about 30 mV of ``vo``. ``bias_units`` reads 5.09 / 8.63 / 7.38 % at tt / ss / ff on this netlist (``signoff sim``, schematic bias and buffers). The model bench reached its held operating point at ss with this netlist only by ngspice's transient fallback until it was allowed 1000 Newton iterations instead of 400.
      - ``bias_units``: row ``bias_unit_error``.
    * - E2
      - Mp2, the copy of Qp that sets the sink gate, is out of saturation at ss 0 C, because its cascode runs at five times Qcas's density. The follower's sink Msks is in triode at every corner, and the buffer tail has 32 mV over its saturation voltage at ff.

@@ -83,7 +83,7 @@ Bias units against the output level
 
    The ``unit_drain`` record (``make record-units``, schematic devices at the three corners) measures the unit alone. A 1u/1u unit moves its current by 34 to 39 % as its drain goes from 0.25 V to 0.75 V, whether it copies the drawn 2u/1u diode or a matched reference of two 1u/1u fingers. The drawn copy also starts 9.0 % low at tt and 17.6 % low at ss at the diode's own drain level, because of the width, and that offset is what keeps the drawn units near 10 %. A stacked pair of units copying a stacked reference still moves 16 to 17 % over the same range. A replica that holds the reference's drain at the output level does not help in use, because each sink's drain follows its own channel's output, and the four outputs differ with the light. Only a cascode on every unit would hold the row, and under the lowest output at ff (0.26 V at 1 nA) it has no room.
 
-   A fourth attempt, after the design review, copied every unit at its own density and drain level: Mp2's cascode five fingers wide so that it runs at Qcas's density, Qsink's reference drain lifted to within about 30 mV of vo, and the buffer's tail and sinks built from 1u/4u units copying a diode whose drain follows the adapted output (0.40 / 0.53 / 0.24 V at tt / ss / ff). A whole ``signoff run`` of that netlist read ``bias_unit_error`` at 5.09 / 8.63 / 7.38 % and met every other row it reached (buffer phase margin 76.7 deg or more, supply current 5.44 uA at tt, crosstalk 0.66 mV or less), but the model bench at ss 0 C found its held operating point (vo and vp held) only by ngspice's transient fallback, so ``model_bandwidth`` had no value at ss. That netlist was first held back. In the next revision the model bench found every operating point directly at all three corners with the same netlist, and the cause of the earlier fallback was not found, so it is kept in this note. The netlist is now the design, and the row is met.
+   A fourth attempt, after the design review, copied every unit at its own density and drain level: Mp2's cascode five fingers wide so that it runs at Qcas's density, Qsink's reference drain lifted to within about 30 mV of vo, and the buffer's tail and sinks built from 1u/4u units copying a diode whose drain follows the adapted output (0.40 / 0.53 / 0.24 V at tt / ss / ff). A whole ``signoff run`` of that netlist read ``bias_unit_error`` at 5.09 / 8.63 / 7.38 % and met every other row it reached (buffer phase margin 76.7 deg or more, supply current 5.44 uA at tt, crosstalk 0.66 mV or less), but the model bench at ss 0 C found its held operating point (vo and vp held) only by ngspice's transient fallback, so ``model_bandwidth`` had no value at ss. That netlist was first held back. The held point at 100 nA and ss needs more than the 400 Newton iterations that the model bench allowed, with the extracted cores of centred C2 (a run on the older layout needed fewer). The model bench now allows 1000, which moves no converged figure, and finds every operating point directly at the three corners. The netlist is now the design, and the row is met.
 
 Fast-adapt pulse shorter than the amplifier's slew
    Cause: the start-up benches released adapt_n 90 us after the supply ramp. At ss 0 C and 100 nA the bias lines take about 50 us to come up, and the amplifier then slews its 1.1 pF of divider with about 8 nA, so vo was 835 mV at the release against 869 mV settled. It rose to 1063 mV, which took Qcas out of saturation, and needed about 0.25 s to come within 10 mV of its adapted level. The start-up row passed, because it judges vp and the buffers only. Fix: adapt_n is held low until 500 us in both start-up benches, and two rows require every vo to move less than 2 mV over the 50 us before the release. vo settles by 200 us at ss and 100 nA.
