@@ -83,7 +83,7 @@ Bias units against the output level
 
    The ``unit_drain`` record (``make record-units``, schematic devices at the three corners) measures the unit alone. A 1u/1u unit moves its current by 34 to 39 % as its drain goes from 0.25 V to 0.75 V, whether it copies the drawn 2u/1u diode or a matched reference of two 1u/1u fingers. The drawn copy also starts 9.0 % low at tt and 17.6 % low at ss at the diode's own drain level, because of the width, and that offset is what keeps the drawn units near 10 %. A stacked pair of units copying a stacked reference still moves 16 to 17 % over the same range. A replica that holds the reference's drain at the output level does not help in use, because each sink's drain follows its own channel's output, and the four outputs differ with the light. Only a cascode on every unit would hold the row, and under the lowest output at ff (0.26 V at 1 nA) it has no room.
 
-   A fourth attempt, after the design review, copied every unit at its own density and drain level: Mp2's cascode five fingers wide so that it runs at Qcas's density, Qsink's reference drain lifted to within about 30 mV of vo, and the buffer's tail and sinks built from 1u/4u units copying a diode whose drain follows the adapted output (0.40 / 0.53 / 0.24 V at tt / ss / ff). A whole ``signoff run`` of that netlist read ``bias_unit_error`` at 5.09 / 8.63 / 7.38 % and met every other row it reached (buffer phase margin 76.7 deg or more, supply current 5.44 uA at tt, crosstalk 0.66 mV or less), but the model bench at ss 0 C found its held operating point (vo and vp held) only by ngspice's transient fallback, so ``model_bandwidth`` had no value at ss. That netlist is not in this revision, and the row stays open until the model bench converges with it.
+   A fourth attempt, after the design review, copied every unit at its own density and drain level: Mp2's cascode five fingers wide so that it runs at Qcas's density, Qsink's reference drain lifted to within about 30 mV of vo, and the buffer's tail and sinks built from 1u/4u units copying a diode whose drain follows the adapted output (0.40 / 0.53 / 0.24 V at tt / ss / ff). A whole ``signoff run`` of that netlist read ``bias_unit_error`` at 5.09 / 8.63 / 7.38 % and met every other row it reached (buffer phase margin 76.7 deg or more, supply current 5.44 uA at tt, crosstalk 0.66 mV or less), but the model bench at ss 0 C found its held operating point (vo and vp held) only by ngspice's transient fallback, so ``model_bandwidth`` had no value at ss. That netlist was first held back. The held point at 100 nA and ss needs more than the 400 Newton iterations that the model bench allowed, with the extracted cores of centred C2 (a run on the older layout needed fewer). The model bench now allows 1000, which moves no converged figure, and finds every operating point directly at the three corners. The netlist is now the design, and the row is met.
 
 Fast-adapt pulse shorter than the amplifier's slew
    Cause: the start-up benches released adapt_n 90 us after the supply ramp. At ss 0 C and 100 nA the bias lines take about 50 us to come up, and the amplifier then slews its 1.1 pF of divider with about 8 nA, so vo was 835 mV at the release against 869 mV settled. It rose to 1063 mV, which took Qcas out of saturation, and needed about 0.25 s to come within 10 mV of its adapted level. The start-up row passed, because it judges vp and the buffers only. Fix: adapt_n is held low until 500 us in both start-up benches, and two rows require every vo to move less than 2 mV over the 50 us before the release. vo settles by 200 us at ss and 100 nA.
@@ -128,4 +128,4 @@ Wider feedback transistor against the leakage into vf
    Cause: the wider Qfb and cascode lift Qfb's drain at 1 nA from 283 mV to 343 mV above vp at ff 70 C, and Qfb's drain overlap, three times as wide, tunnels 659 fA into vf there against 104 fA before. ``leakage`` reads 185 % at ff against at most 100 % (stretch row ``leakage_share``, schematic copies), and the open-state offset vf - vo grows from 24.5 mV to 40.8 mV. Three smaller sizes were run with ``leakage`` at ff and ``step_1u`` at the three corners (schematic). Qfb 1.2/0.33 um under the 12/0.5 um cascode read 102 % and a gain ratio of 1.44, 1.19 and 1.52. Qfb 2.4/0.33 um read 142 % and 1.28, 1.15 and 1.36. Qfb 1.2/0.13 um read 65 % and 1.12 at tt and 1.28 at ff, but at ss its threshold lifts vo to 1.07 V at 1 uA, where Qcas leaves saturation and the ratio reads 0.32. A 24/0.5 um cascode under the 3.6 um Qfb read 201 % and 1.29 at ff. No size holds both rows, because a cascode whose gate follows vp moves Qfb's drain by at least VT ln 1000 over three decades, so a Qfb that is saturated at 1 uA at ff needs about 340 mV of drain at 1 nA, where its overlap tunnels about 180 fA per micron of width, and the element's zero-bias current leaves Qfb about 100 fA beside the element's own junctions. The sizes that hold ``gain_ratio_1u`` stay, and ``leakage_share`` stays missed at ff.
 
 Held operating point of the model bench at ss with the wider Qfb
-   Cause: with Qfb 3.6 um wide, the model bench's deck that holds vo1 at its closed-loop level found no operating point at ss 0 C with reltol 1e-4 (schematic cores). Newton, gmin and source stepping failed, also with 1000 iterations, nodesets at the closed-loop levels, KLU or vntol 1e-5, and ngspice took its transient fallback, which the bench refuses, so ``model_bandwidth`` had no value at ss. Fix: the model bench runs with reltol 2e-4, which converges at ss and leaves the bandwidth error at tt and ff unchanged to four digits (0.338 % and 0.225 %, schematic cores). The bench still refuses a held operating point more than 1 mV from the closed loop's.
+   Cause: with Qfb 3.6 um wide, the model bench's deck that holds vo1 at its closed-loop level found no operating point at ss 0 C with reltol 1e-4 (schematic cores). Newton, gmin and source stepping failed, also with 1000 iterations, nodesets at the closed-loop levels, KLU or vntol 1e-5, and ngspice took its transient fallback, which the bench refuses, so ``model_bandwidth`` had no value at ss. Fix: the model bench runs with reltol 2e-4 beside its 1000 iterations. It then converges at ss on the schematic cores (bandwidth error 0.28 %) and on the extracted cores (1.15 %), and the bandwidth error at tt and ff moves by less than 0.0001 % (0.357 % and 0.239 %, schematic cores). The bench still refuses a held operating point more than 1 mV from the closed loop's.
