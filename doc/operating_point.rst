@@ -189,32 +189,32 @@ The ``leakage`` bench runs on schematic copies of the cores, because it reads th
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - element zero-bias current g0 VT
-     - 51.8
+     - 51.9
      - 4.7
-     - 866.5
+     - 868.0
    * - net leakage into vf
      - 26.1
      - -1.2
-     - 1600.4
+     - 1599.6
    * - Qfb gate
-     - 19.4
+     - 19.3
      - -1.5
-     - 659.3
+     - 658.8
    * - switch (Mdn) gate
      - -1.3
-     - 0.14
+     - 0.13
      - -24.1
    * - element junctions
      - 8.0
      - 0.16
-     - 965.2
+     - 964.9
    * - leakage against g0 VT, % (stretch row ``leakage_share``)
-     - 50.3
-     - 25.7
-     - 184.7
+     - 50.2
+     - 25.9
+     - 184.3
    * - offset vf - vo, mV
-     - +12.8
-     - -7.1
+     - +12.7
+     - -6.8
      - +40.8
 
 The element's well junctions and Qfb's drain overlap dominate at ff 70 C. Both element devices are 0.3 um wide for that reason. Qfb is as wide as the transient gain at 1 uA needs, and the stretch row ``leakage_share`` is missed at ff (Design failures, "Wider feedback transistor against the leakage into vf"). The offset of 40.8 mV at ff is common to every channel, so it moves the output level and not the spread.
