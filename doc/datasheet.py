@@ -36,6 +36,7 @@ LABELS = {
     "startup_100n": "start-up at 100 nA",
     "follow_100n": "follower error, 1 to 100 nA",
     "gain_100n": "transient gain at 100 nA",
+    "gain_ratio_1u": "transient gain at 1 uA over that at 1 nA",
     "adaptation_time_fast": "adaptation time, lower bound",
     "adaptation_time_slow": "adaptation time, upper bound",
     "adapted_state": "open state against a settled transient",
@@ -354,9 +355,9 @@ def source(spec, row, value):
 def limit_text(row, corners):
     bound = []
     if row.minimum is not None:
-        bound.append(f"at least {row.minimum:g} {row.unit}")
+        bound.append(f"at least {row.minimum:g} {row.unit}".rstrip())
     if row.maximum is not None:
-        bound.append(f"at most {row.maximum:g} {row.unit}")
+        bound.append(f"at most {row.maximum:g} {row.unit}".rstrip())
     text = " and ".join(bound)
     if row.statistic:
         text = f"{row.statistic} {text}"
