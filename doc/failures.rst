@@ -120,3 +120,6 @@ Static sweep without an operating point in the dark at ss
 
 Thousandfold step stopped at its edge
    Cause: the large-step record first drove channel 1 from 1 nA to 1 uA with a single pair of corners at each edge, and at ss 0 C ngspice came into the edge from a 100 us step and stopped with a timestep too small on the photodiode junction, with 1 us and 100 us edges alike and with trap integration or reltol 1e-3. A run with a 5 us maximum step finished. At tt the run then stopped inside the falling edge. Fix: the bench puts extra corners of equal level around both edges and through the first milliseconds of recovery, and corners on the falling edge itself, each a breakpoint, so the step shrinks gradually. The 4 s run at ss then takes about 35 s (``make record-large-step``).
+
+Release step of the fast-adapt switch
+   Cause: when adapt_n rises, Mdn's gate swings from ground to vo, and the charge of that swing that lands on vf stays there once Mdn is off. The loop then puts vf back where Qfb carries the photocurrent, so vo moves by that charge over C2. With the element shrunk to 0.25/0.3 um (Mup) and 0.15/0.3 um (Mdn), the start-up benches read 0.48 / 1.15 / 0.60 mV at 1 nA and 1.34 / 1.95 / 0.77 mV at 100 nA at tt / ss / ff (``signoff sim`` of ``startup`` and ``startup_100n`` with ``--schematic``). The extracted cores of the earlier layout add about 3 mV at tt through wiring into vf, so the schematic is held to about 1.5 mV.
