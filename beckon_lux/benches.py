@@ -531,3 +531,70 @@ def leakage(plots, temperature):
 
 
 BENCHES["leakage"] = leakage
+
+
+PULSE_WINDOW = 50e-6
+PULSE_LIMIT = 3e-3
+
+
+def low_time_and_release(time, adapt, label):
+    high = adapt[0]
+    if not (high > 0 and adapt[-1] > 0.9 * high and adapt.min() < RELEASE_THRESHOLD * high):
+        raise MeasurementError(f"{label} does not run high, low and high again")
+    middle = high / 2
+    fall = rising_crossing(time, middle - adapt, label)
+    after = time > fall
+    rise = rising_crossing(time[after], adapt[after] - middle, label)
+    if np.any(adapt[time > rise] < middle):
+        raise MeasurementError(f"{label} falls more than once")
+
+    # Take the release from the start of the rise, as the start-up benches do
+    low = time <= rise
+    start = np.nonzero(low & (adapt < RELEASE_THRESHOLD * high))[0][-1]
+    release = rising_crossing(time[start:], adapt[start:] - RELEASE_THRESHOLD * high, label)
+    return rise - fall, release
+
+
+def adapt_pulse(plots, temperature):
+    levels = pick_plot(plots, channel_names("out"), single_point=True)
+    runs = pick_plots(plots, ["time", "adapt_n"] + channel_names("out"), single_point=False)
+    if len(runs) < 2:
+        raise MeasurementError(f"{len(runs)} pulse run found, at least 2 are needed")
+
+    # Read every output at the release and 50 us after it, in each run
+    readings = []
+    for number, run in enumerate(runs, start=1):
+        time = check_time(run.real("time"))
+        low, release = low_time_and_release(time, run.real("adapt_n"), f"adapt_n of run {number}")
+        if release + PULSE_WINDOW > time[-1]:
+            raise MeasurementError(f"run {number} ends less than {PULSE_WINDOW * 1e6:g} us after the release")
+        outputs = np.array([np.interp([release, release + PULSE_WINDOW], time, run.real(f"out{k}")) for k in CHANNELS])
+        readings.append((low, outputs[:, 0], outputs[:, 1]))
+    readings.sort(key=lambda reading: reading[0])
+    lows = [low for low, _, _ in readings]
+    if np.any(np.diff(lows) <= 1e-9):
+        raise MeasurementError("two runs have the same low time")
+
+    # Check that the longest pulse reaches the level of the closed switch
+    _, at, after = readings[-1]
+    errors = at - np.array([levels.real(f"out{k}")[0] for k in CHANNELS])
+    worst = int(np.argmax(np.abs(errors)))
+    if abs(errors[worst]) > PULSE_LIMIT:
+        raise MeasurementError(f"even a low time of {lows[-1] * 1e6:.1f} us leaves out{worst + 1} {errors[worst] * 1e3:.2f} mV from its adapted level")
+
+    # Find the shortest low time from which every output ends within 3 mV of the longest pulse's
+    adapted = [np.max(np.abs(later - after)) <= PULSE_LIMIT for _, _, later in readings]
+    first = len(adapted) - 1
+    while first > 0 and adapted[first - 1]:
+        first -= 1
+
+    # Take the step after the longest low time, where only the release moves the outputs
+    steps = after - at
+    return [
+        ("min_low_us", 1e6 * lows[first]),
+        ("step_mv", 1e3 * np.max(np.abs(steps))),
+        ("error_mv", 1e3 * abs(errors[worst])),
+    ]
+
+
+BENCHES["adapt_pulse"] = adapt_pulse

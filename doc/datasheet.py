@@ -46,6 +46,7 @@ LABELS = {
     "leakage_share": "leakage into vf against g0 VT",
     "startup_release": "move before the release at 1 nA",
     "startup_release_100n": "move before the release at 100 nA",
+    "release_step_operation": "step at the release in operation, after a change of light",
     "core4_crosstalk": "tenfold step on channel 1, other outputs, drawn cores alone",
     "core4_area": "bounding box of the four cores",
 }

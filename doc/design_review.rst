@@ -215,8 +215,8 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E4
      - The release of ``adapt_n`` leaves a step of 4.6 to 11.9 mV on the outputs of the extracted cores, about 3 % contrast, which a change detector after the channel reads as an event.
      - serious
-     - The release charge of Mdn is to be made smaller or cancelled. Two rows of the project's own now hold the step to 3 mV at 1 nA and at 100 nA, and both are open.
-     - ``startup`` and ``startup_100n``: rows ``release_step`` and ``release_step_100n`` (``signoff/pending``).
+     - Mdn is 0.15/0.13 um and its tie 0.15/0.13 um, which halves the channel charge and cuts the charge drawn from vo while Mdn turns off. On the schematic cores the step reads 0.38 / 0.67 / 0.53 mV at 1 nA and 0.78 / 0.94 / 0.59 mV at 100 nA at power-up (``signoff sim`` with ``--schematic``). Three rows of the project's own hold the step to 3 mV, at power-up at 1 nA and 100 nA and in operation after a change of light. They stay open until the layout is redrawn to this netlist, with vf away from the gate drive. The attempts are in Design failures.
+     - ``startup`` and ``startup_100n``: rows ``release_step`` and ``release_step_100n``. ``adapt_pulse``: row ``release_step_operation`` and the minimum low time in operation (``signoff/pending``).
    * - E5
      - The transient gain rises from 754 mV/dec at 1 nA to about 1430 at 1 uA (tt), and the model keeps its 1 nA parameters.
      - serious

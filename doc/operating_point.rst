@@ -92,7 +92,7 @@ The post step of every bench reads the ngspice log and refuses a run whose opera
 Leakage into vf
 ---------------
 
-The ``leakage`` bench runs on schematic copies of the cores, because it reads the currents of devices inside them. It takes the open operating point at 1 nA and reads each current into vf of channel 1, with the element's zero-bias current g0 VT from its admittance at 1 kHz. Currents are in fA and positive into vf.
+The ``leakage`` bench runs on schematic copies of the cores, because it reads the currents of devices inside them. It takes the open operating point at 1 nA and reads each current into vf of channel 1, with the element's zero-bias current g0 VT from its admittance at 1 kHz. Currents are in fA and positive into vf. The figures are from ``signoff sim signoff/beckon_lux.toml leakage --schematic`` at the three corners of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -102,40 +102,40 @@ The ``leakage`` bench runs on schematic copies of the cores, because it reads th
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - element zero-bias current g0 VT
-     - 64.1
-     - 5.4
-     - 1080.8
+     - 72.4
+     - 3.8
+     - 2584
    * - net leakage into vf
-     - 7.8
-     - -0.7
-     - 1017.4
+     - 5.2
+     - -0.76
+     - 686.4
    * - Qfb gate
-     - 0.5
-     - -0.9
-     - 104.0
+     - 0.51
+     - -0.90
+     - 104.1
    * - switch (Mdn) gate
-     - -0.3
-     - 0.06
-     - -14.3
+     - -0.08
+     - 0.04
+     - -1.9
    * - element junctions
-     - 7.6
-     - 0.15
-     - 927.7
+     - 4.8
+     - 0.10
+     - 584.3
    * - leakage against g0 VT, % (stretch row ``leakage_share``)
-     - 12.2
-     - 12.6
-     - 94.1
+     - 7.2
+     - 20.1
+     - 26.6
    * - offset vf - vo, mV
-     - +3.1
-     - -3.3
-     - +24.5
+     - +1.9
+     - -4.8
+     - +7.5
 
-The element's well junctions dominate at ff 70 C. Both element devices are 0.3 um wide for that reason, and the offset of 24.5 mV at ff is common to every channel, so it moves the output level and not the spread.
+The element's well junctions dominate at ff 70 C, so Mup is 0.25 um and Mdn 0.15 um wide. Mdn's 0.13 um length lets it conduct more at ff than a longer device, which lowers the share there. The offset of 7.5 mV at ff is common to every channel, so it moves the output level and not the spread.
 
 Element and divider
 -------------------
 
-The ``element`` bench runs on a schematic copy of a core and reads the element's conductance at the adapted level of a core at 1 nA and the capacitance C2 plus Ce across it. The tt column is from ``signoff sim signoff/beckon_lux.toml element --corner tt_1p20V_27C`` of this revision, because no row runs the element at tt.
+The ``element`` bench runs on a schematic copy of a core and reads the element's conductance at the adapted level of a core at 1 nA and the capacitance C2 plus Ce across it. The figures are from ``signoff sim signoff/beckon_lux.toml element --schematic`` at the three corners and at the crossing of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -146,20 +146,20 @@ The ``element`` bench runs on a schematic copy of a core and reads the element's
      - ff_1p32V_70C
      - ff_1p32V_70C at 1.14 V
    * - adaptation time (C2 + Ce)/g, ms
-     - 41.3
-     - 500.9
-     - 2.34
-     - 1.16
+     - 36.7
+     - 725.1
+     - 1.04
+     - 0.551
    * - conductance g, pS
-     - 2.50
-     - 0.226
-     - 39.7
-     - 80.2
+     - 2.81
+     - 0.156
+     - 89.0
+     - 168.5
    * - C2 + Ce, fF
-     - 103.1
-     - 113.1
-     - 93.0
-     - 93.0
+     - 103.0
+     - 113.0
+     - 92.9
+     - 92.9
    * - divider ratio A_div
      - 10.0
      - 10.0
@@ -203,7 +203,41 @@ The start-up benches ramp the supply and the bench current in 10 us with ``adapt
      - 11.85
      - 5.24
 
-The step at the release comes from the charge that Mdn's gate swing injects into vf and, through the extracted couplings, into vo. It relaxes with the element's adaptation time. For a moment the release moves vo by 20 to 30 mV, faster than the buffer follows within 10 mV, so at ss, and at ff at 1 nA, the start-up figure reaches the release at 490 us after the ramp. The flash bench, which no row uses, runs 3 s from the open state. Channels 1 and 2 see 1 nA rise to 10 nA for 1 ms, and channels 3 and 4 see 10 nA fall to 1 nA. Recovery counts from the end of the flash until every output stays within 10 mV of its level before the flash. These figures are from ``make flash`` of this revision (``signoff sim`` of the ``flash`` bench at each corner).
+The step at the release comes from the charge that Mdn's gate swing injects into vf and, through the extracted couplings, into vo. It relaxes with the element's adaptation time. The drawn cores predate the present Mdn (0.15/0.13 um) and its tie (0.15/0.13 um), which halve Mdn's channel charge and draw less charge from vo while Mdn turns off. On the schematic cores of this revision the step reads 0.38 / 0.67 / 0.53 mV at 1 nA and 0.78 / 0.94 / 0.59 mV at 100 nA (``signoff sim`` of ``startup`` and ``startup_100n`` with ``--schematic``), and the rows ``release_step`` and ``release_step_100n`` stay open until the layout is redrawn to this netlist. For a moment the release moves vo by 20 to 30 mV, faster than the buffer follows within 10 mV, so at ss, and at ff at 1 nA, the start-up figure reaches the release at 490 us after the ramp.
+
+The ``adapt_pulse`` bench shows how long a pulse on ``adapt_n`` must be to re-adapt the channels in operation. It starts from the open state with every channel at 10 nA, moves channel 1 to 100 nA and the others to 1 nA at 50 us, and holds ``adapt_n`` low from 100 us for 2 to 400 us, one transient for each low time. The longest pulse must bring every output within 3 mV of the operating point with the switch closed at the new light. The minimum low time is the shortest from which every output, 50 us after the release, lies within 3 mV of where the longest pulse leaves it. The step is the largest move of an output over the 50 us after the longest pulse's release. These figures are from ``signoff sim signoff/beckon_lux.toml adapt_pulse`` of this revision at each corner, on the schematic cores and on the drawn cores, whose layout predates the present Mdn and tie.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_1p20V_27C
+     - ss_1p14V_0C
+     - ff_1p32V_70C
+   * - minimum low time, us (schematic cores)
+     - 30
+     - 30
+     - 40
+   * - largest distance after a 20 us pulse, mV (schematic cores)
+     - 11.9
+     - 11.0
+     - 3.0
+   * - largest distance after a 30 us pulse, mV (schematic cores)
+     - 2.1
+     - 1.2
+     - 4.4
+   * - step at the release, mV (row ``release_step_operation``, at most 3, schematic cores)
+     - 0.73
+     - 0.94
+     - 0.59
+   * - step at the release, mV (drawn cores)
+     - 8.66
+     - 11.68
+     - 4.96
+
+At ff the distance does not fall steadily with the low time (3.0 mV after 20 us, 4.4 mV after 30 us), so the minimum low time is taken as the shortest from which every longer pulse re-adapts. After the release, each output drifts by its open-state offset over the element's adaptation time.
+
+The flash bench, which no row uses, runs 3 s from the open state. Channels 1 and 2 see 1 nA rise to 10 nA for 1 ms, and channels 3 and 4 see 10 nA fall to 1 nA. Recovery counts from the end of the flash until every output stays within 10 mV of its level before the flash. These figures are from ``make flash`` of this revision (``signoff sim`` of the ``flash`` bench at each corner).
 
 .. list-table::
    :header-rows: 1

@@ -83,7 +83,7 @@ Each block's shortest bench was also run at the crossings of the specification's
 
 ## Release
 
-`signoff run --release` allows nothing open, so the models configuration (`signoff/beckon_lux.toml`) cannot pass it while rows stay in `signoff/pending`. It was not run on this revision. The row `bias_unit_error` misses at 10.4 % (tt), 9.3 % (ss) and 11.1 % (ff) against 10 %. Its three recorded attempts used 1 and 2 um units, and a design review since showed that longer units copying a reference whose drain is held at the copies' level reach it, so the row is to be met and is no longer taken as out of reach (Design review, "Review of the drawn circuit"). Two rows of the project's own are open beside it, `release_step` and `release_step_100n`, which hold the step that the release of `adapt_n` leaves on the outputs to 3 mV, so that a change detector after the channel does not fire on it. The start-up benches (`startup` and `startup_100n` through `signoff sim` at the three corners, extracted cores) read 4.6 to 11.9 mV, and the cancellation of Mdn's release charge is not built yet. Nothing of the specification is unbuilt.
+`signoff run --release` allows nothing open, so the models configuration (`signoff/beckon_lux.toml`) cannot pass it while rows stay in `signoff/pending`. It was not run on this revision. The row `bias_unit_error` misses at 10.4 % (tt), 9.3 % (ss) and 11.1 % (ff) against 10 %. Its three recorded attempts used 1 and 2 um units, and a design review since showed that longer units copying a reference whose drain is held at the copies' level reach it, so the row is to be met and is no longer taken as out of reach (Design review, "Review of the drawn circuit"). Three rows of the project's own are open beside it, `release_step`, `release_step_100n` and `release_step_operation`, which hold the step that the release of `adapt_n` leaves on the outputs to 3 mV, so that a change detector after the channel does not fire on it. The drawn cores predate the present Mdn and its tie, and the start-up benches read 4.6 to 11.9 mV on them (`startup` and `startup_100n` through `signoff sim` at the three corners, extracted cores). On the schematic cores of this revision the three rows read 0.38 to 0.94 mV at every corner, and they stay open until the layout is redrawn to this netlist. Nothing of the specification is unbuilt.
 
 ## Bias network
 
@@ -95,7 +95,9 @@ Three benches of the project's own cover the network. `bias_units` prints every 
 
 Hold `adapt_n` low for at least 400 us after the supply and the bench current are up, then take it to vdd. While it is low, Mdn, one of the element's two devices, conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. The amplifier slews the divider with nanoamperes, so at ss 0 C and 100 nA a much shorter pulse releases the switch on a moving output. The start-up benches release `adapt_n` 490 us after a 10 us ramp.
 
-At the release, the charge from Mdn's gate swing moves every output for a moment and leaves a step of 4 to 12 mV, which relaxes with the element's adaptation time. The rows `release_step` and `release_step_100n` hold it to 3 mV and are open in `signoff/pending`. Count the channel ready from the release. The datasheet gives the step at every corner, and the Operating point page in doc/ the recovery after a flash (`make flash`).
+In operation, a shorter pulse re-adapts the channels after a change of light. After channel 1 goes from 10 nA to 100 nA and the others to 1 nA, a pulse of at least 30 us (tt and ss) or 40 us (ff) brings every output within 3 mV of the level that the closed switch sets (`adapt_pulse`, schematic cores). A pulse of 20 us leaves up to 12 mV. After the release, each output then drifts by its open-state offset (Operating point, in doc/) over the element's adaptation time.
+
+At the release, the charge from Mdn's gate swing leaves a step on every output, which relaxes with the element's adaptation time. On the schematic cores it reads 0.38 to 0.94 mV at power-up and 0.59 to 0.94 mV in operation, at every corner. The rows `release_step`, `release_step_100n` and `release_step_operation` hold it to 3 mV and are open in `signoff/pending` until the layout is redrawn, because the drawn cores read 3.7 to 11.9 mV. Count the channel ready from the release. The datasheet gives the step at every corner, and the Operating point page in doc/ the recovery after a flash (`make flash`).
 
 ## Using it
 
