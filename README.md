@@ -95,7 +95,7 @@ Three benches of the project's own cover the network. `bias_units` prints every 
 
 Hold `adapt_n` low for at least 400 us after the supply and the bench current are up, then take it to vdd. While it is low, Mdn, one of the element's two devices, conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. The amplifier slews the divider with nanoamperes, so at ss 0 C and 100 nA a much shorter pulse releases the switch on a moving output. The start-up benches release `adapt_n` 490 us after a 10 us ramp.
 
-In operation, a shorter pulse re-adapts the channels after a change of light. After channel 1 goes from 10 nA to 100 nA and the others to 1 nA, a pulse of at least 30 us (tt and ss) or 40 us (ff) brings every output within 3 mV of the level that the closed switch sets (`adapt_pulse`, schematic cores). A pulse of 20 us leaves up to 12 mV. After the release, each output then drifts by its open-state offset (Operating point, in doc/) over the element's adaptation time.
+In operation, a shorter pulse re-adapts the channels after a change of light: hold `adapt_n` low for at least 50 us. After channel 1 goes from 10 nA to 100 nA and the others to 1 nA, a pulse of at least 30 us (tt and ss) or 40 us (ff) brings every output within 3 mV of the level that the closed switch sets (`adapt_pulse`, schematic cores). A pulse of 20 us leaves up to 12 mV. After the release, each output then drifts by its open-state offset (Operating point, in doc/) over the element's adaptation time.
 
 At the release, the charge from Mdn's gate swing leaves a step on every output, which relaxes with the element's adaptation time. On the schematic cores it reads 0.38 to 0.94 mV at power-up and 0.59 to 0.94 mV in operation, at every corner. The rows `release_step`, `release_step_100n` and `release_step_operation` hold it to 3 mV and are open in `signoff/pending` until the layout is redrawn, because the drawn cores read 3.7 to 11.9 mV. Count the channel ready from the release. The datasheet gives the step at every corner, and the Operating point page in doc/ the recovery after a flash (`make flash`).
 
