@@ -44,11 +44,11 @@ The receptor of Delbrück and Mead was drawn in a 2 um process. Carrying it to 1
      - cap_cmim unit cells 5.8 um wide. C2 is two cells from ``vo`` to ``vf``, C1 eighteen cells from ``vf`` to vss, and ``vf`` is on the bottom plate of every cell.
      - The original used poly and metal plates. The kit's MIM model puts a series resistor on the top plate, which leaves a node of femtoamperes unresolved, so ``vf`` takes the bottom plate. In the layout that plate lies over a Metal4 plane on vss, which shields ``vf`` from every lower wire.
    * - adaptive element
-     - Two antiparallel 0.3/0.5 um pMOS (Mup, Mdn) with their wells on vdd. No native or zero-threshold device is used.
+     - Two antiparallel pMOS with their wells on vdd, Mup 0.25/0.3 um and Mdn 0.15/0.13 um. No native or zero-threshold device is used.
      - The original element is a MOS transistor in an isolated well whose parasitic bipolar carries the current in one direction. In this process that bipolar branch is too weak, so the second pMOS carries the current when ``vf`` is above ``vo``. The wells on vdd lower the conductance about tenfold by body effect, most at ff where ``vo`` sits lowest, which narrows the spread of the adaptation time over the corners and keeps every well off ``vf``.
    * - fast-adapt switch
      - Mdn is also the switch. An inverter from ``adapt_n`` pulls its gate low to close it, and ties the gate to ``vo`` in normal operation.
-     - A slow element leaves the output far from its adapted level for seconds after power-up, so a switch sets the adapted state. With a separate switch on ``vf``, the leakage into ``vf`` reached several times the element's own current, so the switch was merged into the element. Mdn's junctions and gate still leak into ``vf`` (see Adaptation and leakage), and its gate swing at the release of ``adapt_n`` leaves a small step on every output.
+     - A slow element leaves the output far from its adapted level for seconds after power-up, so a switch sets the adapted state. With a separate switch on ``vf``, the leakage into ``vf`` reached several times the element's own current, so the switch was merged into the element. Mdn's junctions and gate still leak into ``vf`` (see Adaptation and leakage), and its gate swing at the release of ``adapt_n`` leaves a small step on every output. Mdn and the pMOS tie that holds its gate at ``vo`` are of minimum size, so the release leaves little of that charge on ``vf``.
 
 Pins
 ----
