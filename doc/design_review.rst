@@ -24,7 +24,7 @@ Review of the plan
      - A single lv element adapts in tens of microseconds at ff 70 C, and a slow one fails start-up at ss 0 C.
      - serious
      - Antiparallel 0.3/0.5 um pMOS with wells on vdd, whose body effect is deepest at ff, where vo sits lowest. The fast-adapt switch sets the state at power-up.
-     - ``element``: rows ``adaptation_time_fast`` and ``adaptation_time_slow``, 41.3 / 500.9 / 2.34 ms.
+     - ``element``: rows ``adaptation_time_fast`` and ``adaptation_time_slow``, 36.7 / 725.1 / 1.04 ms (``signoff sim`` with ``--schematic``, Mdn 0.15/0.13 um).
    * - R3
      - The element's capacitance across C2 lowers the divider ratio.
      - serious
