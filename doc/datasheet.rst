@@ -44,11 +44,11 @@ The receptor of Delbrück and Mead was drawn in a 2 um process. Carrying it to 1
      - cap_cmim unit cells 5.8 um wide. C2 is two cells from ``vo`` to ``vf``, C1 eighteen cells from ``vf`` to vss, and ``vf`` is on the bottom plate of every cell.
      - The original used poly and metal plates. The kit's MIM model puts a series resistor on the top plate, which leaves a node of femtoamperes unresolved, so ``vf`` takes the bottom plate. In the layout that plate lies over a Metal4 plane on vss, which shields ``vf`` from every lower wire.
    * - adaptive element
-     - Two antiparallel 0.3/0.5 um pMOS (Mup, Mdn) with their wells on vdd. No native or zero-threshold device is used.
+     - Two antiparallel pMOS with their wells on vdd, Mup 0.25/0.3 um and Mdn 0.15/0.13 um. No native or zero-threshold device is used.
      - The original element is a MOS transistor in an isolated well whose parasitic bipolar carries the current in one direction. In this process that bipolar branch is too weak, so the second pMOS carries the current when ``vf`` is above ``vo``. The wells on vdd lower the conductance about tenfold by body effect, most at ff where ``vo`` sits lowest, which narrows the spread of the adaptation time over the corners and keeps every well off ``vf``.
    * - fast-adapt switch
      - Mdn is also the switch. An inverter from ``adapt_n`` pulls its gate low to close it, and ties the gate to ``vo`` in normal operation.
-     - A slow element leaves the output far from its adapted level for seconds after power-up, so a switch sets the adapted state. With a separate switch on ``vf``, the leakage into ``vf`` reached several times the element's own current, so the switch was merged into the element. Mdn's junctions and gate still leak into ``vf`` (see Adaptation and leakage), and its gate swing at the release of ``adapt_n`` leaves a small step on every output.
+     - A slow element leaves the output far from its adapted level for seconds after power-up, so a switch sets the adapted state. With a separate switch on ``vf``, the leakage into ``vf`` reached several times the element's own current, so the switch was merged into the element. Mdn's junctions and gate still leak into ``vf`` (see Adaptation and leakage), and its gate swing at the release of ``adapt_n`` leaves a small step on every output. Mdn and the pMOS tie that holds its gate at ``vo`` are of minimum size, so the release leaves little of that charge on ``vf``.
 
 Pins
 ----
@@ -129,6 +129,8 @@ Power-up
 Bring up vdd and the bench current with ``adapt_n`` low, and hold ``adapt_n`` low for at least 400 us after both are up. Then take ``adapt_n`` to vdd. While it is low, Mdn conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. At ss 0 C and 100 nA the amplifier slews its output to the adapted level for a large part of that time, and a shorter pulse releases the switch on a moving output. The start-up benches ramp the supply and the bench current in 10 us and release ``adapt_n`` 490 us after the ramp with an edge of 1 us.
 
 At the release, the charge from Mdn's gate swing moves every output for a moment and leaves a step that relaxes with the element's adaptation time. Count the channel ready from the release. The start-up figure counts from the end of the ramp until every ``vp`` holds within 10 mV of its final value and every output follows its amplifier output within 10 mV. The move before the release is read over the 50 us before ``adapt_n`` starts to rise, and the step over the 50 us after.
+
+In operation, a shorter pulse on ``adapt_n`` re-adapts the channels after a change of light. Hold it low for at least 50 us. The ``adapt_pulse`` bench moves channel 1 from 10 nA to 100 nA and the others to 1 nA, and finds the shortest pulse after which every output lies within 3 mV of its level after a 400 us pulse: 30 / 30 / 40 us at tt / ss / ff on the schematic cores. The step that the release leaves there is 0.73 / 0.94 / 0.59 mV (row ``release_step_operation``). The drawn cores predate the present Mdn and tie and read 8.7 / 11.7 / 5.0 mV, so the row stays open until the layout is redrawn.
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated power-up begins
