@@ -220,7 +220,7 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E5
      - The transient gain rises from 754 mV/dec at 1 nA to about 1430 at 1 uA (tt), and the model keeps its 1 nA parameters.
      - serious
-     - Qfb's drain fell from 248 mV at 1 nA to 53 mV at 1 uA under its cascode, and Qfb left weak inversion. Qfb is 3.6/0.33 um and Mcfb 12/0.5 um, and the model carries Qfb's inversion level, its drain under the cascode and the dark current. The wider Qfb misses the stretch row ``leakage_share`` at ff (Design failures).
+     - Qfb's drain fell from 248 mV at 1 nA to 53 mV at 1 uA under its cascode, and Qfb left weak inversion. Qfb is 3.6/0.33 um and Mcfb 12/0.5 um, and the model carries Qfb's inversion level, its drain under the cascode and the dark current. The wider Qfb alone missed the stretch row ``leakage_share`` at ff, and with the shorter Mdn of E4 it reads 58.1 % there (Design failures).
      - ``step_1u``, row ``gain_ratio_1u`` (0.7 to 1.3): 1.220 / 1.111 / 1.300 at tt / ss / ff, schematic cores. The model against ``step_level`` at tt within 1.5 % from 0.2 nA to 1 uA, schematic cores.
    * - E6
      - The dummies are Qn-sized only, 4 to 12 um from the matched rows, with no pMOS dummy, and Qfb's neighbour differs between core 1 and the others.

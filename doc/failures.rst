@@ -125,7 +125,7 @@ Transient gain rising with the light
    Cause: Qfb (1.2/0.33 um) sat under a 2/0.5 um cascode whose gate follows vp, so Qfb's drain fell by about VT for every neper of current, from 248 mV above vp at 1 nA to 53 mV at 1 uA, against a saturation voltage of 124 mV (tt). The drain's pull on Qfb's current then added to the gate's, and Qfb's gm/ID fell as it left weak inversion. ``step_1u`` read a gain at 1 uA of 1.95 times the gain at 1 nA at tt (schematic cores), and the model kept its 1 nA slope at every level, which read 22 % under the transistors at 1 uA even with the wider Qfb below. At ff 70 C the dark current of 138 pA lowers the gain at 1 nA by a further 12 %. Fix: Qfb 3.6/0.33 um in three fingers and its cascode 12/0.5 um in four. Qfb's inversion coefficient at 1 uA is 0.05 to 0.1, its gm/ID falls 10 to 14 % from 1 nA, and its drain ends 1 to 9 mV under its saturation voltage there instead of 71 to 77 mV. ``step_1u`` reads 1.220, 1.111 and 1.300 at tt, ss and ff (schematic cores, row ``gain_ratio_1u``, 0.7 to 1.3). The model carries the inversion level, the drain under the cascode and the dark current, and follows ``step_level`` within 1.5 % from 0.2 nA to 1 uA at tt (schematic cores).
 
 Wider feedback transistor against the leakage into vf
-   Cause: the wider Qfb and cascode lift Qfb's drain at 1 nA from 283 mV to 343 mV above vp at ff 70 C, and Qfb's drain overlap, three times as wide, tunnels 659 fA into vf there against 104 fA before. ``leakage`` reads 184 % at ff against at most 100 % (stretch row ``leakage_share``, schematic copies), and the open-state offset vf - vo grows from 24.5 mV to 40.8 mV. Other sizes were run with ``leakage`` at ff and ``step_1u`` at the three corners (schematic, with the bias network before this revision's, which moves these figures by under 1 %). Qfb 1.2/0.33 um under the 12/0.5 um cascode read 102 % and a gain ratio of 1.44, 1.19 and 1.52. Qfb 2.4/0.33 um read 142 % and 1.28, 1.15 and 1.36. Qfb 1.2/0.13 um read 65 % and 1.12 at tt and 1.28 at ff, but at ss its threshold lifts vo to 1.07 V at 1 uA, where Qcas leaves saturation and the ratio reads 0.32. A 24/0.5 um cascode under the 3.6 um Qfb read 201 % and 1.29 at ff. No size holds both rows, because a cascode whose gate follows vp moves Qfb's drain by at least VT ln 1000 over three decades, so a Qfb that is saturated at 1 uA at ff needs about 340 mV of drain at 1 nA, where its overlap tunnels about 180 fA per micron of width, and the element's zero-bias current leaves Qfb about 100 fA beside the element's own junctions. The sizes that hold ``gain_ratio_1u`` stay, and ``leakage_share`` stays missed at ff.
+   Cause: the wider Qfb and cascode lift Qfb's drain at 1 nA from 283 mV to 343 mV above vp at ff 70 C, and Qfb's drain overlap, three times as wide, tunnels 659 fA into vf there against 104 fA before. ``leakage`` reads 184 % at ff against at most 100 % (stretch row ``leakage_share``, schematic copies), and the open-state offset vf - vo grows from 24.5 mV to 40.8 mV. Other sizes were run with ``leakage`` at ff and ``step_1u`` at the three corners (schematic, with the bias network before this revision's, which moves these figures by under 1 %). Qfb 1.2/0.33 um under the 12/0.5 um cascode read 102 % and a gain ratio of 1.44, 1.19 and 1.52. Qfb 2.4/0.33 um read 142 % and 1.28, 1.15 and 1.36. Qfb 1.2/0.13 um read 65 % and 1.12 at tt and 1.28 at ff, but at ss its threshold lifts vo to 1.07 V at 1 uA, where Qcas leaves saturation and the ratio reads 0.32. A 24/0.5 um cascode under the 3.6 um Qfb read 201 % and 1.29 at ff. No size holds both rows, because a cascode whose gate follows vp moves Qfb's drain by at least VT ln 1000 over three decades, so a Qfb that is saturated at 1 uA at ff needs about 340 mV of drain at 1 nA, where its overlap tunnels about 180 fA per micron of width, and the element's zero-bias current leaves Qfb about 100 fA beside the element's own junctions. The sizes that hold ``gain_ratio_1u`` stay. The 0.13 um Mdn that the release step brought in (Release step of the fast-adapt switch) conducts more at ff, so with both changes ``leakage`` reads 40.3 / 40.3 / 58.1 % at tt / ss / ff (schematic copies), and the stretch row is met again.
 
 Held operating point of the model bench at ss with the wider Qfb
    Cause: with Qfb 3.6 um wide, the model bench's deck that holds vo1 at its closed-loop level found no operating point at ss 0 C with reltol 1e-4 (schematic cores). Newton, gmin and source stepping failed, also with 1000 iterations, nodesets at the closed-loop levels, KLU or vntol 1e-5, and ngspice took its transient fallback, which the bench refuses, so ``model_bandwidth`` had no value at ss. Fix: the model bench runs with reltol 2e-4 beside its 1000 iterations. It then converges at ss on the schematic cores (bandwidth error 0.28 %) and on the extracted cores (1.15 %), and the bandwidth error at tt and ff moves by less than 0.0001 % (0.357 % and 0.239 %, schematic cores). The bench still refuses a held operating point more than 1 mV from the closed loop's.

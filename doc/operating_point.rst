@@ -179,45 +179,45 @@ The post step of every bench reads the ngspice log and refuses a run whose opera
 Leakage into vf
 ---------------
 
-The ``leakage`` bench runs on schematic copies of the cores, because it reads the currents of devices inside them. It takes the open operating point at 1 nA and reads each current into vf of channel 1, with the element's zero-bias current g0 VT from its admittance at 1 kHz. Currents are in fA and positive into vf. The figures are from ``signoff sim signoff/beckon_lux.toml leakage`` at each corner on the 3.6 um Qfb of this revision.
+The ``leakage`` bench runs on schematic copies of the cores, because it reads the currents of devices inside them. It takes the open operating point at 1 nA and reads each current into vf of channel 1, with the element's zero-bias current g0 VT from its admittance at 1 kHz. Currents are in fA and positive into vf. The figures are from ``signoff sim signoff/beckon_lux.toml leakage --schematic`` at the three corners of this revision.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - quantity
      - tt_1p20V_27C
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - element zero-bias current g0 VT
-     - 51.9
-     - 4.7
-     - 868.0
+     - 59.3
+     - 3.3
+     - 2173
    * - net leakage into vf
-     - 26.1
-     - -1.2
-     - 1599.6
+     - 23.9
+     - -1.3
+     - 1263
    * - Qfb gate
      - 19.3
      - -1.5
-     - 658.8
+     - 659.1
    * - switch (Mdn) gate
-     - -1.3
-     - 0.13
-     - -24.1
+     - -0.48
+     - 0.08
+     - -3.9
    * - element junctions
-     - 8.0
-     - 0.16
-     - 964.9
+     - 5.0
+     - 0.10
+     - 607.7
    * - leakage against g0 VT, % (stretch row ``leakage_share``)
-     - 50.2
-     - 25.9
-     - 184.3
+     - 40.3
+     - 40.3
+     - 58.1
    * - offset vf - vo, mV
-     - +12.7
-     - -6.8
-     - +40.8
+     - +10.7
+     - -9.2
+     - +15.4
 
-The element's well junctions and Qfb's drain overlap dominate at ff 70 C. Both element devices are 0.3 um wide for that reason. Qfb is as wide as the transient gain at 1 uA needs, and the stretch row ``leakage_share`` is missed at ff (Design failures, "Wider feedback transistor against the leakage into vf"). The offset of 40.8 mV at ff is common to every channel, so it moves the output level and not the spread.
+Qfb's drain overlap and the element's well junctions dominate at ff 70 C. Qfb is as wide as the transient gain at 1 uA needs, which triples its overlap leakage, and Mdn's 0.13 um length lets the element conduct more at ff than a longer device, which keeps the share under its stretch limit there. The offset of 15.4 mV at ff is common to every channel, so it moves the output level and not the spread.
 
 Element and divider
 -------------------
