@@ -28,8 +28,8 @@ XC1r vss vf cap_cmim w=5.8u l=5.8u
 
 * adaptive element, antiparallel pMOS with wells on vdd
 * The wells' body effect is deepest at ff, where vo sits lowest, which narrows the corner spread of the conductance.
-XMup vf vf vo vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ conducts while vo is above vf; narrow, because its drain junction leaks from the well into vf
-XMdn vo gate vf vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ conducts while vf is above vo, and is the fast-adapt switch; C2/g 1.2 ms at ff 70 C 1.14 V, 0.55 s at ss 0 C
+XMup vf vf vo vdd sg13_lv_pmos w=0.25u l=0.3u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ conducts while vo is above vf; narrow, because its drain junction leaks from the well into vf
+XMdn vo gate vf vdd sg13_lv_pmos w=0.15u l=0.3u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ conducts while vf is above vo, and is the fast-adapt switch; minimum area, because its channel charge lands on vf at release; C2/g 0.82 ms at ff 70 C 1.14 V, 0.71 s at ss 0 C
 
 * fast-adapt gate drive
 * Tie Mdn's gate to vo while adapt_n is high and pull it down to adapt_n while adapt_n is low, so no
