@@ -1,6 +1,10 @@
 # Four receptor cores
 
+import sys
+
 import gdstk
+
+from netlist import NetlistError, cell_name, transistors
 
 DEVICES = "build/layout/devices.gds"
 OUT = "build/layout/core4.gds"
@@ -34,15 +38,15 @@ RING_GAP = 0.6
 RING_PITCH = 1.4
 RING_STACK_PITCH = 12.0
 DUMMY_W = 8.0
-DUMMY = "nmos_w1p2_l0p5"
+DUMMY = "XMn"
 CORES = 4
 
-NROW_Y, PROW_Y = 4.8, 18.2
+NROW_Y, PROW_Y = 4.8, 19.0
 CHANNELS = {
     "n_gate": (0.8, ["adapt_n", "adapt", "vsink", "vf", "shift", "vp"]),
-    "n_diff": (7.6, ["drain", "vp", "vdd", "fold", "vrail", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
-    "p_diff": (14.4, ["adapt", "vdd", "shift", "fold", "vf", "vo"]),
-    "p_gate": (20.4, ["gate", "adapt_n", "vpr", "vf", "vcas"]),
+    "n_diff": (8.2, ["drain", "vp", "vdd", "fold", "vrail", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
+    "p_diff": (15.2, ["adapt", "vdd", "shift", "fold", "vf", "vo"]),
+    "p_gate": (21.2, ["gate", "adapt_n", "vpr", "vf", "vcas"]),
 }
 GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
 SPINES = {"vp": 9.5, "vf": 2.6, "shift": 3.2, "fold": 3.8, "adapt": 4.4, "gate": 5.0, "vdd": 5.6,
@@ -96,26 +100,35 @@ def outline(boxes):
             max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
 
 
-# read the device cells
+# read the device cells and the sizes the netlists ask for
 library = gdstk.read_gds(DEVICES)
 devices = {c.name: c for c in library.cells}
+try:
+    SIZES = transistors()
+except NetlistError as error:
+    sys.exit(f"core4: {error}")
+for instance, size in SIZES.items():
+    if cell_name(*size) not in devices:
+        sys.exit(f"core4: {DEVICES} has no cell for {instance}, run layout/pcells.py")
 slice_cell = gdstk.Cell("core_slice")
 top = gdstk.Cell("core4")
 pins = []
 
 # place devices and note their pins
-def transistor(cell, name, x, y, left, right, gate, gate_up, notes=pins):
-    device = devices[name]
+# Fingers alternate between the two diffusion nets, and a poly strap joins the gates of
+# a multi-finger device, because the kit's PCell leaves them apart.
+def transistor(cell, instance, x, y, left, right, gate, gate_up, notes=pins):
+    device = devices[cell_name(*SIZES[instance])]
     cell.add(gdstk.Reference(device, (x, y)))
     strips = bounds(device, M1)
     px0, py0, px1, py1 = outline(bounds(device, POLY))
     side = "p" if gate_up else "n"
-    for strip, net in ((strips[0], left), (strips[-1], right)):
+    for i, strip in enumerate(strips):
         sx = x + (strip[0][0] + strip[1][0]) / 2
         sy = y + (strip[0][1] + 0.1 if gate_up else strip[1][1] - 0.1)
-        notes.append((side + "_diff", net, sx, sy))
+        notes.append((side + "_diff", right if i % 2 else left, sx, sy))
     gx = x + (px0 + px1) / 2
-    neck = min(px1 - px0, POLY_PAD)
+    neck = px1 - px0 if SIZES[instance][3] > 1 else min(px1 - px0, POLY_PAD)
     if gate_up:
         gy = y + py1 + GATE_GAP
         box(cell, POLY, gx - neck / 2, y + py1 - 0.05, gx + neck / 2, gy)
@@ -141,30 +154,30 @@ def well(cell, x0, x1, y, height):
 
 # place the nMOS row with the two pMOS of their own wells
 x = 1.0
-x = transistor(slice_cell, "nmos_w1p2_l0p33", x, NROW_Y, "vp", "drain", "vf", False) + DEVICE_GAP
-x = transistor(slice_cell, "nmos_w2_l0p5", x, NROW_Y, "drain", "vdd", "shift", False) + DEVICE_GAP
-x = transistor(slice_cell, "nmos_w1p2_l0p5", x, NROW_Y, "vrail", "fold", "vp", False) + DEVICE_GAP
-x = transistor(slice_cell, "nmos_w1_l4", x, NROW_Y, "vss", "vo", "vsink", False) + DEVICE_GAP
-x = transistor(slice_cell, "nmos_w0p15_l0p13", x, NROW_Y, "vss", "adapt", "adapt_n", False) + DEVICE_GAP
-x = transistor(slice_cell, "nmos_w0p15_l0p13", x, NROW_Y, "adapt_n", "gate", "adapt", False) + WELL_GAP
+x = transistor(slice_cell, "XMfb", x, NROW_Y, "vp", "drain", "vf", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMcfb", x, NROW_Y, "drain", "vdd", "shift", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMn", x, NROW_Y, "vrail", "fold", "vp", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMsink", x, NROW_Y, "vss", "vo", "vsink", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMinn", x, NROW_Y, "vss", "adapt", "adapt_n", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMpull", x, NROW_Y, "adapt_n", "gate", "adapt", False) + WELL_GAP
 start = x
-x = transistor(slice_cell, "pmos_w0p3_l4", x, NROW_Y, "shift", "vss", "vp", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMsf", x, NROW_Y, "shift", "vss", "vp", False) + DEVICE_GAP
 x = tap(slice_cell, x, NROW_Y, "shift", "n")
 well(slice_cell, start, x, NROW_Y, TAP)
 x += 2 * WELL_MARGIN + WELL_SPACE
 start = x
-x = transistor(slice_cell, "pmos_w0p6_l0p13", x, NROW_Y, "vo", "gate", "adapt", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMtie", x, NROW_Y, "vo", "gate", "adapt", False) + DEVICE_GAP
 x = tap(slice_cell, x, NROW_Y, "vo", "n")
 well(slice_cell, start, x, NROW_Y, TAP)
 
 # place the pMOS row in the vdd well
 x = 1.0
-x = transistor(slice_cell, "pmos_w1_l4", x, PROW_Y, "vdd", "shift", "vpr", True) + DEVICE_GAP
-x = transistor(slice_cell, "pmos_w1_l4", x, PROW_Y, "vdd", "fold", "vpr", True) + DEVICE_GAP
-x = transistor(slice_cell, "pmos_w1_l0p5", x, PROW_Y, "fold", "vo", "vcas", True) + DEVICE_GAP
-x = transistor(slice_cell, "pmos_w0p3_l0p5", x, PROW_Y, "vo", "vf", "vf", True) + DEVICE_GAP
-x = transistor(slice_cell, "pmos_w0p3_l0p5", x, PROW_Y, "vf", "vo", "gate", True) + DEVICE_GAP
-x = transistor(slice_cell, "pmos_w0p3_l0p13", x, PROW_Y, "vdd", "adapt", "adapt_n", True) + DEVICE_GAP
+x = transistor(slice_cell, "XMsrc", x, PROW_Y, "vdd", "shift", "vpr", True) + DEVICE_GAP
+x = transistor(slice_cell, "XMp", x, PROW_Y, "vdd", "fold", "vpr", True) + DEVICE_GAP
+x = transistor(slice_cell, "XMcas", x, PROW_Y, "fold", "vo", "vcas", True) + DEVICE_GAP
+x = transistor(slice_cell, "XMup", x, PROW_Y, "vo", "vf", "vf", True) + DEVICE_GAP
+x = transistor(slice_cell, "XMdn", x, PROW_Y, "vf", "vo", "gate", True) + DEVICE_GAP
+x = transistor(slice_cell, "XMinp", x, PROW_Y, "vdd", "adapt", "adapt_n", True) + DEVICE_GAP
 x = tap(slice_cell, x, PROW_Y, "vdd", "p")
 well(slice_cell, 1.0, x, PROW_Y, TAP)
 
@@ -283,7 +296,7 @@ for dx in (RING + RING_GAP, width - RING - RING_GAP - DUMMY_W):
         rim_vias(top, mx, my)
     nx, ny = snap(dx + DUMMY_W / 2 - 0.6), RING + NROW_Y
     transistor(top, DUMMY, nx, ny, "vss", "vss", "vss", False, notes=[])
-    strips = bounds(devices[DUMMY], M1)
+    strips = bounds(devices[cell_name(*SIZES[DUMMY])], M1)
     box(top, M1, nx + strips[0][0][0], RING - 0.1, nx + strips[-1][1][0], ny + strips[-1][1][1])
 
 # draw the substrate ring

@@ -9,16 +9,17 @@ sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4kl
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 
+from netlist import NetlistError, cell_name, transistors
+
 OUT = "build/layout/devices.gds"
 
-# list the variants: clean name, PCell, parameters
-MOS = [
-    ("nmos", 1.2, 0.33), ("nmos", 2.0, 0.5), ("nmos", 1.2, 0.5), ("nmos", 1.0, 4.0), ("nmos", 0.15, 0.13),
-    ("pmos", 1.0, 4.0), ("pmos", 1.0, 0.5), ("pmos", 0.3, 0.5), ("pmos", 0.3, 0.13), ("pmos", 0.3, 4.0),
-    ("pmos", 0.6, 0.13),
-]
-VARIANTS = [(f"{kind}_w{w:g}_l{l:g}".replace(".", "p"), kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
-            for kind, w, l in MOS]
+# list the variants the core netlists ask for: clean name, PCell, parameters
+try:
+    MOS = sorted(set(transistors().values()))
+except NetlistError as error:
+    sys.exit(f"pcells: {error}")
+VARIANTS = [(cell_name(kind, w, l, ng), kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
+            for kind, w, l, ng in MOS]
 VARIANTS += [
     ("cmim_5p8", "cmim", {"w": "5.8u", "l": "5.8u"}),
     ("photodiode", "dantenna", {"w": "11u", "l": "11u"}),
