@@ -32,13 +32,12 @@ WELL_SPACE = 2.0
 WELL_MARGIN = 0.4
 TAP = 1.0
 
-CORE_W, CORE_H = 36.0, 40.3
+CORE_W, CORE_H = 36.5, 40.3
 RING = 1.0
 RING_GAP = 0.6
 RING_PITCH = 1.4
 RING_STACK_PITCH = 12.0
 DUMMY_W = 8.0
-DUMMY = "XMn"
 CORES = 4
 
 NROW_Y, PROW_Y = 4.8, 19.0
@@ -152,12 +151,32 @@ def well(cell, x0, x1, y, height):
     box(cell, NWELL, x0 - WELL_MARGIN, y - WELL_MARGIN, x1 + WELL_MARGIN, y + height + WELL_MARGIN)
 
 
+def width_of(instance):
+    return outline(bounds(devices[cell_name(*SIZES[instance])], ACTIV))[2]
+
+
+# Each row fills its slice: the left group packs from one edge, the right group from the
+# other, so a device at a slice edge sees the next core's device at the row's own gap,
+# exactly as the end dummies repeat it for the outer cores.
+EDGE = DEVICE_GAP / 2
+row_ends = {}
+
+
+def right_group(row, y, devices_right, gate_up):
+    x = CORE_W - EDGE - sum(width_of(d[0]) for d in devices_right) - DEVICE_GAP * (len(devices_right) - 1)
+    start = x
+    for instance, left, right, gate in devices_right:
+        row_ends.setdefault(row, {})["last"] = (instance, x, y, gate_up)
+        x = transistor(slice_cell, instance, x, y, left, right, gate, gate_up) + DEVICE_GAP
+    return start
+
+
 # place the nMOS row with the two pMOS of their own wells
-x = 1.0
+x = EDGE
+row_ends["n"] = {"first": ("XMn", x, NROW_Y, False)}
+x = transistor(slice_cell, "XMn", x, NROW_Y, "vrail", "fold", "vp", False) + DEVICE_GAP
 x = transistor(slice_cell, "XMfb", x, NROW_Y, "vp", "drain", "vf", False) + DEVICE_GAP
 x = transistor(slice_cell, "XMcfb", x, NROW_Y, "drain", "vdd", "shift", False) + DEVICE_GAP
-x = transistor(slice_cell, "XMn", x, NROW_Y, "vrail", "fold", "vp", False) + DEVICE_GAP
-x = transistor(slice_cell, "XMsink", x, NROW_Y, "vss", "vo", "vsink", False) + DEVICE_GAP
 x = transistor(slice_cell, "XMinn", x, NROW_Y, "vss", "adapt", "adapt_n", False) + DEVICE_GAP
 x = transistor(slice_cell, "XMpull", x, NROW_Y, "adapt_n", "gate", "adapt", False) + WELL_GAP
 start = x
@@ -169,17 +188,20 @@ start = x
 x = transistor(slice_cell, "XMtie", x, NROW_Y, "vo", "gate", "adapt", False) + DEVICE_GAP
 x = tap(slice_cell, x, NROW_Y, "vo", "n")
 well(slice_cell, start, x, NROW_Y, TAP)
+if x + WELL_GAP > right_group("n", NROW_Y, [("XMsink", "vss", "vo", "vsink")], False):
+    sys.exit("core4: the nMOS row does not fit its slice")
 
 # place the pMOS row in the vdd well
-x = 1.0
-x = transistor(slice_cell, "XMsrc", x, PROW_Y, "vdd", "shift", "vpr", True) + DEVICE_GAP
-x = transistor(slice_cell, "XMp", x, PROW_Y, "vdd", "fold", "vpr", True) + DEVICE_GAP
-x = transistor(slice_cell, "XMcas", x, PROW_Y, "fold", "vo", "vcas", True) + DEVICE_GAP
-x = transistor(slice_cell, "XMup", x, PROW_Y, "vo", "vf", "vf", True) + DEVICE_GAP
-x = transistor(slice_cell, "XMdn", x, PROW_Y, "vf", "vo", "gate", True) + DEVICE_GAP
+x = EDGE
+row_ends["p"] = {"first": ("XMdn", x, PROW_Y, True)}
+x = transistor(slice_cell, "XMdn", x, PROW_Y, "vo", "vf", "gate", True) + DEVICE_GAP
+x = transistor(slice_cell, "XMup", x, PROW_Y, "vf", "vo", "vf", True) + DEVICE_GAP
 x = transistor(slice_cell, "XMinp", x, PROW_Y, "vdd", "adapt", "adapt_n", True) + DEVICE_GAP
-x = tap(slice_cell, x, PROW_Y, "vdd", "p")
-well(slice_cell, 1.0, x, PROW_Y, TAP)
+x = tap(slice_cell, x, PROW_Y, "vdd", "p") + DEVICE_GAP
+x = transistor(slice_cell, "XMcas", x, PROW_Y, "fold", "vo", "vcas", True)
+if x + DEVICE_GAP > right_group("p", PROW_Y, [("XMsrc", "vdd", "shift", "vpr"), ("XMp", "vdd", "fold", "vpr")], True):
+    sys.exit("core4: the pMOS row does not fit its slice")
+well(slice_cell, WELL_MARGIN, CORE_W - WELL_MARGIN, PROW_Y, TAP)
 
 # draw the pin stubs, the tracks and the spines
 track_y = {(ch, net): base + i * TRACK for ch, (base, nets) in CHANNELS.items() for i, net in enumerate(nets)}
@@ -294,10 +316,37 @@ for dx in (RING + RING_GAP, width - RING - RING_GAP - DUMMY_W):
         top.add(gdstk.Reference(devices["cmim_5p8"], (mx, my)))
         top.add(gdstk.Reference(devices["via_tm1_tm2"], (snap(mx + MIM / 2), snap(my + MIM / 2))))
         rim_vias(top, mx, my)
-    nx, ny = snap(dx + DUMMY_W / 2 - 0.6), RING + NROW_Y
-    transistor(top, DUMMY, nx, ny, "vss", "vss", "vss", False, notes=[])
-    strips = bounds(devices[cell_name(*SIZES[DUMMY])], M1)
-    box(top, M1, nx + strips[0][0][0], RING - 0.1, nx + strips[-1][1][0], ny + strips[-1][1][1])
+
+# repeat each row's edge devices beyond the outer cores, nMOS on vss and pMOS on vdd
+def end_dummy(instance, x, y, gate_up):
+    device = devices[cell_name(*SIZES[instance])]
+    net = "vdd" if gate_up else "vss"
+    transistor(top, instance, x, y, net, net, net, gate_up, notes=[])
+    strips = bounds(device, M1)
+    x0, x1 = x + strips[0][0][0], x + strips[-1][1][0]
+    if not gate_up:
+        box(top, M1, x0, RING - 0.1, x1, y + strips[-1][1][1])
+        return
+    py1 = outline(bounds(device, POLY))[3]
+    track = RING + track_y[("p_diff", "vdd")]
+    box(top, M1, x0, track - VIA / 2 - VIA_END, x1, y + py1 + GATE_GAP + STUB / 2)
+    square(top, V1, (x0 + x1) / 2, track, VIA)
+    edge = core_x[0] if x < core_x[0] else core_x[-1] + CORE_W
+    box(top, M2, min(edge, x0), track - WIRE / 2, max(edge, x1), track + WIRE / 2)
+
+    # tie the well beside the dummy, so the outer core's pMOS stays within the latch-up distance of a tap
+    outer = x - DEVICE_GAP - TAP if x < core_x[0] else x + width_of(instance) + DEVICE_GAP
+    top.add(gdstk.Reference(devices["ntap"], (outer, y)))
+    box(top, M1, min(outer + TAP / 2, x0), y + 0.1, max(outer + TAP / 2, x1), y + TAP - 0.1)
+    box(top, NWELL, min(edge, outer - WELL_MARGIN), y - WELL_MARGIN,
+        max(edge, outer + TAP + WELL_MARGIN), y + TAP + WELL_MARGIN)
+
+
+for row in ("n", "p"):
+    instance, x, y, gate_up = row_ends[row]["last"]
+    end_dummy(instance, snap(core_x[0] - CORE_W + x), RING + y, gate_up)
+    instance, x, y, gate_up = row_ends[row]["first"]
+    end_dummy(instance, snap(core_x[-1] + CORE_W + x), RING + y, gate_up)
 
 # draw the substrate ring
 for x0, y0, x1, y1 in ((0, 0, width, RING), (0, height - RING, width, height),
