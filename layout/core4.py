@@ -32,49 +32,52 @@ WELL_SPACE = 2.0
 WELL_MARGIN = 0.4
 TAP = 1.0
 
-CORE_W, CORE_H = 36.5, 40.3
-RING = 1.0
-RING_GAP = 0.6
-RING_PITCH = 1.4
-RING_STACK_PITCH = 12.0
-DUMMY_W = 8.0
-CORES = 4
-
-NROW_Y, PROW_Y = 4.8, 19.0
-CHANNELS = {
-    "n_gate": (0.8, ["adapt_n", "adapt", "vsink", "vf", "shift", "vp"]),
-    "n_diff": (8.2, ["drain", "vp", "vdd", "fold", "vrail", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
-    "p_diff": (15.2, ["adapt", "vdd", "shift", "fold", "vf", "vo"]),
-    "p_gate": (21.2, ["gate", "adapt_n", "vpr", "vf", "vcas"]),
-}
-GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
-SPINES = {"vp": 9.5, "vf": 2.6, "shift": 3.2, "fold": 3.8, "adapt": 4.4, "gate": 5.0, "vdd": 5.6,
-          "vss": 6.2, "adapt_n": 6.8, "vo": 14.65}
-
 MIM = 5.8
-MIM_PITCH = 6.7
+MIM_PITCH = 7.3
 MIM_RIM = 0.6
 PLATE_INSET = 0.38
 TIE_PAD = 1.0
 TIE_INSET = 0.95
 RIM_VIAS = 3
 RIM_VIA_PITCH = 1.9
-ARRAY_X, ARRAY_Y = 1.7, 0.6
-ARRAY_COLS, ARRAY_ROWS = 5, 4
-C2_SLOTS = [(1, 2), (2, 2)]
+ARRAY_X, ARRAY_Y = 0.6, 0.6
+ARRAY_COLS, ARRAY_ROWS = 5, 7
+ACTIVE_COLS, ACTIVE_ROWS = range(0, 4), range(1, 6)
+C2_SLOTS = [(3, 1), (3, 2)]
+LOAD_SLOT = (6, 1)
 TM2_SPACE = 2.0
 
-DIODE_X, DIODE_Y = 1.0, 28.5
+CORE_W, CORE_H = ARRAY_COLS * MIM_PITCH, 64.5
+LEFT_END = MIM_PITCH
+RING = 1.0
+RING_GAP = 0.6
+RING_PITCH = 1.4
+RING_STACK_PITCH = 12.0
+CORES = 4
+
+NROW_Y, PROW_Y = 13.8, 29.3
+CHANNELS = {
+    "n_gate": (8.4, ["adapt_n", "adapt", "vsink", "vf", "shift", "vp"]),
+    "n_diff": (17.4, ["drain", "vp", "vdd", "fold", "vrail", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
+    "p_diff": (24.2, ["adapt", "vdd", "shift", "fold", "vf", "vo"]),
+    "p_gate": (31.5, ["gate", "adapt_n", "vpr", "vf", "vcas"]),
+}
+GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
+SPINES = {"vp": 22.0, "vf": 2.6, "shift": 3.2, "fold": 3.8, "adapt": 4.4, "gate": 5.0, "vdd": 5.6,
+          "vss": 6.2, "adapt_n": 6.8, "vo": 14.45}
+
+DIODE_X, DIODE_Y = 21.5, 51.3
 DIODE = 11.0
 WINDOW_MARGIN = 0.5
-LOAD_X, LOAD_Y = 17.05, 28.3
-VO_STACK = (SPINES["vo"], 29.0)
-VF_HOLE = (SPINES["vf"], 24.5)
-VSS_TIE_Y = 24.0
-VP_TAB_Y = 27.9
-SHIELD_TIES = [(27.0, 36.0), (32.0, 36.0)]
+VO_STACK = (SPINES["vo"], 52.6)
+VF_HOLE = (SPINES["vf"], 37.0)
+VSS_TIE_Y = 36.0
+VP_TAB_Y = 49.0
+SHIELD_TIES = [(3.0, 55.0), (3.0, 60.0)]
 HOLE_MARGIN = 0.5
-SLIT, SLIT_X, SLIT_Y = 1.0, 30.0, 27.6
+M4_SLITS = [(-0.45, 0.15, 2.0, 50.0), (28.75, 29.35, 2.0, 50.0)]
+TM2_SLITS = [(34.0, 36.0, 2.0, 47.0)]
+PLATE_LIMIT = 30.0
 
 
 def snap(value):
@@ -243,13 +246,17 @@ square(slice_cell, V3, *VF_HOLE, VIA)
 square(slice_cell, M4, *VF_HOLE, ISLAND)
 square(slice_cell, V4, *VF_HOLE, VIA)
 
-# place the divider array on one vf plate
+# place the divider array, its active cells on one vf plate
+# The cells sit at one pitch in a ring of dummy cells, the next core's dummy column
+# doubling as this one's left side, so C1's and C2's cells all have the same surroundings.
+# The pitch leaves the kit's wide-line space between the vf plate and each dummy's own plate.
 def mim_slot(row, col):
     return ARRAY_X + col * MIM_PITCH, ARRAY_Y + row * MIM_PITCH
 
-span_x = ARRAY_X + (ARRAY_COLS - 1) * MIM_PITCH + MIM
-span_y = ARRAY_Y + (ARRAY_ROWS - 1) * MIM_PITCH + MIM
-box(slice_cell, M5, ARRAY_X - MIM_RIM, ARRAY_Y - MIM_RIM, span_x + MIM_RIM, span_y + MIM_RIM)
+
+plate_x0, plate_y0 = mim_slot(ACTIVE_ROWS[0], ACTIVE_COLS[0])
+plate_x1, plate_y1 = mim_slot(ACTIVE_ROWS[-1], ACTIVE_COLS[-1])
+box(slice_cell, M5, plate_x0 - MIM_RIM, plate_y0 - MIM_RIM, plate_x1 + MIM + MIM_RIM, plate_y1 + MIM + MIM_RIM)
 for row in range(ARRAY_ROWS):
     for col in range(ARRAY_COLS):
         slice_cell.add(gdstk.Reference(devices["cmim_5p8"], mim_slot(row, col)))
@@ -257,43 +264,58 @@ for row in range(ARRAY_ROWS):
 # draw the vo island of TopMetal2 over C2, the load cell and the vo stack
 c2x0, c2y0 = mim_slot(*C2_SLOTS[0])
 c2x1, c2y1 = mim_slot(*C2_SLOTS[-1])
+load_x, load_y = mim_slot(*LOAD_SLOT)
 stack_x, stack_y = VO_STACK
 island = [
     gdstk.rectangle((c2x0 + PLATE_INSET, c2y0 + PLATE_INSET), (c2x1 + MIM - PLATE_INSET, c2y1 + MIM - PLATE_INSET)),
-    gdstk.rectangle((stack_x - TIE_PAD, c2y0 + PLATE_INSET), (stack_x + TIE_PAD, stack_y)),
-    gdstk.rectangle((stack_x - TIE_PAD, stack_y - TIE_PAD),
-                    (LOAD_X + MIM / 2 + TIE_PAD, LOAD_Y + MIM / 2 + TIE_PAD)),
+    gdstk.rectangle((stack_x - TIE_PAD, c2y0 + PLATE_INSET), (stack_x + TIE_PAD, stack_y + TIE_PAD)),
+    gdstk.rectangle((load_x + MIM / 2 - TIE_PAD, load_y + MIM / 2 - TIE_PAD),
+                    (stack_x + TIE_PAD, load_y + MIM / 2 + TIE_PAD)),
 ]
 island = gdstk.boolean(island, [], "or", layer=TM2[0], datatype=TM2[1])
 for polygon in island:
     slice_cell.add(polygon)
 keepout = gdstk.offset(island, TM2_SPACE, join="miter")
 
-# tie each top plate to vss or vo, clear of the vo island
+
+# find a spot for a top-plate via, on the vo island or clear of it
 def top_tie(mx, my, net):
     inner = MIM / 2 - PLATE_INSET - TIE_INSET
     for dx, dy in ((0, 0), (-inner, 0), (inner, 0), (0, -inner), (0, inner)):
         cx, cy = snap(mx + MIM / 2 + dx), snap(my + MIM / 2 + dy)
         pad = gdstk.rectangle((cx - TIE_PAD, cy - TIE_PAD), (cx + TIE_PAD, cy + TIE_PAD))
         if (net == "vo") == bool(gdstk.boolean(pad, keepout, "and")):
-            slice_cell.add(gdstk.Reference(devices["via_tm1_tm2"], (cx, cy)))
-            return
+            return cx, cy
     raise SystemExit(f"core4: no room for the top-plate via at {mx}, {my}")
 
-for row in range(ARRAY_ROWS):
-    for col in range(ARRAY_COLS):
-        top_tie(*mim_slot(row, col), "vo" if (row, col) in C2_SLOTS else "vss")
 
-# tie a bottom plate down to the vss plane through its rim
+# tie a bottom plate down to the vss plane through its lower and upper rims, clear of the slits
 def rim_vias(cell, mx, my):
     for i in range(RIM_VIAS):
-        for vx in (mx - MIM_RIM / 2, mx + MIM + MIM_RIM / 2):
-            square(cell, V4, vx, my + 1.0 + i * RIM_VIA_PITCH, VIA)
+        for vy in (my - MIM_RIM / 2, my + MIM + MIM_RIM / 2):
+            square(cell, V4, mx + 1.0 + i * RIM_VIA_PITCH, vy, VIA)
 
-# place the output load and the vo stack
-slice_cell.add(gdstk.Reference(devices["cmim_5p8"], (LOAD_X, LOAD_Y)))
-top_tie(LOAD_X, LOAD_Y, "vo")
-rim_vias(slice_cell, LOAD_X, LOAD_Y)
+
+# tie both plates of a dummy cell to vss
+def dummy_mim(cell, mx, my, tie):
+    cell.add(gdstk.Reference(devices["via_tm1_tm2"], tie))
+    rim_vias(cell, mx, my)
+
+
+# tie the top plates: C1 to the vss shield, C2 and the load to the vo island
+for row in range(ARRAY_ROWS):
+    for col in range(ARRAY_COLS):
+        mx, my = mim_slot(row, col)
+        if row in ACTIVE_ROWS and col in ACTIVE_COLS:
+            net = "vo" if (row, col) in C2_SLOTS else "vss"
+            slice_cell.add(gdstk.Reference(devices["via_tm1_tm2"], top_tie(mx, my, net)))
+        elif (row, col) == LOAD_SLOT:
+            slice_cell.add(gdstk.Reference(devices["via_tm1_tm2"], top_tie(mx, my, "vo")))
+            rim_vias(slice_cell, mx, my)
+        else:
+            dummy_mim(slice_cell, mx, my, top_tie(mx, my, "vss"))
+
+# place the vo stack
 slice_cell.add(gdstk.Reference(devices["via_m3_tm2"], VO_STACK))
 square(slice_cell, M4, *VO_STACK, ISLAND)
 
@@ -301,21 +323,17 @@ square(slice_cell, M4, *VO_STACK, ISLAND)
 for point in SHIELD_TIES:
     slice_cell.add(gdstk.Reference(devices["via_m4_tm2"], point))
 
-# place the four cores between the dummy slices
-core_x = [RING + RING_GAP + DUMMY_W + i * CORE_W for i in range(CORES)]
-width = 2 * (RING + RING_GAP + DUMMY_W) + CORES * CORE_W
-height = 2 * RING + CORE_H
+# place the four cores
+core_x = [LEFT_END + i * CORE_W for i in range(CORES)]
 for cx in core_x:
     top.add(gdstk.Reference(slice_cell, (cx, RING)))
 
-# draw a dummy slice at each end with every terminal on vss
-for dx in (RING + RING_GAP, width - RING - RING_GAP - DUMMY_W):
-    mx = dx + (DUMMY_W - MIM) / 2
-    for row in range(ARRAY_ROWS):
-        my = RING + ARRAY_Y + row * MIM_PITCH
-        top.add(gdstk.Reference(devices["cmim_5p8"], (mx, my)))
-        top.add(gdstk.Reference(devices["via_tm1_tm2"], (snap(mx + MIM / 2), snap(my + MIM / 2))))
-        rim_vias(top, mx, my)
+# draw the dummy column left of the first core, the last core's own column closing the right side
+for row in range(ARRAY_ROWS):
+    mx, my = mim_slot(row, -1)
+    mx, my = core_x[0] + mx, RING + my
+    top.add(gdstk.Reference(devices["cmim_5p8"], (mx, my)))
+    dummy_mim(top, mx, my, (snap(mx + MIM / 2), snap(my + MIM / 2)))
 
 # repeat each row's edge devices beyond the outer cores, nMOS on vss and pMOS on vdd
 def end_dummy(instance, x, y, gate_up):
@@ -334,12 +352,15 @@ def end_dummy(instance, x, y, gate_up):
     edge = core_x[0] if x < core_x[0] else core_x[-1] + CORE_W
     box(top, M2, min(edge, x0), track - WIRE / 2, max(edge, x1), track + WIRE / 2)
 
-    # tie the well beside the dummy, so the outer core's pMOS stays within the latch-up distance of a tap
-    outer = x - DEVICE_GAP - TAP if x < core_x[0] else x + width_of(instance) + DEVICE_GAP
+    if x < core_x[0]:
+        box(top, NWELL, x0 - 0.31 - WELL_MARGIN, y - WELL_MARGIN, edge, y + TAP + WELL_MARGIN)
+        return
+
+    # tie the well beyond the right dummy, so the last core's pMOS stays within the latch-up distance of a tap
+    outer = x + width_of(instance) + DEVICE_GAP
     top.add(gdstk.Reference(devices["ntap"], (outer, y)))
-    box(top, M1, min(outer + TAP / 2, x0), y + 0.1, max(outer + TAP / 2, x1), y + TAP - 0.1)
-    box(top, NWELL, min(edge, outer - WELL_MARGIN), y - WELL_MARGIN,
-        max(edge, outer + TAP + WELL_MARGIN), y + TAP + WELL_MARGIN)
+    box(top, M1, x0, y + 0.1, outer + TAP / 2, y + TAP - 0.1)
+    box(top, NWELL, edge, y - WELL_MARGIN, outer + TAP + WELL_MARGIN, y + TAP + WELL_MARGIN)
 
 
 for row in ("n", "p"):
@@ -347,6 +368,10 @@ for row in ("n", "p"):
     end_dummy(instance, snap(core_x[0] - CORE_W + x), RING + y, gate_up)
     instance, x, y, gate_up = row_ends[row]["first"]
     end_dummy(instance, snap(core_x[-1] + CORE_W + x), RING + y, gate_up)
+
+# close the block round the outer dummies
+width = snap(top.bounding_box()[1][0] + RING_GAP + RING)
+height = 2 * RING + CORE_H
 
 # draw the substrate ring
 for x0, y0, x1, y1 in ((0, 0, width, RING), (0, height - RING, width, height),
@@ -371,38 +396,50 @@ for i in range(int(width // RING_STACK_PITCH)):
         square(top, M3, rx, ry, PAD)
 
 # draw the vss planes with windows over the photodiodes
-# A slit in each core's top band keeps the lower plane under the kit's 30 um limit for a
-# solid plate, where it does not open the plane under the divider.
+# Slits along each dummy column, under the gaps between the Metal5 plates on Metal4 and over
+# the dummy cells on TopMetal2, keep every solid plate under the kit's 30 um without opening
+# either plane over a vf plate or a device.
 outer = gdstk.rectangle((0, 0), (width, height))
-windows, holes, keepouts = [], [], []
+windows, holes, keepouts, slits = [], [], [], []
+for cx in core_x + [core_x[-1] + CORE_W]:
+    for x0, x1, y0, y1 in M4_SLITS:
+        holes.append(gdstk.rectangle((cx + x0, RING + y0), (cx + x1, RING + y1)))
 for cx in core_x:
-    windows.append(gdstk.rectangle((cx + DIODE_X - WINDOW_MARGIN, RING + DIODE_Y - WINDOW_MARGIN),
-                                   (cx + DIODE_X + DIODE + WINDOW_MARGIN, height)))
-    holes.append(gdstk.rectangle((cx + DIODE_X - WINDOW_MARGIN, RING + DIODE_Y - WINDOW_MARGIN),
-                                 (cx + DIODE_X + DIODE + WINDOW_MARGIN, RING + DIODE_Y + DIODE + WINDOW_MARGIN)))
-    holes.append(gdstk.rectangle((cx + SLIT_X - SLIT / 2, RING + SLIT_Y), (cx + SLIT_X + SLIT / 2, RING + CORE_H)))
+    window = gdstk.rectangle((cx + DIODE_X - WINDOW_MARGIN, RING + DIODE_Y - WINDOW_MARGIN),
+                             (cx + DIODE_X + DIODE + WINDOW_MARGIN, RING + DIODE_Y + DIODE + WINDOW_MARGIN))
+    windows.append(window)
+    holes.append(window.copy())
     for hx, hy in (VF_HOLE, VO_STACK):
         reach = ISLAND / 2 + HOLE_MARGIN
         holes.append(gdstk.rectangle((cx + hx - reach, RING + hy - reach), (cx + hx + reach, RING + hy + reach)))
+    for x0, x1, y0, y1 in TM2_SLITS:
+        slits.append(gdstk.rectangle((cx + x0, RING + y0), (cx + x1, RING + y1)))
     keepouts += [p.copy().translate(cx, RING) for p in keepout]
-for polygon in gdstk.boolean(outer, holes, "not", layer=M4[0], datatype=M4[1]):
+plane = gdstk.boolean(outer, holes, "not", layer=M4[0], datatype=M4[1])
+for polygon in plane:
     top.add(polygon)
 
 # open the shield by just under its minimum width to drop slivers
-shield = gdstk.boolean(outer, windows + keepouts, "not")
+shield = gdstk.boolean(outer, windows + keepouts + slits, "not")
 opening = TM2_SPACE / 2 - GRID
 shield = gdstk.offset(gdstk.offset(shield, -opening, join="miter"), opening, join="miter",
                       layer=TM2[0], datatype=TM2[1])
 for polygon in shield:
     top.add(polygon)
 
+# check that no solid square of the kit's limit fits in either plane
+for name, polygons in (("Metal4", plane), ("TopMetal2", shield)):
+    if gdstk.offset(polygons, -(PLATE_LIMIT / 2 - GRID), join="miter"):
+        sys.exit(f"core4: a solid {name} plate is wider than {PLATE_LIMIT:g} um")
+    print(f"core4: no solid {name} plate wider than {PLATE_LIMIT:g} um")
+
 # label the ports
 def label(text, layer, x, y):
     top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL))
 
 for i, cx in enumerate(core_x, 1):
-    label(f"vp{i}", M3, cx + SPINES["vp"], RING + 10.0)
-    label(f"vo{i}", M3, cx + SPINES["vo"], RING + 20.0)
+    label(f"vp{i}", M3, cx + SPINES["vp"], RING + 40.0)
+    label(f"vo{i}", M3, cx + SPINES["vo"], RING + 40.0)
 for net, channel in (("vrail", "n_diff"), ("vpr", "p_gate"), ("vcas", "p_gate"), ("vsink", "n_gate"),
                      ("adapt_n", "n_gate"), ("vdd", "n_diff")):
     label(net, M2, core_x[0] + WIRE, RING + track_y[(channel, net)])
