@@ -56,21 +56,22 @@ RING_STACK_PITCH = 12.0
 CORES = 4
 
 NROW_Y, PROW_Y = 13.8, 29.3
+# Each channel that carries vf gives it the track nearest the devices, between two vss
+# tracks, and vf leaves it through a via stack straight up into the divider plate.
 CHANNELS = {
-    "n_gate": (8.4, ["adapt_n", "adapt", "vsink", "vf", "shift", "vp"]),
+    "n_gate": (8.4, ["adapt_n", "adapt", "vsink", "shift", "vp", "vss", "vf", "vss"]),
     "n_diff": (17.4, ["drain", "vp", "vdd", "fold", "vrail", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
-    "p_diff": (24.2, ["adapt", "vdd", "shift", "fold", "vf", "vo"]),
-    "p_gate": (31.5, ["gate", "adapt_n", "vpr", "vf", "vcas"]),
+    "p_diff": (24.2, ["adapt", "vdd", "shift", "fold", "vo", "vss", "vf", "vss"]),
+    "p_gate": (31.5, ["vss", "vf", "vss", "gate", "adapt_n", "vpr", "vcas"]),
 }
 GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
-SPINES = {"vp": 22.0, "vf": 2.6, "shift": 3.2, "fold": 3.8, "adapt": 4.4, "gate": 5.0, "vdd": 5.6,
-          "vss": 6.2, "adapt_n": 6.8, "vo": 14.45}
+SPINES = {"vp": 22.0, "shift": 5.6, "fold": 6.2, "adapt": 6.8, "gate": 7.4, "vdd": 8.0,
+          "vss": 8.6, "adapt_n": 9.2, "vo": 14.45}
 
 DIODE_X, DIODE_Y = 21.5, 51.3
 DIODE = 11.0
 WINDOW_MARGIN = 0.5
 VO_STACK = (SPINES["vo"], 52.6)
-VF_HOLE = (SPINES["vf"], 37.0)
 VSS_TIE_Y = 36.0
 VP_TAB_Y = 49.0
 SHIELD_TIES = [(3.0, 55.0), (3.0, 60.0)]
@@ -225,7 +226,6 @@ for (channel, net), xs in spans.items():
     x0, x1 = (0, CORE_W) if net in GLOBAL else (min(xs) - WIRE / 2, max(max(xs) + WIRE / 2, min(xs) + MIN_TRACK))
     box(slice_cell, M2, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
 spine_ys["vp"].append(VP_TAB_Y)
-spine_ys["vf"].append(VF_HOLE[1])
 spine_ys["vss"].append(VSS_TIE_Y)
 spine_ys["vo"].append(VO_STACK[1])
 for net, ys in spine_ys.items():
@@ -240,11 +240,19 @@ square(slice_cell, M2, vp_x, VP_TAB_Y, PAD)
 square(slice_cell, V1, vp_x, VP_TAB_Y, VIA)
 square(slice_cell, V2, vp_x, VP_TAB_Y, VIA)
 
-# tie vss to the lower plane and bring vf up to the divider
+# tie vss to the lower plane and take each vf track straight up to the divider plate
 square(slice_cell, V3, SPINES["vss"], VSS_TIE_Y, VIA)
-square(slice_cell, V3, *VF_HOLE, VIA)
-square(slice_cell, M4, *VF_HOLE, ISLAND)
-square(slice_cell, V4, *VF_HOLE, VIA)
+vf_stacks = []
+for (channel, net), xs in spans.items():
+    if net != "vf" or not xs:
+        continue
+    point = (snap(sum(xs) / len(xs)), track_y[(channel, net)])
+    square(slice_cell, V2, *point, VIA)
+    square(slice_cell, M3, *point, PAD)
+    square(slice_cell, V3, *point, VIA)
+    square(slice_cell, M4, *point, ISLAND)
+    square(slice_cell, V4, *point, VIA)
+    vf_stacks.append(point)
 
 # place the divider array, its active cells on one vf plate
 # The cells sit at one pitch in a ring of dummy cells, the next core's dummy column
@@ -409,7 +417,7 @@ for cx in core_x:
                              (cx + DIODE_X + DIODE + WINDOW_MARGIN, RING + DIODE_Y + DIODE + WINDOW_MARGIN))
     windows.append(window)
     holes.append(window.copy())
-    for hx, hy in (VF_HOLE, VO_STACK):
+    for hx, hy in vf_stacks + [VO_STACK]:
         reach = ISLAND / 2 + HOLE_MARGIN
         holes.append(gdstk.rectangle((cx + hx - reach, RING + hy - reach), (cx + hx + reach, RING + hy + reach)))
     for x0, x1, y0, y1 in TM2_SLITS:
