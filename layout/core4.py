@@ -74,6 +74,9 @@ WINDOW_MARGIN = 0.5
 VO_STACK = (SPINES["vo"], 52.6)
 VSS_TIE_Y = 36.0
 VP_TAB_Y = 49.0
+COLLECTOR_GAP, COLLECTOR_WELL, COLLECTOR_ACTIV = 0.6, 1.0, 0.5
+COLLECTOR_TIE = (33.6, 56.0)
+CONTACT_PITCH = 1.0
 SHIELD_TIES = [(3.0, 55.0), (3.0, 60.0)]
 HOLE_MARGIN = 0.5
 M4_SLITS = [(-0.45, 0.15, 2.0, 50.0), (28.75, 29.35, 2.0, 50.0)]
@@ -239,6 +242,48 @@ box(slice_cell, M1, vp_x - STUB / 2, VP_TAB_Y - VIA / 2 - VIA_END, vp_x + STUB /
 square(slice_cell, M2, vp_x, VP_TAB_Y, PAD)
 square(slice_cell, V1, vp_x, VP_TAB_Y, VIA)
 square(slice_cell, V2, vp_x, VP_TAB_Y, VIA)
+
+# draw an n-well collector on vdd round the photodiode, under the shield outside its window
+# Carriers from deep absorption diffuse tens of microns, so the ring catches those that
+# would otherwise reach the next core's diode. The vp lead crosses its lower side where
+# the ring has no Metal1.
+def ring_boxes(x0, y0, x1, y1, width):
+    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+            (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
+
+
+reach = COLLECTOR_GAP + COLLECTOR_WELL
+well_box = (DIODE_X - reach, DIODE_Y - reach, DIODE_X + DIODE + reach, DIODE_Y + DIODE + reach)
+for b in ring_boxes(*well_box, COLLECTOR_WELL):
+    box(slice_cell, NWELL, *b)
+inset = (COLLECTOR_WELL - COLLECTOR_ACTIV) / 2
+activ_box = (well_box[0] + inset, well_box[1] + inset, well_box[2] - inset, well_box[3] - inset)
+for b in ring_boxes(*activ_box, COLLECTOR_ACTIV):
+    box(slice_cell, ACTIV, *b)
+opening = (vp_x - 0.6, vp_x + 0.6)
+for x0, y0, x1, y1 in ring_boxes(*activ_box, COLLECTOR_ACTIV):
+    pieces = [(x0, x1)]
+    if y1 < DIODE_Y:
+        pieces = [(x0, opening[0]), (opening[1], x1)]
+    for px0, px1 in pieces:
+        box(slice_cell, M1, px0, y0, px1, y1)
+        middle_x, middle_y = (px0 + px1) / 2, (y0 + y1) / 2
+        along = (px1 - px0) > (y1 - y0)
+        length = (px1 - px0) if along else (y1 - y0)
+        count = max(1, int((length - 2 * CONTACT) / CONTACT_PITCH) + 1)
+        for i in range(count):
+            offset = (i - (count - 1) / 2) * CONTACT_PITCH
+            cx, cy = (middle_x + offset, middle_y) if along else (middle_x, middle_y + offset)
+            square(slice_cell, CONT, cx, cy, CONTACT)
+
+# join the collector to vdd
+tie_x, tie_y = COLLECTOR_TIE
+vdd_track = track_y[("p_diff", "vdd")]
+box(slice_cell, M3, tie_x - WIRE / 2, vdd_track - WIRE / 2, tie_x + WIRE / 2, tie_y + WIRE / 2)
+square(slice_cell, V2, tie_x, vdd_track, VIA)
+square(slice_cell, V2, tie_x, tie_y, VIA)
+square(slice_cell, M2, tie_x, tie_y, PAD)
+square(slice_cell, V1, tie_x, tie_y, VIA)
 
 # tie vss to the lower plane and take each vf track straight up to the divider plate
 square(slice_cell, V3, SPINES["vss"], VSS_TIE_Y, VIA)
