@@ -78,6 +78,18 @@ def figures(pairs, net, channel):
     ]
 
 
+def moving_nets(channel):
+    return [("vo", f"vo{channel}"), ("vpr", "vpr"), ("vcas", "vcas"), ("shift", f"xcore{channel}_xfront_shift"),
+            ("gate", f"xcore{channel}_xdiv_gate"), ("adapt", f"xcore{channel}_xdiv_adapt"), ("adapt_n", "adapt_n")]
+
+
+def vf_couplings(pairs, channel):
+    found = couplings(pairs, f"xcore{channel}_vf")
+    if not found:
+        raise ParasiticsError(f"the net xcore{channel}_vf has no wiring capacitor")
+    return [(f"to_{name}_ff", 1e15 * found.get(net, 0.0)) for name, net in moving_nets(channel)]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="layout/parasitics.py")
     parser.add_argument("netlist", nargs="?", default="build/extracted/core4.spice")
@@ -93,6 +105,10 @@ def main(arguments=None):
             for net in (f"xcore{channel}_vf", f"vo{channel}"):
                 for name, value in figures(pairs, net, channel):
                     print(f"{net}_{name} = {value:.3f}")
+
+            # Print what couples into vf from its own vo and from the nets that move
+            for name, value in vf_couplings(pairs, channel):
+                print(f"xcore{channel}_vf_{name} = {value:.3f}")
     except ParasiticsError as error:
         print(f"parasitics: {error}", file=sys.stderr)
         return 1

@@ -45,6 +45,27 @@ def test_couplings_of_vf(tmp_path, order):
     assert found[2]["other_channels_ff"] == pytest.approx(0.7)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_moving_nets_into_vf(tmp_path, order):
+    lines = [
+        "Cw0 xcore1_vf vss 80f",
+        "Cw1 vo1 xcore1_vf 2f",
+        "Cw2 xcore1_vf vo2 0.3f",
+        "Cw3 vpr xcore1_vf 0.02f",
+        "Cw4 xcore1_vf xcore1_xfront_shift 60a",
+        "Cw5 xcore2_vf xcore2_xfront_shift 0.4f",
+        "Cw6 xcore1_vf adapt_n 0.075f",
+    ][::order]
+    found = dict(parasitics.vf_couplings(parasitics.read_netlist(write_netlist(tmp_path, lines)), 1))
+    print(found)
+    assert found["to_vo_ff"] == pytest.approx(2.0)
+    assert found["to_vpr_ff"] == pytest.approx(0.02)
+    assert found["to_shift_ff"] == pytest.approx(0.06)
+    assert found["to_adapt_n_ff"] == pytest.approx(0.075)
+    assert found["to_vcas_ff"] == 0.0
+    assert found["to_gate_ff"] == 0.0
+
+
 def test_shared_nets_are_no_channel():
     assert parasitics.channel_of("vpr") is None
     assert parasitics.channel_of("vss") is None
