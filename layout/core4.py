@@ -119,12 +119,14 @@ for instance, size in SIZES.items():
 slice_cell = gdstk.Cell("core_slice")
 top = gdstk.Cell("core4")
 pins = []
+placed = set()
 
 # place devices and note their pins
 # Fingers alternate between the two diffusion nets, and a poly strap joins the gates of
 # a multi-finger device, because the kit's PCell leaves them apart.
 def transistor(cell, instance, x, y, left, right, gate, gate_up, notes=pins):
     device = devices[cell_name(*SIZES[instance])]
+    placed.add(instance)
     cell.add(gdstk.Reference(device, (x, y)))
     strips = bounds(device, M1)
     px0, py0, px1, py1 = outline(bounds(device, POLY))
@@ -209,6 +211,11 @@ x = transistor(slice_cell, "XMcas", x, PROW_Y, "fold", "vo", "vcas", True)
 if x + DEVICE_GAP > right_group("p", PROW_Y, [("XMsrc", "vdd", "shift", "vpr"), ("XMp", "vdd", "fold", "vpr")], True):
     sys.exit("core4: the pMOS row does not fit its slice")
 well(slice_cell, WELL_MARGIN, CORE_W - WELL_MARGIN, PROW_Y, TAP)
+
+# stop on a device of the netlists that no row places, since LVS would only report it as missing
+unplaced = sorted(set(SIZES) - placed)
+if unplaced:
+    sys.exit(f"core4: the core netlists hold {', '.join(unplaced)}, which layout/core4.py does not place yet")
 
 # draw the pin stubs, the tracks and the spines
 track_y = {(ch, net): base + i * TRACK for ch, (base, nets) in CHANNELS.items() for i, net in enumerate(nets)}
