@@ -225,23 +225,23 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E6
      - The dummies are Qn-sized only, 4 to 12 um from the matched rows, with no pMOS dummy, and Qfb's neighbour differs between core 1 and the others.
      - moderate
-     - Dummies of each matched device's own W/L at its pitch. Not drawn yet.
-     - None yet.
+     - Every device row fills its slice, so each matched device sees the same neighbours at the row's 0.7 um gap in every core, and the end dummies, nMOS and pMOS, repeat the outer cores' neighbours at that gap.
+     - ``signoff run signoff/core4.toml`` (DRC, LVS with the dummies dropped as shorted devices). The Layout of the four cores page lists each matched device's neighbours.
    * - E7
      - C2 sits 3.7 um off C1's centroid, and 14 of C1's 18 cells lie on the array's edge where no C2 cell does.
      - moderate
-     - C2 on the common centroid with equal surroundings. C2's two cells now sit one above the other in the middle column, on the centroid of the array and of C1. The equal surroundings (a dummy ring or matched edge cells) are not drawn yet.
+     - C2 on the common centroid with equal surroundings. C2 takes the two middle cells of the middle row of a 5 by 4 array, on the centroid of the array and of C1, and a ring of dummy cells at the same pitch gives every active cell a MIM neighbour on each side.
      - ``signoff run signoff/core4.toml`` (DRC, LVS, ``core4_crosstalk``). The Layout of the four cores page gives the arrangement.
    * - E8
      - Each ``vf`` runs between the full-width ``vpr`` and ``vcas`` lines, about 2 fF each.
      - minor
-     - ``vf`` routed with vss on both sides. Not drawn yet.
-     - ``make parasitics`` prints the capacitance on every ``vf``.
+     - ``vf`` routed on short tracks between vss tracks and taken straight up to the divider plate. Its coupling to ``vpr`` and ``vcas`` fell from about 2 fF to under 0.01 fF, and the release step at tt from 3.46 to 1.66 mV (``startup`` on the extracted cores).
+     - ``make parasitics`` prints the capacitance on every ``vf`` and what couples into it from the nets that move.
    * - E9
      - No collector lies between neighbouring photodiodes, so carriers from deep absorption reach the next channel.
      - moderate
-     - An n-well collector on vdd round each photodiode. Not drawn yet.
-     - None yet.
+     - An n-well collector on vdd round each photodiode, under the shield just outside its window.
+     - ``signoff run signoff/core4.toml`` (DRC, LVS). No bench injects deep carriers.
    * - E10
      - The block covers most of its area with Metal4 and TopMetal2, above the kit's global maxima, and antenna rules are not run on it.
      - minor

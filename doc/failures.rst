@@ -120,3 +120,15 @@ Static sweep without an operating point in the dark at ss
 
 Thousandfold step stopped at its edge
    Cause: the large-step record first drove channel 1 from 1 nA to 1 uA with a single pair of corners at each edge, and at ss 0 C ngspice came into the edge from a 100 us step and stopped with a timestep too small on the photodiode junction, with 1 us and 100 us edges alike and with trap integration or reltol 1e-3. A run with a 5 us maximum step finished. At tt the run then stopped inside the falling edge. Fix: the bench puts extra corners of equal level around both edges and through the first milliseconds of recovery, and corners on the falling edge itself, each a breakpoint, so the step shrinks gradually. The 4 s run at ss then takes about 35 s (``make record-large-step``).
+
+Cascode fingers over the first drain track
+   Cause: once Qfb's drain cascode was drawn from the netlist as four 3 um fingers, its diffusion leads ended above the first track of the channel over the nMOS row, and the kit's deck found 36 vias whose Metal1 enclosure fell short (V1.c, V1.c1). Fix: the channels over the device rows start above the tallest device, and the rows are placed from the netlists' sizes.
+
+Slits beside wide Metal4
+   Cause: the first slits of the Metal4 plane along the dummy columns were 0.3 um wide, under the gaps between the Metal5 plates, and the kit's deck asks 0.6 um beside a Metal4 line wider than 5 um over a run above 10 um (M4.f), so it flagged all eight. Fix: 0.7 um slits, with the dummy cells' rim vias moved to their lower and upper rims, clear of the slits.
+
+TopMetal2 strip between a slit and a window
+   Cause: the TopMetal2 slits over the dummy columns first ran up to 50 um, where they left a strip 1 um wide beside the photodiode windows, under the kit's 2 um minimum width (TM2.a). Fix: the slits stop at 47 um, 3.8 um below the windows.
+
+Last pMOS out of reach of a well tap
+   Cause: with the pMOS rows filling their slices, the last core's Qp and the dummy beyond it stood more than 20 um from a well tap, and the kit's deck flagged three P+ areas (LU.a). Fix: a well tap beyond the right pMOS dummy, joined to it on Metal1.

@@ -2,44 +2,139 @@ Layout of the four cores
 ========================
 
 .. image:: core4_layout.png
-   :alt: the four receptor cores between two dummy slices, inside the substrate ring
+   :alt: the four receptor cores in their ring of dummy MIM cells, inside the substrate ring
 
-The four receptor cores (``core4``) are drawn side by side by ``layout/core4.py``, a gdstk script that places and wires the device cells. ``layout/pcells.py`` makes each device cell once from the kit's PCells (library SG13_dev) under KLayout's Python and writes them to ``build/layout/devices.gds``. You build the layout with ``make layout``, which writes ``build/layout/core4.gds``, and the picture above with ``make layout-png``. Neither GDS is committed.
+The four receptor cores (``core4``) are drawn side by side by ``layout/core4.py``, a gdstk script that places and wires the device cells. ``layout/pcells.py`` makes each device cell once from the kit's PCells (library SG13_dev) under KLayout's Python and writes them to ``build/layout/devices.gds``. Both scripts read every transistor's width, length and finger count from the core netlists (``ip/frontend.sp``, ``ip/amp.sp`` and ``ip/divider.sp``), so a change of size in a netlist is redrawn by ``make layout`` without an edit to either script. A device of several fingers gets a poly strap across its gates and a wire from every finger's diffusion. You build the layout with ``make layout``, which writes ``build/layout/core4.gds``, and the picture above with ``make layout-png``. Neither GDS is committed.
 
 Arrangement
 -----------
 
-Each core is a slice 36 um wide, and a dummy slice 8 um wide stands at each end of the row. A ring of substrate ties on vss runs round the whole block, which measures 163.2 by 42.3 um.
+Each core is a slice 36.5 um wide, five pitches of the divider array, and the slices abut. Left of the first core stand a column of dummy MIM cells and the dummies that end each device row, and right of the last core stand the other row-end dummies and a well tap. A ring of substrate ties on vss runs round the whole block, which measures 158.4 by 66.5 um. The bands of a core are listed from the bottom.
 
 .. list-table::
    :header-rows: 1
 
    * - band of a core
      - contents
-   * - bottom, nMOS row
-     - Qfb, its cascode, Qn, Qsink, the inverter's nMOS and the pull-down, then the level-shift follower and the tie, each in its own well. Qn and Qfb of all four cores sit in this one row in the same orientation.
-   * - pMOS row on the vdd well
-     - the level shift's current source, Qp, Qcas, the element's Mup and Mdn and the inverter's pMOS
+   * - nMOS row
+     - Qn, Qfb, Qfb's cascode, the inverter's nMOS and the pull-down from the left edge, then the level-shift follower and the tie, each in its own well, and Qsink at the right edge
    * - wiring channels
      - Metal1 and Metal2 tracks for the shared bias lines and each core's nets, joined by Metal3 spines
+   * - pMOS row on the vdd well
+     - Mdn and Mup from the left edge, the inverter's pMOS, the well tap and Qcas, then the level shift's current source and Qp at the right edge
    * - divider, over the devices
-     - a 4 by 5 array of 5.8 um cap_cmim cells on one Metal5 plate that is ``vf``. C2's two cells sit one above the other in the middle column, on the common centroid of the array and of C1, which takes the other eighteen. Neither C2 cell is on the array's edge while 14 of C1's cells are, because the array has no dummy ring yet.
+     - 20 cap_cmim cells of 5.8 um in 5 rows and 4 columns on one Metal5 plate that is ``vf``, inside a ring of dummy cells at the same 7.3 um pitch
    * - top
-     - the photodiode window (dantenna, 11 by 11 um), the amplifier's load cell and the vo stack up to TopMetal2
+     - the photodiode window (dantenna, 11 by 11 um) with its n-well collector, the vo stack up to TopMetal2, and the amplifier's load cell in the top row of the dummy ring
 
-Every divider cell has ``vf`` on its bottom plate (Metal5), and a Metal4 plane on vss lies under the whole array, opened only where the ``vf`` via passes, so no lower metal couples into ``vf``. A TopMetal2 plane on vss covers the block except the photodiode windows and a strip that joins C2's top plates to the load cell and vo. Mcas, Mup, Mdn, the inverter's pMOS and part of Qp lie under that strip or its clearance, where only the Metal4 plane shields them from light. Each core's Metal4 plane has a 1 um slit in its top band, outside the area under the divider, because the kit limits a solid Metal4 plate to 30 um.
+A Metal4 plane on vss lies under the whole block, opened at the photodiode windows and where a ``vf`` or ``vo`` via passes. A TopMetal2 plane on vss covers the block except the photodiode windows and an island that joins C2's top plates to the load cell and the vo stack. The photodiode's PCell covers the whole junction with Metal1 and 900 contacts. ``layout/pcells.py`` keeps one row of 30 contacts along its lower edge, so Metal1 covers 2.3 % of each diode and no other metal lies over it.
 
-The photodiode's PCell covers the whole junction with Metal1 and 900 contacts. ``layout/pcells.py`` keeps one row of 30 contacts along its lower edge, so Metal1 covers 2.3 % of each diode and no other metal lies over it. The dummy slices hold four MIM cells and one nMOS each, with every terminal on vss, so LVS drops them as shorted dummies. There is no dummy pMOS.
+Matching
+--------
+
+Every row fills its slice. One group of devices is packed from each edge of the slice, so the last device of one core stands 0.7 um from the first of the next, the same gap as inside the row. Every device therefore has the same neighbours at the same distances in every core, and the end dummies repeat the neighbours of the outer cores at that gap. The nMOS dummies have every terminal on vss and the pMOS dummies every terminal on vdd, so LVS drops them as shorted devices. The table lists the matched devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W/L, um
+     - left neighbour
+     - right neighbour
+     - dummy at the row's end
+   * - Qn
+     - 1.2/0.5
+     - the previous core's Qsink, 0.7 um
+     - Qfb, 0.7 um
+     - a 1/4 nMOS left of core 1
+   * - Qfb
+     - 3.6/0.33, 3 fingers
+     - Qn, 0.7 um
+     - Qfb's cascode, 0.7 um
+     - none needed
+   * - Qsink
+     - 1/4
+     - the tie's well tap, 6.3 um
+     - the next core's Qn, 0.7 um
+     - a 1.2/0.5 nMOS right of core 4
+   * - Mdn
+     - 0.15/0.3
+     - the previous core's Qp, 0.7 um
+     - Mup, 0.7 um
+     - a 1/4 pMOS left of core 1
+   * - Mup
+     - 0.25/0.3
+     - Mdn, 0.7 um
+     - the inverter's pMOS, 0.7 um
+     - none needed
+   * - Qp
+     - 1/4
+     - the level shift's source, 0.7 um
+     - the next core's Mdn, 0.7 um
+     - a 0.15/0.3 pMOS right of core 4
+
+A well tap beyond the right pMOS dummy keeps the last core's Qp within the kit's 20 um latch-up distance of a tap.
+
+The divider's 20 active cells sit at one pitch inside a ring of dummy cells: a row below, a row above, and a column on the right that the next core uses as its left side. The column left of core 1 stands in the left end. C2 takes the two middle cells of the middle row, on the common centroid of the array and of C1, which takes the other eighteen. Every active cell, C1's and C2's alike, has a MIM cell on each of its four sides at 7.3 um. A dummy cell has its top plate tied to the TopMetal2 plane and its bottom plate tied through vias in its rim to the Metal4 plane, so both plates are on vss. The load cell takes one place in the top row with its top plate on ``vo``. The pitch is the kit's 0.6 um Metal5 enclosure of MIM on each side plus a 0.3 um space between the ``vf`` plate and each dummy's own plate.
+
+Routing of vf
+-------------
+
+``vf`` has no track that crosses a channel. In each of the three channels that holds one of its pins (Qfb's gate, Mup's drain with Mdn's source, and Mup's gate), its track is the one nearest the devices, lies between two vss tracks and is only as long as its pins. A via stack takes it straight up through a hole in the Metal4 plane to the divider plate. No other pin's lead crosses a ``vf`` track, and the shared bias lines, the level-shift line, ``gate``, ``adapt`` and ``adapt_n`` are at least one vss track away.
+
+Photodiode collector
+--------------------
+
+An n-well ring 1 um wide surrounds each photodiode 0.6 um outside its junction and carries an N+ tap with contacts and Metal1. A Metal3 lead from the vdd track ties it to vdd. The ring lies under the TopMetal2 plane, just outside the window, whose margin round the diode is 0.5 um. The vp lead crosses the ring's lower side on Metal1 where the ring has no Metal1.
+
+Slits in the planes
+-------------------
+
+The kit limits a solid Metal4 or TopMetal2 plate to 30 um. Metal4 has a 0.7 um slit along each side of every dummy column, under the gaps between the Metal5 plates, from 2 um to 50 um above the core's base. TopMetal2 has a 2 um slit over each dummy column, where the dummy cells' plates still block the light. ``layout/core4.py`` checks that no 30 by 30 um square fits in either plane, and fails otherwise. ``make density`` prints the metal coverage of the block against the kit's global window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - metal
+     - coverage, %
+     - kit's global window, %
+   * - Metal4
+     - 91.6
+     - 35 to 60
+   * - Metal5
+     - 70.9
+     - 35 to 60
+   * - TopMetal1
+     - 35.8
+     - 25 to 70
+   * - TopMetal2
+     - 83.3
+     - 25 to 70
+
+The planes stay over the window's maximum, because they are the shield and the ``vf`` screen. The density rules apply to a finished chip, and the integrator fills round the block.
 
 Sign-off of the drawn cores
 ---------------------------
 
-``signoff run signoff/core4.toml`` checks the drawn cores alone. In the CI run of this revision it reported zero DRC errors in the kit's deck, an LVS match of 144 devices and 15 ports, a bounding box of 6915.7 um2 against the plan's 10800 um2 (row ``core4_area``), and 0.57 / 0.56 / 0.64 mV of crosstalk at tt / ss / ff (row ``core4_crosstalk``, at most 3 mV, the extracted cores with the schematic bias network and buffers). The planted fault ``dummy_mim_floating`` drops the via that ties the dummy cells' top plates to vss, and LVS finds eight extra capacitors.
+``signoff run signoff/core4.toml`` checks the drawn cores alone. The run of this revision reported zero DRC errors in the kit's deck, an LVS match of 144 devices and 15 ports, a bounding box of 10546.4 um2 against the plan's 10800 um2 (row ``core4_area``), and the crosstalk row ``core4_crosstalk`` (at most 3 mV, the extracted cores with the schematic bias network and buffers) as below. The planted fault ``dummy_mim_floating`` drops the via that ties each dummy cell's top plate to vss, and LVS finds the 63 dummy cells as extra capacitors. The rows moved as follows from the layout before the dummy ring, whose figures come from the CI run of the earlier revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - earlier layout
+     - this layout
+   * - ``core4_crosstalk``, tt / ss / ff, mV
+     - 0.57 / 0.56 / 0.64
+     - 0.48 / 0.42 / 0.52
+   * - ``core4_area``, um2
+     - 6915.7
+     - 10546.4
 
 Rule margins
 ------------
 
-``make rules`` measures two of the kit's rules on the drawn GDS with ``layout/rules.py``. The kit's DRC in the sign-off remains the check. An N+ area is Activ without pSD outside NWell, and a substrate tie is p+ Activ outside NWell that carries a contact. The LU.b figure is the largest distance from any point of an N+ area to the nearest tie. A wide-line figure is the smallest space from a side of a wide line to a facing edge of the same metal over a parallel run longer than the rule's. The figures below are from the CI run of this revision.
+``make rules`` measures two of the kit's rules on the drawn GDS with ``layout/rules.py``. The kit's DRC in the sign-off remains the check. An N+ area is Activ without pSD outside NWell, and a substrate tie is p+ Activ outside NWell that carries a contact. The LU.b figure is the largest distance from any point of an N+ area to the nearest tie. A wide-line figure is the smallest space from a side of a wide line to a facing edge of the same metal over a parallel run longer than the rule's. The figures below are from ``make rules`` on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -49,82 +144,86 @@ Rule margins
      - rule
      - margin
    * - LU.b, farthest N+ point outside a well from a substrate tie
-     - 11.8 um
+     - 16.8 um
      - 20 um
-     - 8.2 um
+     - 3.2 um
    * - Metal1, space beside a line wider than 0.3 um over a run above 1 um
-     - 4.1 um
+     - 0.79 um
      - 0.22 um
-     - 3.88 um
+     - 0.57 um
    * - Metal4, the same for lines wider than 0.39 um
-     - 1.0 um
+     - 0.7 um
      - 0.24 um
-     - 0.76 um
+     - 0.46 um
    * - Metal4, lines and runs above 10 um
-     - 1.0 um
+     - 0.7 um
      - 0.6 um
-     - 0.4 um
+     - 0.1 um
    * - Metal5, lines wider than 0.39 um
-     - 0.6 um
+     - 0.3 um
      - 0.24 um
-     - 0.36 um
+     - 0.06 um
    * - Metal5, lines and runs above 10 um
-     - 1.6 um
+     - 7.6 um
      - 0.6 um
-     - 1.0 um
+     - 7.0 um
 
-Metal2 and Metal3 have wide lines but none faces another edge over a run above 1 um, and TopMetal2 has none over a run above 50 um. The kit's deck, as the sign-off runs it, flags a wide line beside a narrow one but not two wide lines side by side at the same spacing, so the measured spaces above stand in for that case. The sign-off holds no pending row for it, because no drawn pair fails the kit's deck; the gap is in what the deck checks, not in the cores.
+The farthest N+ point is the top of Qfb's cascode, whose fingers are 3 um long. Metal2 and Metal3 have no wide line beside another edge over a run above 1 um, and TopMetal2 has none over a run above 50 um. The kit's deck, as the sign-off runs it, flags a wide line beside a narrow one but not two wide lines side by side at the same spacing, so the measured spaces above stand in for that case. The sign-off holds no pending row for it, because no drawn pair fails the kit's deck; the gap is in what the deck checks, not in the cores.
 
 Extracted capacitance
 ---------------------
 
-``make parasitics`` extracts the cores with ``signoff extract`` and sums the wiring capacitors of the extracted netlist on each core's ``vf`` and ``vo`` with ``layout/parasitics.py``. These are the capacitances of the wiring and plates outside the devices' own models, so C1, C2, the element and the gates come on top. Values are in fF and do not depend on the corner.
+``make parasitics`` extracts the cores with ``signoff extract`` and sums the wiring capacitors of the extracted netlist on each core's ``vf`` and ``vo`` with ``layout/parasitics.py``, which also prints what couples into each ``vf`` from its own ``vo`` and from the nets that move. These are the capacitances of the wiring and plates outside the devices' own models, so C1, C2, the element and the gates come on top. Values are in fF and do not depend on the corner. The earlier layout's figures were reproduced by the same script on the extracted GDS of that revision. Where the four cores differ, the table gives the range.
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - core 1
-     - core 2
-     - core 3
-     - core 4
+     - earlier layout
+     - this layout
    * - vf, total
-     - 93.7
-     - 93.6
-     - 93.6
-     - 93.7
+     - 93.63 to 93.78
+     - 109.77 to 109.78
    * - vf to vss
-     - 82.2
-     - 81.3
-     - 81.3
-     - 82.1
+     - 81.3 to 82.1
+     - 107.0
    * - vf to vdd
      - 0.50
-     - 0.51
-     - 0.51
-     - 0.50
+     - 0.22 to 0.24
    * - vf to the other channels' nets
-     - 0.65
-     - 1.30
-     - 1.30
-     - 0.65
+     - 0.65 to 1.30
+     - 0.008 to 0.022
+   * - vf to its own vo
+     - 2.09
+     - 2.02
+   * - vf to vpr
+     - 1.99
+     - 0.009 to 0.011
+   * - vf to vcas
+     - 1.95
+     - 0.008 to 0.009
+   * - vf to the level-shift line
+     - 1.95
+     - 0.060
+   * - vf to Mdn's gate
+     - 0.30
+     - 0.083
+   * - vf to adapt_n
+     - 0.18
+     - 0.079 to 0.080
    * - vo, total
-     - 23.3
-     - 23.3
-     - 23.3
-     - 23.3
+     - 23.9
+     - 32.4
    * - vo to vss
-     - 16.1
-     - 16.1
-     - 16.1
-     - 16.1
+     - 16.6
+     - 22.0 to 22.2
 
-Most of ``vf``'s wiring capacitance is its Metal5 plate over the Metal4 plane, which adds about 9 % to C1 and raises the divider ratio by several per cent. The coupling into ``vf`` from a neighbour is its neighbour's ``vf`` plate, 0.65 fF on each side against about 1 pF on the node. The largest couplings of ``vf`` to a net that moves are 2.0 fF to its own ``vo`` (beside C2) and about 2 fF to each of the shared bias lines ``vpr`` and ``vcas``. ``vo`` couples 2.5 fF to the rail and 1.3 fF to Mdn's gate, which the release of ``adapt_n`` swings by about 0.7 V.
+Most of ``vf``'s wiring capacitance is its Metal5 plate over the Metal4 plane. The plate grew with the pitch of the array from 923 to 1046 um2, so ``vf`` carries 16 fF more to vss, about 1.5 % of C1. Apart from its own ``vo`` beside C2 and its own ``vp`` (0.15 fF, at Qfb), no net that moves couples more than 0.1 fF into ``vf``. The ``vo`` load grew by 8.5 fF, because its Metal3 lead and its TopMetal2 island now run past the top row of the dummy ring to the vo stack.
 
 Extracted against schematic
 ---------------------------
 
-Every bench of the sign-off that simulates the top now takes the extracted cores, with the bias network and the buffers still schematic. The sign-off report labels these figures "schematic" because the top is not drawn. The element, leakage and bias-unit benches read devices inside the cores, and run on schematic copies of them. The table compares the CI sign-off run of this revision with the CI sign-off run of the revision before the cores were drawn, whose cores were schematic with estimated wire loads of 2 to 5 fF. Figures are tt / ss / ff.
+Every bench of the sign-off that simulates the top now takes the extracted cores, with the bias network and the buffers still schematic. The sign-off report labels these figures "schematic" because the top is not drawn. The element, leakage and bias-unit benches read devices inside the cores, and run on schematic copies of them. The table compares the CI sign-off run of the revision before the dummy ring, whose layout this one replaced, with the CI sign-off run of the revision before the cores were drawn, whose cores were schematic with estimated wire loads of 2 to 5 fF. Figures are tt / ss / ff.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +266,26 @@ Every bench of the sign-off that simulates the top now takes the extracted cores
      - 52.2 / 490.6 / 490.6
 
 The plate capacitance on ``vf`` raises the divider ratio, and with it the transient gain, by 5 to 7 %. The parasitic load on ``vo`` and ``vf`` lowers the bandwidth by about a fifth and damps the loop. The supply ripple doubles through the couplings of ``vf`` and ``vo`` to the bias lines, and stays under a third of its limit. The start-up figure now reaches the release of ``adapt_n`` at 490 us after the ramp at ss, and at ff at 1 nA: the charge that Mdn's gate injects at the release moves ``vo`` by 20 to 30 mV for a moment, faster than the buffer follows within 10 mV, and leaves a step of 4 to 12 mV that relaxes with the element's adaptation time (see Operating point).
+
+Release step on this layout
+---------------------------
+
+The startup bench (``signoff sim signoff/beckon_lux.toml startup --corner tt_1p20V_27C --samples 0``) measures the output step that the release of ``adapt_n`` leaves. It was run at tt on this layout, on the earlier layout redrawn with the same core netlists, and with the cores as schematics, each with the schematic bias network and buffers. The ss and ff corners were not run on this layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cores
+     - release step at tt, mV
+     - start-up at 1 nA, us
+   * - schematic
+     - 0.40
+     - 43.0
+   * - extracted, earlier layout
+     - 3.46
+     - 48.0
+   * - extracted, this layout
+     - 1.66
+     - 49.6
+
+The wiring now adds 1.26 mV to the schematic's step, where it added 3.06 mV, with ``vf``'s couplings to ``gate``, ``adapt_n`` and the level-shift line cut from 0.18 to 1.95 fF to under 0.1 fF each. The remaining 1.26 mV has not been traced to a single coupling. The largest coupling of ``vf`` to a net that moves is now its 2 fF to its own ``vo``.
