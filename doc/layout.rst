@@ -270,7 +270,7 @@ The plate capacitance on ``vf`` raises the divider ratio, and with it the transi
 Release step on this layout
 ---------------------------
 
-The startup bench (``signoff sim signoff/beckon_lux.toml startup --corner tt_1p20V_27C --samples 0``) measures the output step that the release of ``adapt_n`` leaves. It was run at tt on this layout, on the earlier layout redrawn with the same core netlists, and with the cores as schematics, each with the schematic bias network and buffers. The ss and ff corners were not run on this layout.
+The startup bench (``signoff sim signoff/beckon_lux.toml startup --corner tt_1p20V_27C --samples 0``) measures the output step that the release of ``adapt_n`` leaves. It was run at tt on this layout, on the earlier layout redrawn with the same core netlists, and with the cores as schematics, each with the schematic bias network and buffers. On this layout it also reads 3.50 mV at ss 0 C, above the 3 mV of the release-step row, and 2.02 mV at ff 70 C. The earlier layout was not run at ss and ff.
 
 .. list-table::
    :header-rows: 1
