@@ -55,14 +55,15 @@ RING_PITCH = 1.4
 RING_STACK_PITCH = 12.0
 CORES = 4
 
-NROW_Y, PROW_Y = 13.8, 29.3
+NROW_Y, PROW_Y = 13.8, 29.9
 # Each channel that carries vf gives it the track nearest the devices, between two vss
-# tracks, and vf leaves it through a via stack straight up into the divider plate.
+# tracks, and vf leaves it through a via stack straight up into the divider plate. vo runs
+# between two vss tracks as well, away from the shared rail and the fold node.
 CHANNELS = {
     "n_gate": (8.4, ["adapt_n", "adapt", "vsink", "shift", "vp", "vss", "vf", "vss"]),
-    "n_diff": (17.4, ["drain", "vp", "vdd", "fold", "vrail", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
-    "p_diff": (24.2, ["adapt", "vdd", "shift", "fold", "vo", "vss", "vf", "vss"]),
-    "p_gate": (31.5, ["vss", "vf", "vss", "gate", "adapt_n", "vpr", "vcas"]),
+    "n_diff": (17.4, ["drain", "vp", "vdd", "fold", "vrail", "vss", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
+    "p_diff": (24.8, ["adapt", "shift", "fold", "vdd", "vss", "vo", "vss", "vf", "vss"]),
+    "p_gate": (32.1, ["vss", "vf", "vss", "gate", "vpr", "vcas", "adapt_n"]),
 }
 GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
 SPINES = {"vp": 22.0, "shift": 5.6, "fold": 6.2, "adapt": 6.8, "gate": 7.4, "vdd": 8.0,
@@ -72,7 +73,8 @@ DIODE_X, DIODE_Y = 21.5, 51.3
 DIODE = 11.0
 WINDOW_MARGIN = 0.5
 VO_STACK = (SPINES["vo"], 52.6)
-VSS_TIE_Y = 36.0
+VSS_TIE_Y = 36.5
+VF_STACK_X = 1.6
 VP_TAB_Y = 49.0
 COLLECTOR_GAP, COLLECTOR_WELL, COLLECTOR_ACTIV = 0.6, 1.0, 0.5
 COLLECTOR_TIE = (33.6, 56.0)
@@ -202,9 +204,9 @@ if x + WELL_GAP > right_group("n", NROW_Y, [("XMsink", "vss", "vo", "vsink")], F
 
 # place the pMOS row in the vdd well
 x = EDGE
-row_ends["p"] = {"first": ("XMdn", x, PROW_Y, True)}
-x = transistor(slice_cell, "XMdn", x, PROW_Y, "vo", "vf", "gate", True) + DEVICE_GAP
-x = transistor(slice_cell, "XMup", x, PROW_Y, "vf", "vo", "vf", True) + DEVICE_GAP
+row_ends["p"] = {"first": ("XMup", x, PROW_Y, True)}
+x = transistor(slice_cell, "XMup", x, PROW_Y, "vo", "vf", "vf", True) + DEVICE_GAP
+x = transistor(slice_cell, "XMdn", x, PROW_Y, "vf", "vo", "gate", True) + DEVICE_GAP
 x = transistor(slice_cell, "XMinp", x, PROW_Y, "vdd", "adapt", "adapt_n", True) + DEVICE_GAP
 x = tap(slice_cell, x, PROW_Y, "vdd", "p") + DEVICE_GAP
 x = transistor(slice_cell, "XMcas", x, PROW_Y, "fold", "vo", "vcas", True)
@@ -298,7 +300,9 @@ vf_stacks = []
 for (channel, net), xs in spans.items():
     if net != "vf" or not xs:
         continue
-    point = (snap(sum(xs) / len(xs)), track_y[(channel, net)])
+    point = (snap(max(sum(xs) / len(xs), VF_STACK_X)), track_y[(channel, net)])
+    box(slice_cell, M2, min(min(xs), point[0]) - WIRE / 2, point[1] - WIRE / 2,
+        max(max(xs), point[0]) + WIRE / 2, point[1] + WIRE / 2)
     square(slice_cell, V2, *point, VIA)
     square(slice_cell, M3, *point, PAD)
     square(slice_cell, V3, *point, VIA)
