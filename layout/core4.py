@@ -61,7 +61,7 @@ NROW_Y, PROW_Y = 13.8, 29.9
 # between two vss tracks as well, away from the shared rail and the fold node.
 CHANNELS = {
     "n_gate": (8.4, ["adapt_n", "adapt", "vsink", "shift", "vp", "vss", "vf", "vss"]),
-    "n_diff": (17.4, ["drain", "vp", "vdd", "fold", "vrail", "vss", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
+    "n_diff": (17.4, ["gate", "vss", "vo", "vss", "drain", "vp", "vdd", "fold", "vrail", "adapt", "adapt_n", "shift"]),
     "p_diff": (24.8, ["adapt", "shift", "fold", "vdd", "vss", "vo", "vss", "vf", "vss"]),
     "p_gate": (32.1, ["vss", "vf", "vss", "gate", "vpr", "vcas", "adapt_n"]),
 }
