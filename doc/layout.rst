@@ -21,7 +21,7 @@ Each core is a slice 36.5 um wide, five pitches of the divider array, and the sl
    * - wiring channels
      - Metal1 and Metal2 tracks for the shared bias lines and each core's nets, joined by Metal3 spines
    * - pMOS row on the vdd well
-     - Mdn and Mup from the left edge, the inverter's pMOS, the well tap and Qcas, then the level shift's current source and Qp at the right edge
+     - Mup and Mdn from the left edge, the inverter's pMOS, the well tap and Qcas, then the level shift's current source and Qp at the right edge
    * - divider, over the devices
      - 20 cap_cmim cells of 5.8 um in 5 rows and 4 columns on one Metal5 plate that is ``vf``, inside a ring of dummy cells at the same 7.3 um pitch
    * - top
@@ -57,21 +57,21 @@ Every row fills its slice. One group of devices is packed from each edge of the 
      - the tie's well tap, 6.3 um
      - the next core's Qn, 0.7 um
      - a 1.2/0.5 nMOS right of core 4
-   * - Mdn
-     - 0.15/0.3
-     - the previous core's Qp, 0.7 um
-     - Mup, 0.7 um
-     - a 1/4 pMOS left of core 1
    * - Mup
      - 0.25/0.3
+     - the previous core's Qp, 0.7 um
      - Mdn, 0.7 um
+     - a 1/4 pMOS left of core 1
+   * - Mdn
+     - 0.15/0.3
+     - Mup, 0.7 um
      - the inverter's pMOS, 0.7 um
      - none needed
    * - Qp
      - 1/4
      - the level shift's source, 0.7 um
-     - the next core's Mdn, 0.7 um
-     - a 0.15/0.3 pMOS right of core 4
+     - the next core's Mup, 0.7 um
+     - a 0.25/0.3 pMOS right of core 4
 
 A well tap beyond the right pMOS dummy keeps the last core's Qp within the kit's 20 um latch-up distance of a tap.
 
@@ -80,7 +80,7 @@ The divider's 20 active cells sit at one pitch inside a ring of dummy cells: a r
 Routing of vf
 -------------
 
-``vf`` has no track that crosses a channel. In each of the three channels that holds one of its pins (Qfb's gate, Mup's drain with Mdn's source, and Mup's gate), its track is the one nearest the devices, lies between two vss tracks and is only as long as its pins. A via stack takes it straight up through a hole in the Metal4 plane to the divider plate. No other pin's lead crosses a ``vf`` track, and the shared bias lines, the level-shift line, ``gate``, ``adapt`` and ``adapt_n`` are at least one vss track away.
+``vf`` has no track that crosses a channel. In each of the three channels that holds one of its pins (Qfb's gate, Mup's drain with Mdn's source, and Mup's gate), its track is the one nearest the devices, lies between two vss tracks and is only as long as its pins. A via stack takes it straight up through a hole in the Metal4 plane to the divider plate. No other pin's lead crosses a ``vf`` track, and the shared bias lines, the level-shift line, ``gate``, ``adapt`` and ``adapt_n`` are at least one vss track away. Over the pMOS row, ``adapt_n`` takes the track farthest from the devices and the track to Mdn's gate starts right of ``vf``'s stack, because the edge of ``adapt_n`` and of Mdn's gate at the release reaches ``vo`` through whatever couples into ``vf``. ``vo`` too runs between two vss tracks in both channels beside the rows, away from the shared rail and the fold node.
 
 Photodiode collector
 --------------------
@@ -126,7 +126,7 @@ Sign-off of the drawn cores
      - this layout
    * - ``core4_crosstalk``, tt / ss / ff, mV
      - 0.57 / 0.56 / 0.64
-     - 0.48 / 0.42 / 0.52
+     - 0.50 / 0.43 / 0.54
    * - ``core4_area``, um2
      - 6915.7
      - 10546.4
@@ -183,42 +183,48 @@ Extracted capacitance
      - this layout
    * - vf, total
      - 93.63 to 93.78
-     - 109.77 to 109.78
+     - 109.67 to 109.68
    * - vf to vss
      - 81.3 to 82.1
      - 107.0
    * - vf to vdd
      - 0.50
-     - 0.22 to 0.24
+     - 0.24 to 0.25
    * - vf to the other channels' nets
      - 0.65 to 1.30
-     - 0.008 to 0.022
+     - 0.008 to 0.035
    * - vf to its own vo
      - 2.09
-     - 2.02
+     - 1.94
    * - vf to vpr
      - 1.99
-     - 0.009 to 0.011
+     - 0.010 to 0.030
    * - vf to vcas
      - 1.95
-     - 0.008 to 0.009
+     - 0.004
    * - vf to the level-shift line
      - 1.95
-     - 0.060
+     - 0.061
    * - vf to Mdn's gate
      - 0.30
-     - 0.083
+     - 0.080
    * - vf to adapt_n
      - 0.18
-     - 0.079 to 0.080
+     - 0.020 to 0.022
    * - vo, total
      - 23.9
-     - 32.4
+     - 28.3
    * - vo to vss
      - 16.6
-     - 22.0 to 22.2
+     - 22.4 to 22.6
+   * - vo to vrail
+     - 2.5
+     - 0.05 to 0.25
+   * - vo to Mdn's gate
+     - 1.26
+     - 1.20
 
-Most of ``vf``'s wiring capacitance is its Metal5 plate over the Metal4 plane. The plate grew with the pitch of the array from 923 to 1046 um2, so ``vf`` carries 16 fF more to vss, about 1.5 % of C1. Apart from its own ``vo`` beside C2 and its own ``vp`` (0.15 fF, at Qfb), no net that moves couples more than 0.1 fF into ``vf``. The ``vo`` load grew by 8.5 fF, because its Metal3 lead and its TopMetal2 island now run past the top row of the dummy ring to the vo stack.
+Most of ``vf``'s wiring capacitance is its Metal5 plate over the Metal4 plane. The plate grew with the pitch of the array from 923 to 1046 um2, so ``vf`` carries 16 fF more to vss, about 1.5 % of C1. Apart from its own ``vo`` beside C2 and its own ``vp`` (0.15 fF, at Qfb), no net that moves couples more than 0.1 fF into ``vf``. The ``vo`` load grew by 4.4 fF, because its Metal3 lead and its TopMetal2 island now run past the top row of the dummy ring to the vo stack, while its coupling to the shared rail fell from 2.5 fF to at most 0.25 fF.
 
 Extracted against schematic
 ---------------------------
@@ -267,25 +273,27 @@ Every bench of the sign-off that simulates the top now takes the extracted cores
 
 The plate capacitance on ``vf`` raises the divider ratio, and with it the transient gain, by 5 to 7 %. The parasitic load on ``vo`` and ``vf`` lowers the bandwidth by about a fifth and damps the loop. The supply ripple doubles through the couplings of ``vf`` and ``vo`` to the bias lines, and stays under a third of its limit. The start-up figure now reaches the release of ``adapt_n`` at 490 us after the ramp at ss, and at ff at 1 nA: the charge that Mdn's gate injects at the release moves ``vo`` by 20 to 30 mV for a moment, faster than the buffer follows within 10 mV, and leaves a step of 4 to 12 mV that relaxes with the element's adaptation time (see Operating point).
 
+The rows above were not rerun as a whole on this layout, whose core netlists also changed (Qfb, its cascode and the element). The bandwidth bench (``signoff sim signoff/beckon_lux.toml ac_1n --corner CORNER --samples 0``) reads 26.6 / 26.5 / 25.3 kHz at 1 nA on this layout, against the 20 kHz of its row.
+
 Release step on this layout
 ---------------------------
 
-The startup bench (``signoff sim signoff/beckon_lux.toml startup --corner tt_1p20V_27C --samples 0``) measures the output step that the release of ``adapt_n`` leaves. It was run at tt on this layout, on the earlier layout redrawn with the same core netlists, and with the cores as schematics, each with the schematic bias network and buffers. On this layout it also reads 3.50 mV at ss 0 C, above the 3 mV of the release-step row, and 2.02 mV at ff 70 C. The earlier layout was not run at ss and ff.
+The startup bench (``signoff sim signoff/beckon_lux.toml startup --corner CORNER --samples 0``) measures the output step that the release of ``adapt_n`` leaves, and the time the bias takes to lock. It was run on this layout at every corner, on the earlier layout redrawn with the same core netlists at tt, and with the cores as schematics at tt and ss (``--schematic``), each with the schematic bias network and buffers. The release-step row allows at most 3 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - cores
-     - release step at tt, mV
-     - start-up at 1 nA, us
+     - release step, tt / ss / ff, mV
+     - start-up at 1 nA, tt / ss / ff, us
    * - schematic
-     - 0.40
-     - 43.0
+     - 0.40 / 1.05 / not run
+     - 43.0 / 74.0 / not run
    * - extracted, earlier layout
-     - 3.46
-     - 48.0
+     - 3.46 / not run / not run
+     - 48.0 / not run / not run
    * - extracted, this layout
-     - 1.66
-     - 49.6
+     - 1.01 / 2.81 / 1.22
+     - 49.5 / 490.6 / 24.2
 
-The wiring now adds 1.26 mV to the schematic's step, where it added 3.06 mV, with ``vf``'s couplings to ``gate``, ``adapt_n`` and the level-shift line cut from 0.18 to 1.95 fF to under 0.1 fF each. The remaining 1.26 mV has not been traced to a single coupling. The largest coupling of ``vf`` to a net that moves is now its 2 fF to its own ``vo``.
+Scratch runs on copies of the schematic at ss, each with one capacitor added, show where the wiring's share comes from. 1.4 fF between ``vo`` and Mdn's gate raised the step from 1.05 to 2.60 mV, 0.08 fF between ``vf`` and Mdn's gate raised it to 1.49 mV, and 107 fF from ``vf`` to vss left it at 1.05 mV. The edge on Mdn's gate at the release kicks ``vo`` while the switch is still closing, and the switch keeps that kick on ``vf``. The layout therefore keeps the leads of the tie, which joins ``gate`` to ``vo``, short beside each other, and keeps ``vf`` clear of ``gate`` and ``adapt_n``. Where the remaining 1.20 fF between ``vo`` and ``gate`` lies was not traced further.
