@@ -226,7 +226,7 @@ The four cores are drawn side by side by ``layout/core4.py``, with dummies at th
    :start-after: .. generated size begins
    :end-before: .. generated size ends
 
-``make density`` prints the metal coverage of the block's bounding box, read from the drawn layout. On the layout of this revision the block alone covers 91.6 % of its area with Metal4, 70.9 % with Metal5 and 83.3 % with TopMetal2, against the kit's global maxima of 60 % and 70 %, because the Metal4 plane and the shield metals above it cover the cores. The lower metals are below the kit's global minimum of 35 %. The kit's density rules apply to the finished chip, so you must fill and check the surrounding tile with the block placed. Antenna rules are not run on the block either, and the sign-off's DRC runs the kit's deck without its antenna and density rules. Check both on the finished tile.
+``make density`` prints the metal coverage of the block's bounding box, read from the drawn layout. On the layout of this revision the block alone covers 91.2 % of its area with Metal4, 70.9 % with Metal5 and 83.3 % with TopMetal2, against the kit's global maxima of 60 % and 70 %, because the Metal4 plane and the shield metals above it cover the cores. The lower metals are below the kit's global minimum of 35 %. The kit's density rules apply to the finished chip, so you must fill and check the surrounding tile with the block placed. Antenna rules are not run on the block either, and the sign-off's DRC runs the kit's deck without its antenna and density rules. Check both on the finished tile.
 
 ``make rules`` measures two of the kit's rules on the drawn GDS. The kit's DRC in the sign-off remains the check, and the measured spaces stand in where its deck does not flag two wide lines side by side.
 

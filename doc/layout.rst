@@ -99,7 +99,7 @@ The kit limits a solid Metal4 or TopMetal2 plate to 30 um. Metal4 has a 0.7 um s
      - coverage, %
      - kit's global window, %
    * - Metal4
-     - 91.6
+     - 91.2
      - 35 to 60
    * - Metal5
      - 70.9
