@@ -4,7 +4,7 @@ Layout of the four cores
 .. image:: core4_layout.png
    :alt: the four receptor cores in their ring of dummy MIM cells, inside the substrate ring
 
-The four receptor cores (``core4``) are drawn side by side by ``layout/core4.py``, a gdstk script that places and wires the device cells. ``layout/pcells.py`` makes each device cell once from the kit's PCells (library SG13_dev) under KLayout's Python and writes them to ``build/layout/devices.gds``. Both scripts read every transistor's width, length and finger count from the core netlists (``ip/frontend.sp``, ``ip/amp.sp`` and ``ip/divider.sp``), so a change of size in a netlist is redrawn by ``make layout`` without an edit to either script. A device of several fingers gets a poly strap across its gates and a wire from every finger's diffusion. You build the layout with ``make layout``, which writes ``build/layout/core4.gds``, and the picture above with ``make layout-png``. Neither GDS is committed.
+The four receptor cores (``core4``) are drawn side by side by ``layout/core4.py``, a gdstk script that places and wires the device cells. ``layout/pcells.py`` makes each device cell once from the kit's PCells (library SG13_dev) under KLayout's Python and writes them to ``build/layout/devices.gds``. Both scripts read every transistor's width, length and finger count from the core netlists (``ip/frontend.sp``, ``ip/amp.sp`` and ``ip/divider.sp``), so a change of size in a netlist is redrawn by ``make layout`` without an edit to either script. A transistor that a netlist adds stops ``make layout`` with its name until a row of ``layout/core4.py`` places it. A device of several fingers gets a poly strap across its gates and a wire from every finger's diffusion. You build the layout with ``make layout``, which writes ``build/layout/core4.gds``, and the picture above with ``make layout-png``. Neither GDS is committed.
 
 Arrangement
 -----------

@@ -300,6 +300,7 @@ vf_stacks = []
 for (channel, net), xs in spans.items():
     if net != "vf" or not xs:
         continue
+    # keep the stack's hole in the Metal4 plane clear of the slit at the slice's edge
     point = (snap(max(sum(xs) / len(xs), VF_STACK_X)), track_y[(channel, net)])
     box(slice_cell, M2, min(min(xs), point[0]) - WIRE / 2, point[1] - WIRE / 2,
         max(max(xs), point[0]) + WIRE / 2, point[1] + WIRE / 2)
