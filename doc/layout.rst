@@ -296,4 +296,16 @@ The startup bench (``signoff sim signoff/beckon_lux.toml startup --corner CORNER
      - 1.01 / 2.81 / 1.22
      - 49.5 / 490.6 / 24.2
 
+The bench at 100 nA (``startup_100n``) gives the same comparison for its own release-step row, which this layout misses at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cores
+     - release step at 100 nA, tt / ss / ff, mV
+   * - schematic
+     - 1.13 / 1.71 / not run
+   * - extracted, this layout
+     - 3.10 / 5.76 / 1.39
+
 Scratch runs on copies of the schematic at ss, each with one capacitor added, show where the wiring's share comes from. 1.4 fF between ``vo`` and Mdn's gate raised the step from 1.05 to 2.60 mV, 0.08 fF between ``vf`` and Mdn's gate raised it to 1.49 mV, and 107 fF from ``vf`` to vss left it at 1.05 mV. The edge on Mdn's gate at the release kicks ``vo`` while the switch is still closing, and the switch keeps that kick on ``vf``. The layout therefore keeps the leads of the tie, which joins ``gate`` to ``vo``, short beside each other, and keeps ``vf`` clear of ``gate`` and ``adapt_n``. Where the remaining 1.20 fF between ``vo`` and ``gate`` lies was not traced further.
