@@ -136,7 +136,9 @@ def transistor(cell, instance, x, y, left, right, gate, gate_up, notes=pins):
     for i, strip in enumerate(strips):
         sx = x + (strip[0][0] + strip[1][0]) / 2
         sy = y + (strip[0][1] + 0.1 if gate_up else strip[1][1] - 0.1)
-        notes.append((side + "_diff", right if i % 2 else left, sx, sy))
+        net = right if i % 2 else left
+        if net is not None:
+            notes.append((side + "_diff", net, sx, sy))
     gx = x + (px0 + px1) / 2
     neck = px1 - px0 if SIZES[instance][3] > 1 else min(px1 - px0, POLY_PAD)
     if gate_up:
@@ -196,7 +198,12 @@ x = tap(slice_cell, x, NROW_Y, "shift", "n")
 well(slice_cell, start, x, NROW_Y, TAP)
 x += 2 * WELL_MARGIN + WELL_SPACE
 start = x
-x = transistor(slice_cell, "XMtie", x, NROW_Y, "vo", "gate", "adapt", False) + DEVICE_GAP
+# Join the tie's source to its well tap on Metal1 below the channel, so that only the
+# tap's lead runs up beside the tie's lead to gate, and at a distance.
+tie_x = x
+x = transistor(slice_cell, "XMtie", x, NROW_Y, "gate", None, "adapt", False) + DEVICE_GAP
+source = bounds(devices[cell_name(*SIZES["XMtie"])], M1)[-1]
+box(slice_cell, M1, tie_x + source[0][0], NROW_Y + 0.1, x + TAP / 2, NROW_Y + 0.5)
 x = tap(slice_cell, x, NROW_Y, "vo", "n")
 well(slice_cell, start, x, NROW_Y, TAP)
 if x + WELL_GAP > right_group("n", NROW_Y, [("XMsink", "vss", "vo", "vsink")], False):
