@@ -80,7 +80,7 @@ The divider's 20 active cells sit at one pitch inside a ring of dummy cells: a r
 Routing of vf
 -------------
 
-``vf`` has no track that crosses a channel. In each of the three channels that holds one of its pins (Qfb's gate, Mup's drain with Mdn's source, and Mup's gate), its track is the one nearest the devices, lies between two vss tracks and is only as long as its pins. A via stack takes it straight up through a hole in the Metal4 plane to the divider plate. No other pin's lead crosses a ``vf`` track, and the shared bias lines, the level-shift line, ``gate``, ``adapt`` and ``adapt_n`` are at least one vss track away. Over the pMOS row, ``adapt_n`` takes the track farthest from the devices and the track to Mdn's gate starts right of ``vf``'s stack, because the edge of ``adapt_n`` and of Mdn's gate at the release reaches ``vo`` through whatever couples into ``vf``. ``vo`` too runs between two vss tracks in both channels beside the rows, away from the shared rail and the fold node.
+``vf`` has no track that crosses a channel. In each of the three channels that holds one of its pins (Qfb's gate, Mup's drain with Mdn's source, and Mup's gate), its track is the one nearest the devices, lies between two vss tracks and is only as long as its pins. A via stack takes it straight up through a hole in the Metal4 plane to the divider plate. No other pin's lead crosses a ``vf`` track, and the shared bias lines, the level-shift line, ``gate``, ``adapt`` and ``adapt_n`` are at least one vss track away. Over the pMOS row, ``adapt_n`` takes the track farthest from the devices and the track to Mdn's gate starts right of ``vf``'s stack, because the edge of ``adapt_n`` and of Mdn's gate at the release reaches ``vo`` through whatever couples into ``vf``. ``vo`` too runs between two vss tracks in both channels beside the rows, away from the shared rail and the fold node, and the tie's source reaches ``vo`` through its well tap.
 
 Photodiode collector
 --------------------
@@ -213,18 +213,18 @@ Extracted capacitance
      - 0.020 to 0.022
    * - vo, total
      - 23.9
-     - 28.3
+     - 27.5 to 27.6
    * - vo to vss
      - 16.6
-     - 22.4 to 22.6
+     - 22.3 to 22.5
    * - vo to vrail
      - 2.5
      - 0.05 to 0.25
    * - vo to Mdn's gate
      - 1.26
-     - 1.20
+     - 0.64
 
-Most of ``vf``'s wiring capacitance is its Metal5 plate over the Metal4 plane. The plate grew with the pitch of the array from 923 to 1046 um2, so ``vf`` carries 16 fF more to vss, about 1.5 % of C1. Apart from its own ``vo`` beside C2 and its own ``vp`` (0.15 fF, at Qfb), no net that moves couples more than 0.1 fF into ``vf``. The ``vo`` load grew by 4.4 fF, because its Metal3 lead and its TopMetal2 island now run past the top row of the dummy ring to the vo stack, while its coupling to the shared rail fell from 2.5 fF to at most 0.25 fF.
+Most of ``vf``'s wiring capacitance is its Metal5 plate over the Metal4 plane. The plate grew with the pitch of the array from 923 to 1046 um2, so ``vf`` carries 16 fF more to vss, about 1.5 % of C1. Apart from its own ``vo`` beside C2 and its own ``vp`` (0.15 fF, at Qfb), no net that moves couples more than 0.1 fF into ``vf``. The ``vo`` load grew by 3.6 fF, because its Metal3 lead and its TopMetal2 island now run past the top row of the dummy ring to the vo stack, while its coupling to the shared rail fell from 2.5 fF to at most 0.25 fF.
 
 Extracted against schematic
 ---------------------------
@@ -293,10 +293,10 @@ The startup bench (``signoff sim signoff/beckon_lux.toml startup --corner CORNER
      - 3.46 / not run / not run
      - 48.0 / not run / not run
    * - extracted, this layout
-     - 1.01 / 2.81 / 1.22
-     - 49.5 / 490.6 / 24.2
+     - 0.95 / 2.27 / 1.17
+     - 49.5 / 490.6 / 24.1
 
-The bench at 100 nA (``startup_100n``) gives the same comparison for its own release-step row, which this layout misses at tt and ss.
+The bench at 100 nA (``startup_100n``) gives the same comparison for its own release-step row, which this layout misses at ss.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +306,6 @@ The bench at 100 nA (``startup_100n``) gives the same comparison for its own rel
    * - schematic
      - 1.13 / 1.71 / not run
    * - extracted, this layout
-     - 3.10 / 5.76 / 1.39
+     - 2.49 / 4.25 / 1.29
 
-Scratch runs on copies of the schematic at ss, each with one capacitor added, show where the wiring's share comes from. 1.4 fF between ``vo`` and Mdn's gate raised the step from 1.05 to 2.60 mV, 0.08 fF between ``vf`` and Mdn's gate raised it to 1.49 mV, and 107 fF from ``vf`` to vss left it at 1.05 mV. The edge on Mdn's gate at the release kicks ``vo`` while the switch is still closing, and the switch keeps that kick on ``vf``. The layout therefore keeps the leads of the tie, which joins ``gate`` to ``vo``, short beside each other, and keeps ``vf`` clear of ``gate`` and ``adapt_n``. Where the remaining 1.20 fF between ``vo`` and ``gate`` lies was not traced further.
+Scratch runs on copies of the schematic at ss, each with one capacitor added, show where the wiring's share comes from. 1.4 fF between ``vo`` and Mdn's gate raised the step from 1.05 to 2.60 mV, 0.08 fF between ``vf`` and Mdn's gate raised it to 1.49 mV, and 107 fF from ``vf`` to vss left it at 1.05 mV. The edge on Mdn's gate at the release kicks ``vo`` while the switch is still closing, and the switch keeps that kick on ``vf``. The layout therefore joins the tie's source to its well tap on Metal1, so that no ``vo`` lead runs up beside the tie's lead to ``gate``, and keeps ``vf`` clear of ``gate`` and ``adapt_n``. Where the remaining 0.64 fF between ``vo`` and ``gate`` lies was not traced further.
