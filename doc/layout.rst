@@ -17,7 +17,7 @@ Each core is a slice 36.5 um wide, five pitches of the divider array, and the sl
    * - band of a core
      - contents
    * - nMOS row
-     - Qn, Qfb, Qfb's cascode, the inverter's nMOS and the pull-down from the left edge, then the level-shift follower and the tie, each in its own well, and Qsink at the right edge
+     - Qn, Qfb, Qfb's cascode, the inverter's nMOS and the pull-down from the left edge, then the tie and the level-shift follower, each in its own well, and Qsink at the right edge
    * - wiring channels
      - Metal1 and Metal2 tracks for the shared bias lines and each core's nets, joined by Metal3 spines
    * - pMOS row on the vdd well
@@ -54,7 +54,7 @@ Every row fills its slice. One group of devices is packed from each edge of the 
      - none needed
    * - Qsink
      - 1/4
-     - the tie's well tap, 6.3 um
+     - the level-shift follower's well tap, 6.3 um
      - the next core's Qn, 0.7 um
      - a 1.2/0.5 nMOS right of core 4
    * - Mup

@@ -66,6 +66,9 @@ CHANNELS = {
     "p_gate": (32.1, ["vss", "vf", "vss", "gate", "vpr", "vcas", "adapt_n"]),
 }
 GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
+# adapt_n crosses the slice only below the nMOS row, so its edge at the release does not
+# pass under vo's spine; its other tracks reach only their own pins.
+CROSSING = {"adapt_n": "n_gate"}
 SPINES = {"vp": 22.0, "shift": 5.6, "fold": 6.2, "adapt": 6.8, "gate": 7.4, "vdd": 8.0,
           "vss": 8.6, "adapt_n": 9.2, "vo": 14.45}
 
@@ -193,11 +196,6 @@ x = transistor(slice_cell, "XMcfb", x, NROW_Y, "drain", "vdd", "shift", False) +
 x = transistor(slice_cell, "XMinn", x, NROW_Y, "vss", "adapt", "adapt_n", False) + DEVICE_GAP
 x = transistor(slice_cell, "XMpull", x, NROW_Y, "adapt_n", "gate", "adapt", False) + WELL_GAP
 start = x
-x = transistor(slice_cell, "XMsf", x, NROW_Y, "shift", "vss", "vp", False) + DEVICE_GAP
-x = tap(slice_cell, x, NROW_Y, "shift", "n")
-well(slice_cell, start, x, NROW_Y, TAP)
-x += 2 * WELL_MARGIN + WELL_SPACE
-start = x
 # Join the tie's source to its well tap on Metal1 below the channel, so that only the
 # tap's lead runs up beside the tie's lead to gate, and at a distance.
 tie_x = x
@@ -205,6 +203,11 @@ x = transistor(slice_cell, "XMtie", x, NROW_Y, "gate", None, "adapt", False) + D
 source = bounds(devices[cell_name(*SIZES["XMtie"])], M1)[-1]
 box(slice_cell, M1, tie_x + source[0][0], NROW_Y + 0.1, x + TAP / 2, NROW_Y + 0.5)
 x = tap(slice_cell, x, NROW_Y, "vo", "n")
+well(slice_cell, start, x, NROW_Y, TAP)
+x += 2 * WELL_MARGIN + WELL_SPACE
+start = x
+x = transistor(slice_cell, "XMsf", x, NROW_Y, "shift", "vss", "vp", False) + DEVICE_GAP
+x = tap(slice_cell, x, NROW_Y, "shift", "n")
 well(slice_cell, start, x, NROW_Y, TAP)
 if x + WELL_GAP > right_group("n", NROW_Y, [("XMsink", "vss", "vo", "vsink")], False):
     sys.exit("core4: the nMOS row does not fit its slice")
@@ -242,7 +245,8 @@ for (channel, net), xs in spans.items():
         xs.append(SPINES[net])
         spine_ys[net].append(ty)
         square(slice_cell, V2, SPINES[net], ty, VIA)
-    x0, x1 = (0, CORE_W) if net in GLOBAL else (min(xs) - WIRE / 2, max(max(xs) + WIRE / 2, min(xs) + MIN_TRACK))
+    across = net in GLOBAL and CROSSING.get(net, channel) == channel
+    x0, x1 = (0, CORE_W) if across else (min(xs) - WIRE / 2, max(max(xs) + WIRE / 2, min(xs) + MIN_TRACK))
     box(slice_cell, M2, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
 spine_ys["vp"].append(VP_TAB_Y)
 spine_ys["vss"].append(VSS_TIE_Y)
