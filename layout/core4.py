@@ -129,7 +129,7 @@ placed = set()
 # place devices and note their pins
 # Fingers alternate between the two diffusion nets, and a poly strap joins the gates of
 # a multi-finger device, because the kit's PCell leaves them apart.
-def transistor(cell, instance, x, y, left, right, gate, gate_up, notes=pins):
+def transistor(cell, instance, x, y, left, right, gate, gate_up, notes=pins, gate_gap=GATE_GAP, gate_jog=0.0):
     device = devices[cell_name(*SIZES[instance])]
     placed.add(instance)
     cell.add(gdstk.Reference(device, (x, y)))
@@ -145,15 +145,17 @@ def transistor(cell, instance, x, y, left, right, gate, gate_up, notes=pins):
     gx = x + (px0 + px1) / 2
     neck = px1 - px0 if SIZES[instance][3] > 1 else min(px1 - px0, POLY_PAD)
     if gate_up:
-        gy = y + py1 + GATE_GAP
+        gy = y + py1 + gate_gap
         box(cell, POLY, gx - neck / 2, y + py1 - 0.05, gx + neck / 2, gy)
     else:
-        gy = y + py0 - GATE_GAP
+        gy = y + py0 - gate_gap
         box(cell, POLY, gx - neck / 2, gy, gx + neck / 2, y + py0 + 0.05)
     square(cell, POLY, gx, gy, POLY_PAD)
     square(cell, CONT, gx, gy, CONTACT)
     square(cell, M1, gx, gy, STUB)
-    notes.append((side + "_gate", gate, gx, gy))
+    if gate_jog:
+        box(cell, M1, min(gx, gx + gate_jog) - STUB / 2, gy - STUB / 2, max(gx, gx + gate_jog) + STUB / 2, gy + STUB / 2)
+    notes.append((side + "_gate", gate, gx + gate_jog, gy))
     return x + outline(bounds(device, ACTIV))[2]
 
 
@@ -216,7 +218,7 @@ if x + WELL_GAP > right_group("n", NROW_Y, [("XMsink", "vss", "vo", "vsink")], F
 x = EDGE
 row_ends["p"] = {"first": ("XMup", x, PROW_Y, True)}
 x = transistor(slice_cell, "XMup", x, PROW_Y, "vo", "vf", "vf", True) + DEVICE_GAP
-x = transistor(slice_cell, "XMdn", x, PROW_Y, "vf", "vo", "gate", True) + DEVICE_GAP
+x = transistor(slice_cell, "XMdn", x, PROW_Y, "vf", "vo", "gate", True, gate_gap=0.6, gate_jog=1.0) + DEVICE_GAP
 x = transistor(slice_cell, "XMinp", x, PROW_Y, "vdd", "adapt", "adapt_n", True) + DEVICE_GAP
 x = tap(slice_cell, x, PROW_Y, "vdd", "p") + DEVICE_GAP
 x = transistor(slice_cell, "XMcas", x, PROW_Y, "fold", "vo", "vcas", True)
