@@ -134,4 +134,4 @@ Last pMOS out of reach of a well tap
    Cause: with the pMOS rows filling their slices, the last core's Qp and the dummy beyond it stood more than 20 um from a well tap, and the kit's deck flagged three P+ areas (LU.a). Fix: a well tap beyond the right pMOS dummy, joined to it on Metal1.
 
 Release step at ss on the first redraw
-   Cause: the first redraw with the dummy ring left a release step of 3.50 mV at ss 0 C (``startup`` on the extracted cores, against 1.05 mV with schematic cores), above the 3 mV row. Scratch runs on copies of the schematic showed that 1.4 fF between ``vo`` and Mdn's gate adds 1.55 mV at ss, and 0.08 fF between ``vf`` and Mdn's gate 0.44 mV. The tie's leads to ``gate`` and ``vo`` ran side by side for 6.7 um, and ``adapt_n`` passed over ``vf``'s stack above the pMOS row. Fix: ``gate`` takes the track nearest the nMOS row, ``vo`` runs between vss tracks, the tie's source reaches ``vo`` through its well tap on Metal1, ``adapt_n`` takes the farthest track over the pMOS row and Mdn's gate line starts clear of ``vf``'s stack. The coupling between ``vo`` and ``gate`` fell from 1.41 to 0.64 fF, and the step reads 2.27 mV at ss, 0.95 mV at tt and 1.17 mV at ff. At 100 nA it still reads 4.25 mV at ss (``startup_100n``, 1.71 mV with schematic cores).
+   Cause: the first redraw with the dummy ring left a release step of 3.50 mV at ss 0 C (``startup`` on the extracted cores, against 1.05 mV with schematic cores), above the 3 mV row, and with the first of the fixes below it still read 5.76 mV at 100 nA (``startup_100n``, against 1.71 mV). Scratch runs on copies of the schematic, each with one capacitor added, showed that at ss and 100 nA every fF between ``vo`` and Mdn's gate adds 2.66 mV, and every fF between ``vf`` and Mdn's gate 6.4 mV. The tie's leads to ``gate`` and ``vo`` ran side by side for 6.7 um, the line to Mdn's gate ran beside ``vo``'s track over the tie, and ``adapt_n`` passed over ``vf``'s stack and under ``vo``'s spine. Fix: the tie's source reaches ``vo`` through its well tap on Metal1, the tie sits next to the pull-down, ``gate`` takes the track nearest the nMOS row, ``vo`` runs between vss tracks, ``adapt_n`` crosses the slice only below the nMOS row, and Mdn's gate contact is lifted and led away from ``vf``. The coupling between ``vo`` and ``gate`` fell from 1.41 to 0.24 fF and that between ``vf`` and ``gate`` from 0.082 to 0.057 fF. The step reads 0.68 / 1.64 / 0.94 mV at 1 nA and 1.75 / 2.90 / 0.93 mV at 100 nA (tt / ss / ff).

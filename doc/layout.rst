@@ -80,7 +80,7 @@ The divider's 20 active cells sit at one pitch inside a ring of dummy cells: a r
 Routing of vf
 -------------
 
-``vf`` has no track that crosses a channel. In each of the three channels that holds one of its pins (Qfb's gate, Mup's drain with Mdn's source, and Mup's gate), its track is the one nearest the devices, lies between two vss tracks and is only as long as its pins. A via stack takes it straight up through a hole in the Metal4 plane to the divider plate. No other pin's lead crosses a ``vf`` track, and the shared bias lines, the level-shift line, ``gate``, ``adapt`` and ``adapt_n`` are at least one vss track away. Over the pMOS row, ``adapt_n`` takes the track farthest from the devices and the track to Mdn's gate starts right of ``vf``'s stack, because the edge of ``adapt_n`` and of Mdn's gate at the release reaches ``vo`` through whatever couples into ``vf``. ``vo`` too runs between two vss tracks in both channels beside the rows, away from the shared rail and the fold node, and the tie's source reaches ``vo`` through its well tap.
+``vf`` has no track that crosses a channel. In each of the three channels that holds one of its pins (Qfb's gate, Mup's drain with Mdn's source, and Mup's gate), its track is the one nearest the devices, lies between two vss tracks and is only as long as its pins. A via stack takes it straight up through a hole in the Metal4 plane to the divider plate. No other pin's lead crosses a ``vf`` track, and the shared bias lines, the level-shift line, ``gate``, ``adapt`` and ``adapt_n`` are at least one vss track away. Over the pMOS row, ``adapt_n`` takes the track farthest from the devices, and Mdn's gate contact sits higher than the others with its lead taken 1 um to the right, clear of ``vf``'s strip and stack, because the edges of ``adapt_n`` and of Mdn's gate at the release reach ``vo`` through whatever couples into ``vf``. ``adapt_n`` crosses the slice only on its track below the nMOS row, and its other tracks reach only their own pins. ``vo`` too runs between two vss tracks in both channels beside the rows, away from the shared rail and the fold node, and the tie's source reaches ``vo`` through its well tap.
 
 Photodiode collector
 --------------------
@@ -186,10 +186,10 @@ Extracted capacitance
      - 109.67 to 109.68
    * - vf to vss
      - 81.3 to 82.1
-     - 107.0
+     - 107.0 to 107.1
    * - vf to vdd
      - 0.50
-     - 0.24 to 0.25
+     - 0.25
    * - vf to the other channels' nets
      - 0.65 to 1.30
      - 0.008 to 0.035
@@ -198,33 +198,36 @@ Extracted capacitance
      - 1.94
    * - vf to vpr
      - 1.99
-     - 0.010 to 0.030
+     - 0.011 to 0.030
    * - vf to vcas
      - 1.95
-     - 0.004
+     - 0.008 to 0.009
    * - vf to the level-shift line
      - 1.95
-     - 0.061
+     - 0.064
    * - vf to Mdn's gate
      - 0.30
-     - 0.080
+     - 0.057
    * - vf to adapt_n
      - 0.18
-     - 0.020 to 0.022
+     - 0.009 to 0.010
    * - vo, total
      - 23.9
-     - 27.5 to 27.6
+     - 27.4
    * - vo to vss
      - 16.6
-     - 22.3 to 22.5
+     - 22.5 to 22.7
    * - vo to vrail
      - 2.5
      - 0.05 to 0.25
    * - vo to Mdn's gate
      - 1.26
-     - 0.64
+     - 0.24
+   * - vo to adapt_n
+     - 0.11
+     - 0.20
 
-Most of ``vf``'s wiring capacitance is its Metal5 plate over the Metal4 plane. The plate grew with the pitch of the array from 923 to 1046 um2, so ``vf`` carries 16 fF more to vss, about 1.5 % of C1. Apart from its own ``vo`` beside C2 and its own ``vp`` (0.15 fF, at Qfb), no net that moves couples more than 0.1 fF into ``vf``. The ``vo`` load grew by 3.6 fF, because its Metal3 lead and its TopMetal2 island now run past the top row of the dummy ring to the vo stack, while its coupling to the shared rail fell from 2.5 fF to at most 0.25 fF.
+Most of ``vf``'s wiring capacitance is its Metal5 plate over the Metal4 plane. The plate grew with the pitch of the array from 923 to 1046 um2, so ``vf`` carries 16 fF more to vss, about 1.5 % of C1. Apart from its own ``vo`` beside C2 and its own ``vp`` (0.15 fF, at Qfb), no net that moves couples more than 0.1 fF into ``vf``. The ``vo`` load grew by 3.5 fF, because its Metal3 lead and its TopMetal2 island now run past the top row of the dummy ring to the vo stack, while its coupling to the shared rail fell from 2.5 fF to at most 0.25 fF.
 
 Extracted against schematic
 ---------------------------
@@ -273,7 +276,7 @@ Every bench of the sign-off that simulates the top now takes the extracted cores
 
 The plate capacitance on ``vf`` raises the divider ratio, and with it the transient gain, by 5 to 7 %. The parasitic load on ``vo`` and ``vf`` lowers the bandwidth by about a fifth and damps the loop. The supply ripple doubles through the couplings of ``vf`` and ``vo`` to the bias lines, and stays under a third of its limit. The start-up figure now reaches the release of ``adapt_n`` at 490 us after the ramp at ss, and at ff at 1 nA: the charge that Mdn's gate injects at the release moves ``vo`` by 20 to 30 mV for a moment, faster than the buffer follows within 10 mV, and leaves a step of 4 to 12 mV that relaxes with the element's adaptation time (see Operating point).
 
-The rows above were not rerun as a whole on this layout, whose core netlists also changed (Qfb, its cascode and the element). The bandwidth bench (``signoff sim signoff/beckon_lux.toml ac_1n --corner CORNER --samples 0``) reads 26.6 / 26.5 / 25.3 kHz at 1 nA on this layout, against the 20 kHz of its row.
+The rows above were not rerun as a whole on this layout, whose core netlists also changed (Qfb, its cascode and the element). The bandwidth bench (``signoff sim signoff/beckon_lux.toml ac_1n --corner CORNER --samples 0``) reads 26.8 / 26.7 / 25.5 kHz at 1 nA on this layout (tt / ss / ff), against the 20 kHz of its row.
 
 Release step on this layout
 ---------------------------
@@ -293,10 +296,10 @@ The startup bench (``signoff sim signoff/beckon_lux.toml startup --corner CORNER
      - 3.46 / not run / not run
      - 48.0 / not run / not run
    * - extracted, this layout
-     - 0.95 / 2.27 / 1.17
-     - 49.5 / 490.6 / 24.1
+     - 0.68 / 1.64 / 0.94
+     - 49.4 / 490.6 / 24.1
 
-The bench at 100 nA (``startup_100n``) gives the same comparison for its own release-step row, which this layout misses at ss.
+The bench at 100 nA (``startup_100n``) gives the same comparison for its own release-step row, which this layout meets with 0.1 mV to spare at ss.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +309,6 @@ The bench at 100 nA (``startup_100n``) gives the same comparison for its own rel
    * - schematic
      - 1.13 / 1.71 / not run
    * - extracted, this layout
-     - 2.49 / 4.25 / 1.29
+     - 1.75 / 2.90 / 0.93
 
-Scratch runs on copies of the schematic at ss, each with one capacitor added, show where the wiring's share comes from. 1.4 fF between ``vo`` and Mdn's gate raised the step from 1.05 to 2.60 mV, 0.08 fF between ``vf`` and Mdn's gate raised it to 1.49 mV, and 107 fF from ``vf`` to vss left it at 1.05 mV. The edge on Mdn's gate at the release kicks ``vo`` while the switch is still closing, and the switch keeps that kick on ``vf``. The layout therefore joins the tie's source to its well tap on Metal1, so that no ``vo`` lead runs up beside the tie's lead to ``gate``, and keeps ``vf`` clear of ``gate`` and ``adapt_n``. Where the remaining 0.64 fF between ``vo`` and ``gate`` lies was not traced further.
+Scratch runs on copies of the schematic at ss, each with one capacitor added, show where the wiring's share comes from. 1.4 fF between ``vo`` and Mdn's gate raised the step from 1.05 to 2.60 mV, 0.08 fF between ``vf`` and Mdn's gate raised it to 1.49 mV, and 107 fF from ``vf`` to vss left it at 1.05 mV. The edge on Mdn's gate at the release kicks ``vo`` while the switch is still closing, and the switch keeps that kick on ``vf``. At 100 nA and ss the same runs gave 2.66 mV per fF between ``vo`` and Mdn's gate, 2.1 mV per fF between ``vo`` and ``adapt_n``, and 6.4 mV per fF between ``vf`` and Mdn's gate. The layout therefore joins the tie's source to its well tap on Metal1 and places the tie next to the pull-down, so that no ``vo`` lead runs beside the leads to ``gate``, lets ``adapt_n`` cross the slice only below the nMOS row, clear of ``vo``'s spine, and lifts Mdn's gate contact and takes its lead to the right, clear of ``vf``.
