@@ -311,4 +311,4 @@ The bench at 100 nA (``startup_100n``) gives the same comparison for its own rel
    * - extracted, this layout
      - 1.75 / 2.90 / 0.93
 
-Scratch runs on copies of the schematic at ss, each with one capacitor added, show where the wiring's share comes from. 1.4 fF between ``vo`` and Mdn's gate raised the step from 1.05 to 2.60 mV, 0.08 fF between ``vf`` and Mdn's gate raised it to 1.49 mV, and 107 fF from ``vf`` to vss left it at 1.05 mV. The edge on Mdn's gate at the release kicks ``vo`` while the switch is still closing, and the switch keeps that kick on ``vf``. At 100 nA and ss the same runs gave 2.66 mV per fF between ``vo`` and Mdn's gate, 2.1 mV per fF between ``vo`` and ``adapt_n``, and 6.4 mV per fF between ``vf`` and Mdn's gate. The layout therefore joins the tie's source to its well tap on Metal1 and places the tie next to the pull-down, so that no ``vo`` lead runs beside the leads to ``gate``, lets ``adapt_n`` cross the slice only below the nMOS row, clear of ``vo``'s spine, and lifts Mdn's gate contact and takes its lead to the right, clear of ``vf``.
+Scratch runs on copies of the schematic at ss, each with one capacitor added, show where the wiring's share comes from. 1.4 fF between ``vo`` and Mdn's gate raised the step from 1.05 to 2.60 mV, 0.08 fF between ``vf`` and Mdn's gate raised it to 1.49 mV, and 107 fF from ``vf`` to vss left it at 1.05 mV. This fits the edge on Mdn's gate kicking ``vo`` while the switch is still turning off, so that the open switch holds part of the kick on ``vf``. At 100 nA and ss the same runs gave 2.66 mV per fF between ``vo`` and Mdn's gate, 2.1 mV per fF between ``vo`` and ``adapt_n``, and 6.4 mV per fF between ``vf`` and Mdn's gate. The layout therefore joins the tie's source to its well tap on Metal1 and places the tie next to the pull-down, so that no ``vo`` lead runs beside the leads to ``gate``, lets ``adapt_n`` cross the slice only below the nMOS row, clear of ``vo``'s spine, and lifts Mdn's gate contact and takes its lead to the right, clear of ``vf``.
