@@ -144,3 +144,18 @@ Pulse bench stopped at the release
 
 Low time judged against the closed-switch level
    Cause: the first ``adapt_pulse`` measurement compared every output 50 us after the release with the operating point of the closed switch. That distance holds the release step as well, so on the drawn cores, whose step is 8.7 mV at tt, no low time qualified and the bench gave no figure. Judged at the release itself instead, a 30 us pulse at ff passed while the loop was still moving, and the output was 4.9 mV off 50 us later. Fix: the longest pulse is checked against the closed-switch operating point at its release, and the minimum low time is the shortest from which every output, 50 us after the release, lies within 3 mV of where the longest pulse leaves it.
+
+Cascode fingers over the first drain track
+   Cause: once Qfb's drain cascode was drawn from the netlist as four 3 um fingers, its diffusion leads ended above the first track of the channel over the nMOS row, and the kit's deck found 36 vias whose Metal1 enclosure fell short (V1.c, V1.c1). Fix: the channels over the device rows start above the tallest device, and the rows are placed from the netlists' sizes.
+
+Slits beside wide Metal4
+   Cause: the first slits of the Metal4 plane along the dummy columns were 0.3 um wide, under the gaps between the Metal5 plates, and the kit's deck asks 0.6 um beside a Metal4 line wider than 5 um over a run above 10 um (M4.f), so it flagged all eight. Fix: 0.7 um slits, with the dummy cells' rim vias moved to their lower and upper rims, clear of the slits.
+
+TopMetal2 strip between a slit and a window
+   Cause: the TopMetal2 slits over the dummy columns first ran up to 50 um, where they left a strip 1 um wide beside the photodiode windows, under the kit's 2 um minimum width (TM2.a). Fix: the slits stop at 47 um, 3.8 um below the windows.
+
+Last pMOS out of reach of a well tap
+   Cause: with the pMOS rows filling their slices, the last core's Qp and the dummy beyond it stood more than 20 um from a well tap, and the kit's deck flagged three P+ areas (LU.a). Fix: a well tap beyond the right pMOS dummy, joined to it on Metal1.
+
+Release step at ss on the first redraw
+   Cause: the first redraw with the dummy ring left a release step of 3.50 mV at ss 0 C (``startup`` on the extracted cores, against 1.05 mV with schematic cores), above the 3 mV row, and with the first of the fixes below it still read 5.76 mV at 100 nA (``startup_100n``, against 1.71 mV). Scratch runs on copies of the schematic, each with one capacitor added, showed that at ss and 100 nA every fF between ``vo`` and Mdn's gate adds 2.66 mV, and every fF between ``vf`` and Mdn's gate 6.4 mV. The tie's leads to ``gate`` and ``vo`` ran side by side for 6.7 um, the line to Mdn's gate ran beside ``vo``'s track over the tie, and ``adapt_n`` passed over ``vf``'s stack and under ``vo``'s spine. Fix: the tie's source reaches ``vo`` through its well tap on Metal1, the tie sits next to the pull-down, ``gate`` takes the track nearest the nMOS row, ``vo`` runs between vss tracks, ``adapt_n`` crosses the slice only below the nMOS row, and Mdn's gate contact is lifted and led away from ``vf``. The coupling between ``vo`` and ``gate`` fell from 1.41 to 0.24 fF and that between ``vf`` and ``gate`` from 0.082 to 0.057 fF. The step reads 0.68 / 1.64 / 0.94 mV at 1 nA and 1.75 / 2.90 / 0.93 mV at 100 nA (tt / ss / ff).

@@ -1,6 +1,10 @@
 # Four receptor cores
 
+import sys
+
 import gdstk
+
+from netlist import NetlistError, cell_name, transistors
 
 DEVICES = "build/layout/devices.gds"
 OUT = "build/layout/core4.gds"
@@ -28,50 +32,61 @@ WELL_SPACE = 2.0
 WELL_MARGIN = 0.4
 TAP = 1.0
 
-CORE_W, CORE_H = 36.0, 40.3
-RING = 1.0
-RING_GAP = 0.6
-RING_PITCH = 1.4
-RING_STACK_PITCH = 12.0
-DUMMY_W = 8.0
-DUMMY = "nmos_w1p2_l0p5"
-CORES = 4
-
-NROW_Y, PROW_Y = 4.8, 18.2
-CHANNELS = {
-    "n_gate": (0.8, ["adapt_n", "adapt", "vsink", "vf", "shift", "vp"]),
-    "n_diff": (7.6, ["drain", "vp", "vdd", "fold", "vrail", "vo", "vss", "adapt", "gate", "adapt_n", "shift"]),
-    "p_diff": (14.4, ["adapt", "vdd", "shift", "fold", "vf", "vo"]),
-    "p_gate": (20.4, ["gate", "adapt_n", "vpr", "vf", "vcas"]),
-}
-GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
-SPINES = {"vp": 9.5, "vf": 2.6, "shift": 3.2, "fold": 3.8, "adapt": 4.4, "gate": 5.0, "vdd": 5.6,
-          "vss": 6.2, "adapt_n": 6.8, "vo": 14.65}
-
 MIM = 5.8
-MIM_PITCH = 6.7
+MIM_PITCH = 7.3
 MIM_RIM = 0.6
 PLATE_INSET = 0.38
 TIE_PAD = 1.0
 TIE_INSET = 0.95
 RIM_VIAS = 3
 RIM_VIA_PITCH = 1.9
-ARRAY_X, ARRAY_Y = 1.7, 0.6
-ARRAY_COLS, ARRAY_ROWS = 5, 4
-C2_SLOTS = [(1, 2), (2, 2)]
+ARRAY_X, ARRAY_Y = 0.6, 0.6
+ARRAY_COLS, ARRAY_ROWS = 5, 7
+ACTIVE_COLS, ACTIVE_ROWS = range(0, 4), range(1, 6)
+C2_SLOTS = [(3, 1), (3, 2)]
+LOAD_SLOT = (6, 1)
 TM2_SPACE = 2.0
 
-DIODE_X, DIODE_Y = 1.0, 28.5
+CORE_W, CORE_H = ARRAY_COLS * MIM_PITCH, 64.5
+LEFT_END = MIM_PITCH
+RING = 1.0
+RING_GAP = 0.6
+RING_PITCH = 1.4
+RING_STACK_PITCH = 12.0
+CORES = 4
+
+NROW_Y, PROW_Y = 13.8, 29.9
+# Each channel that carries vf gives it the track nearest the devices, between two vss
+# tracks, and vf leaves it through a via stack straight up into the divider plate. vo runs
+# between two vss tracks as well, away from the shared rail and the fold node.
+CHANNELS = {
+    "n_gate": (8.4, ["adapt_n", "adapt", "vsink", "shift", "vp", "vss", "vf", "vss"]),
+    "n_diff": (17.4, ["gate", "vss", "vo", "vss", "drain", "vp", "vdd", "fold", "vrail", "adapt", "adapt_n", "shift"]),
+    "p_diff": (24.8, ["adapt", "shift", "fold", "vdd", "vss", "vo", "vss", "vf", "vss"]),
+    "p_gate": (32.1, ["vss", "vf", "vss", "gate", "vpr", "vcas", "adapt_n"]),
+}
+GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
+# adapt_n crosses the slice only below the nMOS row, so its edge at the release does not
+# pass under vo's spine; its other tracks reach only their own pins.
+CROSSING = {"adapt_n": "n_gate"}
+SPINES = {"vp": 22.0, "shift": 5.6, "fold": 6.2, "adapt": 6.8, "gate": 7.4, "vdd": 8.0,
+          "vss": 8.6, "adapt_n": 9.2, "vo": 14.45}
+
+DIODE_X, DIODE_Y = 21.5, 51.3
 DIODE = 11.0
 WINDOW_MARGIN = 0.5
-LOAD_X, LOAD_Y = 17.05, 28.3
-VO_STACK = (SPINES["vo"], 29.0)
-VF_HOLE = (SPINES["vf"], 24.5)
-VSS_TIE_Y = 24.0
-VP_TAB_Y = 27.9
-SHIELD_TIES = [(27.0, 36.0), (32.0, 36.0)]
+VO_STACK = (SPINES["vo"], 52.6)
+VSS_TIE_Y = 36.5
+VF_STACK_X = 1.6
+VP_TAB_Y = 49.0
+COLLECTOR_GAP, COLLECTOR_WELL, COLLECTOR_ACTIV = 0.6, 1.0, 0.5
+COLLECTOR_TIE = (33.6, 56.0)
+CONTACT_PITCH = 1.0
+SHIELD_TIES = [(3.0, 55.0), (3.0, 60.0)]
 HOLE_MARGIN = 0.5
-SLIT, SLIT_X, SLIT_Y = 1.0, 30.0, 27.6
+M4_SLITS = [(-0.5, 0.2, 2.0, 50.0), (28.7, 29.4, 2.0, 50.0)]
+TM2_SLITS = [(34.0, 36.0, 2.0, 47.0)]
+PLATE_LIMIT = 30.0
 
 
 def snap(value):
@@ -96,36 +111,51 @@ def outline(boxes):
             max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
 
 
-# read the device cells
+# read the device cells and the sizes the netlists ask for
 library = gdstk.read_gds(DEVICES)
 devices = {c.name: c for c in library.cells}
+try:
+    SIZES = transistors()
+except NetlistError as error:
+    sys.exit(f"core4: {error}")
+for instance, size in SIZES.items():
+    if cell_name(*size) not in devices:
+        sys.exit(f"core4: {DEVICES} has no cell for {instance}, run layout/pcells.py")
 slice_cell = gdstk.Cell("core_slice")
 top = gdstk.Cell("core4")
 pins = []
+placed = set()
 
 # place devices and note their pins
-def transistor(cell, name, x, y, left, right, gate, gate_up, notes=pins):
-    device = devices[name]
+# Fingers alternate between the two diffusion nets, and a poly strap joins the gates of
+# a multi-finger device, because the kit's PCell leaves them apart.
+def transistor(cell, instance, x, y, left, right, gate, gate_up, notes=pins, gate_gap=GATE_GAP, gate_jog=0.0):
+    device = devices[cell_name(*SIZES[instance])]
+    placed.add(instance)
     cell.add(gdstk.Reference(device, (x, y)))
     strips = bounds(device, M1)
     px0, py0, px1, py1 = outline(bounds(device, POLY))
     side = "p" if gate_up else "n"
-    for strip, net in ((strips[0], left), (strips[-1], right)):
+    for i, strip in enumerate(strips):
         sx = x + (strip[0][0] + strip[1][0]) / 2
         sy = y + (strip[0][1] + 0.1 if gate_up else strip[1][1] - 0.1)
-        notes.append((side + "_diff", net, sx, sy))
+        net = right if i % 2 else left
+        if net is not None:
+            notes.append((side + "_diff", net, sx, sy))
     gx = x + (px0 + px1) / 2
-    neck = min(px1 - px0, POLY_PAD)
+    neck = px1 - px0 if SIZES[instance][3] > 1 else min(px1 - px0, POLY_PAD)
     if gate_up:
-        gy = y + py1 + GATE_GAP
+        gy = y + py1 + gate_gap
         box(cell, POLY, gx - neck / 2, y + py1 - 0.05, gx + neck / 2, gy)
     else:
-        gy = y + py0 - GATE_GAP
+        gy = y + py0 - gate_gap
         box(cell, POLY, gx - neck / 2, gy, gx + neck / 2, y + py0 + 0.05)
     square(cell, POLY, gx, gy, POLY_PAD)
     square(cell, CONT, gx, gy, CONTACT)
     square(cell, M1, gx, gy, STUB)
-    notes.append((side + "_gate", gate, gx, gy))
+    if gate_jog:
+        box(cell, M1, min(gx, gx + gate_jog) - STUB / 2, gy - STUB / 2, max(gx, gx + gate_jog) + STUB / 2, gy + STUB / 2)
+    notes.append((side + "_gate", gate, gx + gate_jog, gy))
     return x + outline(bounds(device, ACTIV))[2]
 
 
@@ -139,34 +169,67 @@ def well(cell, x0, x1, y, height):
     box(cell, NWELL, x0 - WELL_MARGIN, y - WELL_MARGIN, x1 + WELL_MARGIN, y + height + WELL_MARGIN)
 
 
+def width_of(instance):
+    return outline(bounds(devices[cell_name(*SIZES[instance])], ACTIV))[2]
+
+
+# Each row fills its slice: the left group packs from one edge, the right group from the
+# other, so a device at a slice edge sees the next core's device at the row's own gap,
+# exactly as the end dummies repeat it for the outer cores.
+EDGE = DEVICE_GAP / 2
+row_ends = {}
+
+
+def right_group(row, y, devices_right, gate_up):
+    x = CORE_W - EDGE - sum(width_of(d[0]) for d in devices_right) - DEVICE_GAP * (len(devices_right) - 1)
+    start = x
+    for instance, left, right, gate in devices_right:
+        row_ends.setdefault(row, {})["last"] = (instance, x, y, gate_up)
+        x = transistor(slice_cell, instance, x, y, left, right, gate, gate_up) + DEVICE_GAP
+    return start
+
+
 # place the nMOS row with the two pMOS of their own wells
-x = 1.0
-x = transistor(slice_cell, "nmos_w1p2_l0p33", x, NROW_Y, "vp", "drain", "vf", False) + DEVICE_GAP
-x = transistor(slice_cell, "nmos_w2_l0p5", x, NROW_Y, "drain", "vdd", "shift", False) + DEVICE_GAP
-x = transistor(slice_cell, "nmos_w1p2_l0p5", x, NROW_Y, "vrail", "fold", "vp", False) + DEVICE_GAP
-x = transistor(slice_cell, "nmos_w1_l4", x, NROW_Y, "vss", "vo", "vsink", False) + DEVICE_GAP
-x = transistor(slice_cell, "nmos_w0p15_l0p13", x, NROW_Y, "vss", "adapt", "adapt_n", False) + DEVICE_GAP
-x = transistor(slice_cell, "nmos_w0p15_l0p13", x, NROW_Y, "adapt_n", "gate", "adapt", False) + WELL_GAP
+x = EDGE
+row_ends["n"] = {"first": ("XMn", x, NROW_Y, False)}
+x = transistor(slice_cell, "XMn", x, NROW_Y, "vrail", "fold", "vp", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMfb", x, NROW_Y, "vp", "drain", "vf", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMcfb", x, NROW_Y, "drain", "vdd", "shift", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMinn", x, NROW_Y, "vss", "adapt", "adapt_n", False) + DEVICE_GAP
+x = transistor(slice_cell, "XMpull", x, NROW_Y, "adapt_n", "gate", "adapt", False) + WELL_GAP
 start = x
-x = transistor(slice_cell, "pmos_w0p3_l4", x, NROW_Y, "shift", "vss", "vp", False) + DEVICE_GAP
-x = tap(slice_cell, x, NROW_Y, "shift", "n")
+# Join the tie's source to its well tap on Metal1 below the channel, so that only the
+# tap's lead runs up beside the tie's lead to gate, and at a distance.
+tie_x = x
+x = transistor(slice_cell, "XMtie", x, NROW_Y, "gate", None, "adapt", False) + DEVICE_GAP
+source = bounds(devices[cell_name(*SIZES["XMtie"])], M1)[-1]
+box(slice_cell, M1, tie_x + source[0][0], NROW_Y + 0.1, x + TAP / 2, NROW_Y + 0.5)
+x = tap(slice_cell, x, NROW_Y, "vo", "n")
 well(slice_cell, start, x, NROW_Y, TAP)
 x += 2 * WELL_MARGIN + WELL_SPACE
 start = x
-x = transistor(slice_cell, "pmos_w0p6_l0p13", x, NROW_Y, "vo", "gate", "adapt", False) + DEVICE_GAP
-x = tap(slice_cell, x, NROW_Y, "vo", "n")
+x = transistor(slice_cell, "XMsf", x, NROW_Y, "shift", "vss", "vp", False) + DEVICE_GAP
+x = tap(slice_cell, x, NROW_Y, "shift", "n")
 well(slice_cell, start, x, NROW_Y, TAP)
+if x + WELL_GAP > right_group("n", NROW_Y, [("XMsink", "vss", "vo", "vsink")], False):
+    sys.exit("core4: the nMOS row does not fit its slice")
 
 # place the pMOS row in the vdd well
-x = 1.0
-x = transistor(slice_cell, "pmos_w1_l4", x, PROW_Y, "vdd", "shift", "vpr", True) + DEVICE_GAP
-x = transistor(slice_cell, "pmos_w1_l4", x, PROW_Y, "vdd", "fold", "vpr", True) + DEVICE_GAP
-x = transistor(slice_cell, "pmos_w1_l0p5", x, PROW_Y, "fold", "vo", "vcas", True) + DEVICE_GAP
-x = transistor(slice_cell, "pmos_w0p3_l0p5", x, PROW_Y, "vo", "vf", "vf", True) + DEVICE_GAP
-x = transistor(slice_cell, "pmos_w0p3_l0p5", x, PROW_Y, "vf", "vo", "gate", True) + DEVICE_GAP
-x = transistor(slice_cell, "pmos_w0p3_l0p13", x, PROW_Y, "vdd", "adapt", "adapt_n", True) + DEVICE_GAP
-x = tap(slice_cell, x, PROW_Y, "vdd", "p")
-well(slice_cell, 1.0, x, PROW_Y, TAP)
+x = EDGE
+row_ends["p"] = {"first": ("XMup", x, PROW_Y, True)}
+x = transistor(slice_cell, "XMup", x, PROW_Y, "vo", "vf", "vf", True) + DEVICE_GAP
+x = transistor(slice_cell, "XMdn", x, PROW_Y, "vf", "vo", "gate", True, gate_gap=0.6, gate_jog=1.0) + DEVICE_GAP
+x = transistor(slice_cell, "XMinp", x, PROW_Y, "vdd", "adapt", "adapt_n", True) + DEVICE_GAP
+x = tap(slice_cell, x, PROW_Y, "vdd", "p") + DEVICE_GAP
+x = transistor(slice_cell, "XMcas", x, PROW_Y, "fold", "vo", "vcas", True)
+if x + DEVICE_GAP > right_group("p", PROW_Y, [("XMsrc", "vdd", "shift", "vpr"), ("XMp", "vdd", "fold", "vpr")], True):
+    sys.exit("core4: the pMOS row does not fit its slice")
+well(slice_cell, WELL_MARGIN, CORE_W - WELL_MARGIN, PROW_Y, TAP)
+
+# stop on a device of the netlists that no row places, since LVS would only report it as missing
+unplaced = sorted(set(SIZES) - placed)
+if unplaced:
+    sys.exit(f"core4: the core netlists hold {', '.join(unplaced)}, which layout/core4.py does not place yet")
 
 # draw the pin stubs, the tracks and the spines
 track_y = {(ch, net): base + i * TRACK for ch, (base, nets) in CHANNELS.items() for i, net in enumerate(nets)}
@@ -184,10 +247,10 @@ for (channel, net), xs in spans.items():
         xs.append(SPINES[net])
         spine_ys[net].append(ty)
         square(slice_cell, V2, SPINES[net], ty, VIA)
-    x0, x1 = (0, CORE_W) if net in GLOBAL else (min(xs) - WIRE / 2, max(max(xs) + WIRE / 2, min(xs) + MIN_TRACK))
+    across = net in GLOBAL and CROSSING.get(net, channel) == channel
+    x0, x1 = (0, CORE_W) if across else (min(xs) - WIRE / 2, max(max(xs) + WIRE / 2, min(xs) + MIN_TRACK))
     box(slice_cell, M2, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
 spine_ys["vp"].append(VP_TAB_Y)
-spine_ys["vf"].append(VF_HOLE[1])
 spine_ys["vss"].append(VSS_TIE_Y)
 spine_ys["vo"].append(VO_STACK[1])
 for net, ys in spine_ys.items():
@@ -202,19 +265,76 @@ square(slice_cell, M2, vp_x, VP_TAB_Y, PAD)
 square(slice_cell, V1, vp_x, VP_TAB_Y, VIA)
 square(slice_cell, V2, vp_x, VP_TAB_Y, VIA)
 
-# tie vss to the lower plane and bring vf up to the divider
-square(slice_cell, V3, SPINES["vss"], VSS_TIE_Y, VIA)
-square(slice_cell, V3, *VF_HOLE, VIA)
-square(slice_cell, M4, *VF_HOLE, ISLAND)
-square(slice_cell, V4, *VF_HOLE, VIA)
+# draw an n-well collector on vdd round the photodiode, under the shield outside its window
+# Carriers from deep absorption diffuse tens of microns, so the ring catches those that
+# would otherwise reach the next core's diode. The vp lead crosses its lower side where
+# the ring has no Metal1.
+def ring_boxes(x0, y0, x1, y1, width):
+    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+            (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
 
-# place the divider array on one vf plate
+
+reach = COLLECTOR_GAP + COLLECTOR_WELL
+well_box = (DIODE_X - reach, DIODE_Y - reach, DIODE_X + DIODE + reach, DIODE_Y + DIODE + reach)
+for b in ring_boxes(*well_box, COLLECTOR_WELL):
+    box(slice_cell, NWELL, *b)
+inset = (COLLECTOR_WELL - COLLECTOR_ACTIV) / 2
+activ_box = (well_box[0] + inset, well_box[1] + inset, well_box[2] - inset, well_box[3] - inset)
+for b in ring_boxes(*activ_box, COLLECTOR_ACTIV):
+    box(slice_cell, ACTIV, *b)
+opening = (vp_x - 0.6, vp_x + 0.6)
+for x0, y0, x1, y1 in ring_boxes(*activ_box, COLLECTOR_ACTIV):
+    pieces = [(x0, x1)]
+    if y1 < DIODE_Y:
+        pieces = [(x0, opening[0]), (opening[1], x1)]
+    for px0, px1 in pieces:
+        box(slice_cell, M1, px0, y0, px1, y1)
+        middle_x, middle_y = (px0 + px1) / 2, (y0 + y1) / 2
+        along = (px1 - px0) > (y1 - y0)
+        length = (px1 - px0) if along else (y1 - y0)
+        count = max(1, int((length - 2 * CONTACT) / CONTACT_PITCH) + 1)
+        for i in range(count):
+            offset = (i - (count - 1) / 2) * CONTACT_PITCH
+            cx, cy = (middle_x + offset, middle_y) if along else (middle_x, middle_y + offset)
+            square(slice_cell, CONT, cx, cy, CONTACT)
+
+# join the collector to vdd
+tie_x, tie_y = COLLECTOR_TIE
+vdd_track = track_y[("p_diff", "vdd")]
+box(slice_cell, M3, tie_x - WIRE / 2, vdd_track - WIRE / 2, tie_x + WIRE / 2, tie_y + WIRE / 2)
+square(slice_cell, V2, tie_x, vdd_track, VIA)
+square(slice_cell, V2, tie_x, tie_y, VIA)
+square(slice_cell, M2, tie_x, tie_y, PAD)
+square(slice_cell, V1, tie_x, tie_y, VIA)
+
+# tie vss to the lower plane and take each vf track straight up to the divider plate
+square(slice_cell, V3, SPINES["vss"], VSS_TIE_Y, VIA)
+vf_stacks = []
+for (channel, net), xs in spans.items():
+    if net != "vf" or not xs:
+        continue
+    # keep the stack's hole in the Metal4 plane clear of the slit at the slice's edge
+    point = (snap(max(sum(xs) / len(xs), VF_STACK_X)), track_y[(channel, net)])
+    box(slice_cell, M2, min(min(xs), point[0]) - WIRE / 2, point[1] - WIRE / 2,
+        max(max(xs), point[0]) + WIRE / 2, point[1] + WIRE / 2)
+    square(slice_cell, V2, *point, VIA)
+    square(slice_cell, M3, *point, PAD)
+    square(slice_cell, V3, *point, VIA)
+    square(slice_cell, M4, *point, ISLAND)
+    square(slice_cell, V4, *point, VIA)
+    vf_stacks.append(point)
+
+# place the divider array, its active cells on one vf plate
+# The cells sit at one pitch in a ring of dummy cells, the next core's dummy column
+# doubling as this one's left side, so C1's and C2's cells all have the same surroundings.
+# The pitch leaves the kit's wide-line space between the vf plate and each dummy's own plate.
 def mim_slot(row, col):
     return ARRAY_X + col * MIM_PITCH, ARRAY_Y + row * MIM_PITCH
 
-span_x = ARRAY_X + (ARRAY_COLS - 1) * MIM_PITCH + MIM
-span_y = ARRAY_Y + (ARRAY_ROWS - 1) * MIM_PITCH + MIM
-box(slice_cell, M5, ARRAY_X - MIM_RIM, ARRAY_Y - MIM_RIM, span_x + MIM_RIM, span_y + MIM_RIM)
+
+plate_x0, plate_y0 = mim_slot(ACTIVE_ROWS[0], ACTIVE_COLS[0])
+plate_x1, plate_y1 = mim_slot(ACTIVE_ROWS[-1], ACTIVE_COLS[-1])
+box(slice_cell, M5, plate_x0 - MIM_RIM, plate_y0 - MIM_RIM, plate_x1 + MIM + MIM_RIM, plate_y1 + MIM + MIM_RIM)
 for row in range(ARRAY_ROWS):
     for col in range(ARRAY_COLS):
         slice_cell.add(gdstk.Reference(devices["cmim_5p8"], mim_slot(row, col)))
@@ -222,43 +342,58 @@ for row in range(ARRAY_ROWS):
 # draw the vo island of TopMetal2 over C2, the load cell and the vo stack
 c2x0, c2y0 = mim_slot(*C2_SLOTS[0])
 c2x1, c2y1 = mim_slot(*C2_SLOTS[-1])
+load_x, load_y = mim_slot(*LOAD_SLOT)
 stack_x, stack_y = VO_STACK
 island = [
     gdstk.rectangle((c2x0 + PLATE_INSET, c2y0 + PLATE_INSET), (c2x1 + MIM - PLATE_INSET, c2y1 + MIM - PLATE_INSET)),
-    gdstk.rectangle((stack_x - TIE_PAD, c2y0 + PLATE_INSET), (stack_x + TIE_PAD, stack_y)),
-    gdstk.rectangle((stack_x - TIE_PAD, stack_y - TIE_PAD),
-                    (LOAD_X + MIM / 2 + TIE_PAD, LOAD_Y + MIM / 2 + TIE_PAD)),
+    gdstk.rectangle((stack_x - TIE_PAD, c2y0 + PLATE_INSET), (stack_x + TIE_PAD, stack_y + TIE_PAD)),
+    gdstk.rectangle((load_x + MIM / 2 - TIE_PAD, load_y + MIM / 2 - TIE_PAD),
+                    (stack_x + TIE_PAD, load_y + MIM / 2 + TIE_PAD)),
 ]
 island = gdstk.boolean(island, [], "or", layer=TM2[0], datatype=TM2[1])
 for polygon in island:
     slice_cell.add(polygon)
 keepout = gdstk.offset(island, TM2_SPACE, join="miter")
 
-# tie each top plate to vss or vo, clear of the vo island
+
+# find a spot for a top-plate via, on the vo island or clear of it
 def top_tie(mx, my, net):
     inner = MIM / 2 - PLATE_INSET - TIE_INSET
     for dx, dy in ((0, 0), (-inner, 0), (inner, 0), (0, -inner), (0, inner)):
         cx, cy = snap(mx + MIM / 2 + dx), snap(my + MIM / 2 + dy)
         pad = gdstk.rectangle((cx - TIE_PAD, cy - TIE_PAD), (cx + TIE_PAD, cy + TIE_PAD))
         if (net == "vo") == bool(gdstk.boolean(pad, keepout, "and")):
-            slice_cell.add(gdstk.Reference(devices["via_tm1_tm2"], (cx, cy)))
-            return
+            return cx, cy
     raise SystemExit(f"core4: no room for the top-plate via at {mx}, {my}")
 
-for row in range(ARRAY_ROWS):
-    for col in range(ARRAY_COLS):
-        top_tie(*mim_slot(row, col), "vo" if (row, col) in C2_SLOTS else "vss")
 
-# tie a bottom plate down to the vss plane through its rim
+# tie a bottom plate down to the vss plane through its lower and upper rims, clear of the slits
 def rim_vias(cell, mx, my):
     for i in range(RIM_VIAS):
-        for vx in (mx - MIM_RIM / 2, mx + MIM + MIM_RIM / 2):
-            square(cell, V4, vx, my + 1.0 + i * RIM_VIA_PITCH, VIA)
+        for vy in (my - MIM_RIM / 2, my + MIM + MIM_RIM / 2):
+            square(cell, V4, mx + 1.0 + i * RIM_VIA_PITCH, vy, VIA)
 
-# place the output load and the vo stack
-slice_cell.add(gdstk.Reference(devices["cmim_5p8"], (LOAD_X, LOAD_Y)))
-top_tie(LOAD_X, LOAD_Y, "vo")
-rim_vias(slice_cell, LOAD_X, LOAD_Y)
+
+# tie both plates of a dummy cell to vss
+def dummy_mim(cell, mx, my, tie):
+    cell.add(gdstk.Reference(devices["via_tm1_tm2"], tie))
+    rim_vias(cell, mx, my)
+
+
+# tie the top plates: C1 to the vss shield, C2 and the load to the vo island
+for row in range(ARRAY_ROWS):
+    for col in range(ARRAY_COLS):
+        mx, my = mim_slot(row, col)
+        if row in ACTIVE_ROWS and col in ACTIVE_COLS:
+            net = "vo" if (row, col) in C2_SLOTS else "vss"
+            slice_cell.add(gdstk.Reference(devices["via_tm1_tm2"], top_tie(mx, my, net)))
+        elif (row, col) == LOAD_SLOT:
+            slice_cell.add(gdstk.Reference(devices["via_tm1_tm2"], top_tie(mx, my, "vo")))
+            rim_vias(slice_cell, mx, my)
+        else:
+            dummy_mim(slice_cell, mx, my, top_tie(mx, my, "vss"))
+
+# place the vo stack
 slice_cell.add(gdstk.Reference(devices["via_m3_tm2"], VO_STACK))
 square(slice_cell, M4, *VO_STACK, ISLAND)
 
@@ -266,25 +401,55 @@ square(slice_cell, M4, *VO_STACK, ISLAND)
 for point in SHIELD_TIES:
     slice_cell.add(gdstk.Reference(devices["via_m4_tm2"], point))
 
-# place the four cores between the dummy slices
-core_x = [RING + RING_GAP + DUMMY_W + i * CORE_W for i in range(CORES)]
-width = 2 * (RING + RING_GAP + DUMMY_W) + CORES * CORE_W
-height = 2 * RING + CORE_H
+# place the four cores
+core_x = [LEFT_END + i * CORE_W for i in range(CORES)]
 for cx in core_x:
     top.add(gdstk.Reference(slice_cell, (cx, RING)))
 
-# draw a dummy slice at each end with every terminal on vss
-for dx in (RING + RING_GAP, width - RING - RING_GAP - DUMMY_W):
-    mx = dx + (DUMMY_W - MIM) / 2
-    for row in range(ARRAY_ROWS):
-        my = RING + ARRAY_Y + row * MIM_PITCH
-        top.add(gdstk.Reference(devices["cmim_5p8"], (mx, my)))
-        top.add(gdstk.Reference(devices["via_tm1_tm2"], (snap(mx + MIM / 2), snap(my + MIM / 2))))
-        rim_vias(top, mx, my)
-    nx, ny = snap(dx + DUMMY_W / 2 - 0.6), RING + NROW_Y
-    transistor(top, DUMMY, nx, ny, "vss", "vss", "vss", False, notes=[])
-    strips = bounds(devices[DUMMY], M1)
-    box(top, M1, nx + strips[0][0][0], RING - 0.1, nx + strips[-1][1][0], ny + strips[-1][1][1])
+# draw the dummy column left of the first core, the last core's own column closing the right side
+for row in range(ARRAY_ROWS):
+    mx, my = mim_slot(row, -1)
+    mx, my = core_x[0] + mx, RING + my
+    top.add(gdstk.Reference(devices["cmim_5p8"], (mx, my)))
+    dummy_mim(top, mx, my, (snap(mx + MIM / 2), snap(my + MIM / 2)))
+
+# repeat each row's edge devices beyond the outer cores, nMOS on vss and pMOS on vdd
+def end_dummy(instance, x, y, gate_up):
+    device = devices[cell_name(*SIZES[instance])]
+    net = "vdd" if gate_up else "vss"
+    transistor(top, instance, x, y, net, net, net, gate_up, notes=[])
+    strips = bounds(device, M1)
+    x0, x1 = x + strips[0][0][0], x + strips[-1][1][0]
+    if not gate_up:
+        box(top, M1, x0, RING - 0.1, x1, y + strips[-1][1][1])
+        return
+    py1 = outline(bounds(device, POLY))[3]
+    track = RING + track_y[("p_diff", "vdd")]
+    box(top, M1, x0, track - VIA / 2 - VIA_END, x1, y + py1 + GATE_GAP + STUB / 2)
+    square(top, V1, (x0 + x1) / 2, track, VIA)
+    edge = core_x[0] if x < core_x[0] else core_x[-1] + CORE_W
+    box(top, M2, min(edge, x0), track - WIRE / 2, max(edge, x1), track + WIRE / 2)
+
+    if x < core_x[0]:
+        box(top, NWELL, x0 - 0.31 - WELL_MARGIN, y - WELL_MARGIN, edge, y + TAP + WELL_MARGIN)
+        return
+
+    # tie the well beyond the right dummy, so the last core's pMOS stays within the latch-up distance of a tap
+    outer = x + width_of(instance) + DEVICE_GAP
+    top.add(gdstk.Reference(devices["ntap"], (outer, y)))
+    box(top, M1, x0, y + 0.1, outer + TAP / 2, y + TAP - 0.1)
+    box(top, NWELL, edge, y - WELL_MARGIN, outer + TAP + WELL_MARGIN, y + TAP + WELL_MARGIN)
+
+
+for row in ("n", "p"):
+    instance, x, y, gate_up = row_ends[row]["last"]
+    end_dummy(instance, snap(core_x[0] - CORE_W + x), RING + y, gate_up)
+    instance, x, y, gate_up = row_ends[row]["first"]
+    end_dummy(instance, snap(core_x[-1] + CORE_W + x), RING + y, gate_up)
+
+# close the block round the outer dummies
+width = snap(top.bounding_box()[1][0] + RING_GAP + RING)
+height = 2 * RING + CORE_H
 
 # draw the substrate ring
 for x0, y0, x1, y1 in ((0, 0, width, RING), (0, height - RING, width, height),
@@ -309,38 +474,50 @@ for i in range(int(width // RING_STACK_PITCH)):
         square(top, M3, rx, ry, PAD)
 
 # draw the vss planes with windows over the photodiodes
-# A slit in each core's top band keeps the lower plane under the kit's 30 um limit for a
-# solid plate, where it does not open the plane under the divider.
+# Slits along each dummy column, under the gaps between the Metal5 plates on Metal4 and over
+# the dummy cells on TopMetal2, keep every solid plate under the kit's 30 um without opening
+# either plane over a vf plate or a device.
 outer = gdstk.rectangle((0, 0), (width, height))
-windows, holes, keepouts = [], [], []
+windows, holes, keepouts, slits = [], [], [], []
+for cx in core_x + [core_x[-1] + CORE_W]:
+    for x0, x1, y0, y1 in M4_SLITS:
+        holes.append(gdstk.rectangle((cx + x0, RING + y0), (cx + x1, RING + y1)))
 for cx in core_x:
-    windows.append(gdstk.rectangle((cx + DIODE_X - WINDOW_MARGIN, RING + DIODE_Y - WINDOW_MARGIN),
-                                   (cx + DIODE_X + DIODE + WINDOW_MARGIN, height)))
-    holes.append(gdstk.rectangle((cx + DIODE_X - WINDOW_MARGIN, RING + DIODE_Y - WINDOW_MARGIN),
-                                 (cx + DIODE_X + DIODE + WINDOW_MARGIN, RING + DIODE_Y + DIODE + WINDOW_MARGIN)))
-    holes.append(gdstk.rectangle((cx + SLIT_X - SLIT / 2, RING + SLIT_Y), (cx + SLIT_X + SLIT / 2, RING + CORE_H)))
-    for hx, hy in (VF_HOLE, VO_STACK):
+    window = gdstk.rectangle((cx + DIODE_X - WINDOW_MARGIN, RING + DIODE_Y - WINDOW_MARGIN),
+                             (cx + DIODE_X + DIODE + WINDOW_MARGIN, RING + DIODE_Y + DIODE + WINDOW_MARGIN))
+    windows.append(window)
+    holes.append(window.copy())
+    for hx, hy in vf_stacks + [VO_STACK]:
         reach = ISLAND / 2 + HOLE_MARGIN
         holes.append(gdstk.rectangle((cx + hx - reach, RING + hy - reach), (cx + hx + reach, RING + hy + reach)))
+    for x0, x1, y0, y1 in TM2_SLITS:
+        slits.append(gdstk.rectangle((cx + x0, RING + y0), (cx + x1, RING + y1)))
     keepouts += [p.copy().translate(cx, RING) for p in keepout]
-for polygon in gdstk.boolean(outer, holes, "not", layer=M4[0], datatype=M4[1]):
+plane = gdstk.boolean(outer, holes, "not", layer=M4[0], datatype=M4[1])
+for polygon in plane:
     top.add(polygon)
 
 # open the shield by just under its minimum width to drop slivers
-shield = gdstk.boolean(outer, windows + keepouts, "not")
+shield = gdstk.boolean(outer, windows + keepouts + slits, "not")
 opening = TM2_SPACE / 2 - GRID
 shield = gdstk.offset(gdstk.offset(shield, -opening, join="miter"), opening, join="miter",
                       layer=TM2[0], datatype=TM2[1])
 for polygon in shield:
     top.add(polygon)
 
+# check that no solid square of the kit's limit fits in either plane
+for name, polygons in (("Metal4", plane), ("TopMetal2", shield)):
+    if gdstk.offset(polygons, -(PLATE_LIMIT / 2 - GRID), join="miter"):
+        sys.exit(f"core4: a solid {name} plate is wider than {PLATE_LIMIT:g} um")
+    print(f"core4: no solid {name} plate wider than {PLATE_LIMIT:g} um")
+
 # label the ports
 def label(text, layer, x, y):
     top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL))
 
 for i, cx in enumerate(core_x, 1):
-    label(f"vp{i}", M3, cx + SPINES["vp"], RING + 10.0)
-    label(f"vo{i}", M3, cx + SPINES["vo"], RING + 20.0)
+    label(f"vp{i}", M3, cx + SPINES["vp"], RING + 40.0)
+    label(f"vo{i}", M3, cx + SPINES["vo"], RING + 40.0)
 for net, channel in (("vrail", "n_diff"), ("vpr", "p_gate"), ("vcas", "p_gate"), ("vsink", "n_gate"),
                      ("adapt_n", "n_gate"), ("vdd", "n_diff")):
     label(net, M2, core_x[0] + WIRE, RING + track_y[(channel, net)])
