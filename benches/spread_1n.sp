@@ -13,10 +13,11 @@ Vl2 light2 0 1
 Vl3 light3 0 1
 Vl4 light4 0 1
 
-* allow Newton more iterations
-* For some mismatch samples at ss 0 C, where the element conducts a few femtoamperes, Newton needs
-* more than the default 100 iterations, and ngspice would otherwise take its transient fallback.
-.option gmin=1e-14 reltol=1e-4 itl1=400
+* start the operating point from gmin stepping
+* For some mismatch samples at ss 0 C, where the element conducts a few femtoamperes, Newton from
+* zero fails even with 2000 iterations, and ngspice would otherwise take its transient fallback.
+* The steps need 1000 iterations each for some samples.
+.option gmin=1e-14 reltol=1e-4 itl1=1000 noopiter
 .control
 op
 write spread_1n.raw out1 out2 out3 out4

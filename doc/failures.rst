@@ -159,3 +159,10 @@ Last pMOS out of reach of a well tap
 
 Release step at ss on the first redraw
    Cause: the first redraw with the dummy ring left a release step of 3.50 mV at ss 0 C (``startup`` on the extracted cores, against 1.05 mV with schematic cores), above the 3 mV row, and with the first of the fixes below it still read 5.76 mV at 100 nA (``startup_100n``, against 1.71 mV). Scratch runs on copies of the schematic, each with one capacitor added, showed that at ss and 100 nA every fF between ``vo`` and Mdn's gate adds 2.66 mV, and every fF between ``vf`` and Mdn's gate 6.4 mV. The tie's leads to ``gate`` and ``vo`` ran side by side for 6.7 um, the line to Mdn's gate ran beside ``vo``'s track over the tie, and ``adapt_n`` passed over ``vf``'s stack and under ``vo``'s spine. Fix: the tie's source reaches ``vo`` through its well tap on Metal1, the tie sits next to the pull-down, ``gate`` takes the track nearest the nMOS row, ``vo`` runs between vss tracks, ``adapt_n`` crosses the slice only below the nMOS row, and Mdn's gate contact is lifted and led away from ``vf``. The coupling between ``vo`` and ``gate`` fell from 1.41 to 0.24 fF and that between ``vf`` and ``gate`` from 0.082 to 0.057 fF. The step reads 0.68 / 1.64 / 0.94 mV at 1 nA and 1.75 / 2.90 / 0.93 mV at 100 nA (tt / ss / ff).
+
+Start-up run crawling through the release at ff
+   Cause: on the redrawn cores with the 0.13 um Mdn, ``startup`` at ff 70 C had run for more than 20 minutes of the sign-off without reaching the end of its 20 ms transient, where it used to take well under a minute. ngspice's default truncation-error factor (trtol 7) let it take steps that it then rejected through the release edge. Fix: both start-up benches run with trtol 1, which takes smaller steps from the start. The same deck at ff finished in 18 s and read the lock time of the earlier run (490.6 us) and a release step of 1.15 mV.
+
+Mismatch samples without an operating point at ss
+   Cause: with the wider Qfb and the redrawn cores, three of the thirty mismatch samples of ``spread_1n`` at ss 0 C (samples 1, 12 and 13) found no operating point by Newton from zero, with 400, 1000 or 2000 iterations and with more gmin or source steps, and ngspice took its transient fallback, which the bench refuses. Gmin stepping from the start (noopiter) converged on those three, but then samples 18 and 23 failed in the same way, as did more gmin steps or a smaller gmin factor. Fix: the bench starts from gmin stepping and allows 1000 iterations a step, which converged on all five. Sample 1 reads an offset 0.09 mV apart from the same sample converged by Newton with 1000 iterations, within the bench's reltol of 1e-4 on a 0.71 V output.
+
