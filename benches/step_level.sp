@@ -21,8 +21,9 @@ Vl2 light2 light 0
 Vl3 light3 light 0
 Vl4 light4 light 0
 
-* allow Newton 400 iterations, which the open state needs at ss 0 C for some netlists
-.option gmin=1e-14 method=gear reltol=1e-4 itl1=400
+* start the open state from gmin stepping
+* At ss 0 C and 100 pA, Newton from zero fails on the open state with 400 or 1000 iterations.
+.option gmin=1e-14 method=gear reltol=1e-4 itl1=1000 noopiter
 .control
 tran $&tstep $&stop 0 $&tstep
 write step_level.raw out1 out2 out3 out4 light1 light2 light3 light4

@@ -130,7 +130,7 @@ Bring up vdd and the bench current with ``adapt_n`` low, and hold ``adapt_n`` lo
 
 At the release, the charge from Mdn's gate swing moves every output for a moment and leaves a step that relaxes with the element's adaptation time. Count the channel ready from the release. The start-up figure counts from the end of the ramp until every ``vp`` holds within 10 mV of its final value and every output follows its amplifier output within 10 mV. The move before the release is read over the 50 us before ``adapt_n`` starts to rise, and the step over the 50 us after.
 
-In operation, a shorter pulse on ``adapt_n`` re-adapts the channels after a change of light. Hold it low for at least 50 us. The ``adapt_pulse`` bench moves channel 1 from 10 nA to 100 nA and the others to 1 nA, and finds the shortest pulse after which every output lies within 3 mV of its level after a 400 us pulse: 30 / 30 / 40 us at tt / ss / ff on the schematic cores. The step that the release leaves there is 0.73 / 0.94 / 0.59 mV (row ``release_step_operation``). The drawn cores predate the present Mdn and tie and read 8.7 / 11.7 / 5.0 mV, so the row stays open until the layout is redrawn.
+In operation, a shorter pulse on ``adapt_n`` re-adapts the channels after a change of light. Hold it low for at least 100 us. The ``adapt_pulse`` bench moves channel 1 from 10 nA to 100 nA and the others to 1 nA, and finds the shortest pulse after which every output lies within 3 mV of its level after a 400 us pulse: 50 / 40 / 100 us at tt / ss / ff on the extracted cores (sign-off run). The step that the release leaves there is 1.38 / 2.03 / 0.87 mV (row ``release_step_operation``, at most 3 mV).
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated power-up begins

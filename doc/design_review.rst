@@ -205,7 +205,7 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E2
      - Mp2, the copy of Qp that sets the sink gate, is out of saturation at ss 0 C, because its cascode runs at five times Qcas's density. The follower's sink Msks is in triode at every corner, and the buffer tail has 32 mV over its saturation voltage at ff.
      - serious
-     - Mp2's cascode has five Qcas fingers, so it runs at Qcas's density, and the buffer's tail is two 1u/4u units at 0.25 uA. ``bias_units`` prints the margin of the drain-source voltage over the saturation voltage of every current source and cascode. The least is 27 mV (Qp and Mp2 at ss), and the buffer tail has 55 mV at ff. Msks stays in triode, since it only pulls the follower's source down, and is printed but left out of the worst.
+     - Mp2's cascode has five Qcas fingers, so it runs at Qcas's density, and the buffer's tail is two 1u/4u units at 0.25 uA. ``bias_units`` prints the margin of the drain-source voltage over the saturation voltage of every current source and cascode. The least is 25 mV (a buffer's tail at ff, where vo sits lowest), and Qp and Mp2 have 27 mV at ss (sign-off run). Msks stays in triode, since it only pulls the follower's source down, and is printed but left out of the worst.
      - ``bias_units``: row ``bias_saturation`` (at least 0 mV).
    * - E3
      - A thousandfold step on channel 1 at ss 0 C rails ``vo1`` and clips the buffer, and out1 needs about 1.1 s to come back within 10 mV.
@@ -215,13 +215,13 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E4
      - The release of ``adapt_n`` leaves a step of 4.6 to 11.9 mV on the outputs of the extracted cores, about 3 % contrast, which a change detector after the channel reads as an event.
      - serious
-     - Mdn is 0.15/0.13 um and its tie 0.15/0.13 um, which halves the channel charge and cuts the charge drawn from vo while Mdn turns off. On the schematic cores the step reads 0.38 / 0.67 / 0.53 mV at 1 nA and 0.78 / 0.94 / 0.59 mV at 100 nA at power-up (``signoff sim`` with ``--schematic``). Three rows of the project's own hold the step to 3 mV, at power-up at 1 nA and 100 nA and in operation after a change of light. They stay open until the layout is redrawn to this netlist, with vf away from the gate drive. The attempts are in Design failures.
-     - ``startup`` and ``startup_100n``: rows ``release_step`` and ``release_step_100n``. ``adapt_pulse``: row ``release_step_operation`` and the minimum low time in operation (``signoff/pending``).
+     - Mdn is 0.15/0.13 um and its tie 0.15/0.13 um, which halves the channel charge and cuts the charge drawn from vo while Mdn turns off. On the schematic cores the step reads 0.35 / 0.58 / 0.76 mV at 1 nA and 0.62 / 0.89 / 0.55 mV at 100 nA at power-up (``signoff sim`` with ``--schematic``). Three rows of the project's own hold the step to 3 mV, at power-up at 1 nA and 100 nA and in operation after a change of light. The redrawn cores keep vf and vo away from the gate drive, and the extracted cores read 0.62 / 1.16 / 0.91 mV at 1 nA, 1.42 / 2.04 / 0.89 mV at 100 nA and 1.38 / 2.03 / 0.87 mV in operation (sign-off run). The attempts are in Design failures.
+     - ``startup`` and ``startup_100n``: rows ``release_step`` and ``release_step_100n``. ``adapt_pulse``: row ``release_step_operation`` and the minimum low time in operation.
    * - E5
      - The transient gain rises from 754 mV/dec at 1 nA to about 1430 at 1 uA (tt), and the model keeps its 1 nA parameters.
      - serious
      - Qfb's drain fell from 248 mV at 1 nA to 53 mV at 1 uA under its cascode, and Qfb left weak inversion. Qfb is 3.6/0.33 um and Mcfb 12/0.5 um, and the model carries Qfb's inversion level, its drain under the cascode and the dark current. The wider Qfb alone missed the stretch row ``leakage_share`` at ff, and with the shorter Mdn of E4 it reads 58.1 % there (Design failures).
-     - ``step_1u``, row ``gain_ratio_1u`` (0.7 to 1.3): 1.220 / 1.111 / 1.300 at tt / ss / ff, schematic cores. The model against ``step_level`` at tt within 1.5 % from 0.2 nA to 1 uA, schematic cores.
+     - ``step_1u``, row ``gain_ratio_1u`` (0.7 to 1.3): 1.197 / 1.093 / 1.259 at tt / ss / ff on the extracted cores (sign-off run), 1.220 / 1.111 / 1.300 on the schematic cores. The model against ``step_level`` at tt within 1.5 % from 0.2 nA to 1 uA, schematic cores.
    * - E6
      - The dummies are Qn-sized only, 4 to 12 um from the matched rows, with no pMOS dummy, and Qfb's neighbour differs between core 1 and the others.
      - moderate

@@ -135,7 +135,7 @@ Release step of the fast-adapt switch
 
    Four gate drives were tried on copies of the start-up benches, cut to 1 ms, with the schematic cores (largest step of the four outputs over the 50 us after the release). A slow edge from a weak tie (0.15/2 um and 0.15/8 um) read 1.70 and 16.1 mV at ss 100 nA. The long tie's own channel charge is drawn from vo when it turns on, while Mdn still conducts, and a tie weak enough for a 10 us edge would need tens of picoamperes at every corner, which no device without a bias line gives. A limited swing from an nMOS follower on vdd, gate on vo, against a pMOS pull-down read 0.14 to 0.28 mV at tt and ss, but with Mdn's gate only about 0.2 V below vo the closed switch no longer settled at tt and ff 1 nA (vf 8 mV from vo at the release, 3 mV of drift before it). Against a 0.15/4 um nMOS pull-down the same follower read 0.90 mV at ss 100 nA and 2.14 mV at ff 1 nA, because its off current at ff flows through the tie into vo once the switch is open and the loop reads it as an input offset (34 mV with a 0.5 um long follower). A pMOS pull-down alone, which leaves the gate near a threshold above ground, read 0.03 to 2.87 mV, because the tie then charges the gate from vo while Mdn still conducts.
 
-   Fix: the channel charge is halved and the charge drawn from vo is cut instead. Mdn is 0.15/0.13 um and the tie 0.15/0.13 um (it was 0.6/0.13 um), with no device added. Either change alone left 1.23 mV (Mdn) or 1.66 mV (tie) at ss 100 nA on the cut copies. The start-up benches read 0.38 / 0.67 / 0.53 mV at 1 nA and 0.78 / 0.94 / 0.59 mV at 100 nA (schematic). The shorter Mdn conducts more at ff 70 C, so the adaptation time at the fast, hot, low-supply crossing falls from 0.82 ms to 0.55 ms (limit 0.5 ms). Narrowing Mup to 0.15 um to win that back lengthened the adaptation time at ss 0 C to 1256 ms against at most 1000 ms, so Mup stays 0.25 um. A 0.16 um Mdn conducts more at ff than the 0.13 um one, whose halo raises its threshold, and read 0.48 ms at that crossing against at least 0.5 ms (``element``, schematic), so Mdn stays at 0.13 um.
+   Fix: the channel charge is halved and the charge drawn from vo is cut instead. Mdn is 0.15/0.13 um and the tie 0.15/0.13 um (it was 0.6/0.13 um), with no device added. Either change alone left 1.23 mV (Mdn) or 1.66 mV (tie) at ss 100 nA on the cut copies. The start-up benches read 0.38 / 0.67 / 0.53 mV at 1 nA and 0.78 / 0.94 / 0.59 mV at 100 nA (schematic, with the 1.2 um Qfb of that revision). The shorter Mdn conducts more at ff 70 C, so the adaptation time at the fast, hot, low-supply crossing falls from 0.82 ms to 0.55 ms (limit 0.5 ms). Narrowing Mup to 0.15 um to win that back lengthened the adaptation time at ss 0 C to 1256 ms against at most 1000 ms, so Mup stays 0.25 um. A 0.16 um Mdn conducts more at ff than the 0.13 um one, whose halo raises its threshold, and read 0.48 ms at that crossing against at least 0.5 ms (``element``, schematic), so Mdn stays at 0.13 um.
 
    With the 0.13 um Mdn, ``startup_100n`` at the ss transistor and bcs passive crossing (``signoff sim`` of the crossing configuration with ``--schematic``, not one of the crossing runs of the project) stopped 0.47 us into the rise of adapt_n with a time step too small on channel 1's photodiode junction. The same deck with trtol 1 ran and read 1.10 mV, and the earlier 0.3 um Mdn ran without it, so the stop is numerical. The start-up benches at the sign-off corners and at the other crossings ran with the default truncation error.
 

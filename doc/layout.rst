@@ -232,83 +232,66 @@ Most of ``vf``'s wiring capacitance is its Metal5 plate over the Metal4 plane. T
 Extracted against schematic
 ---------------------------
 
-Every bench of the sign-off that simulates the top now takes the extracted cores, with the bias network and the buffers still schematic. The sign-off report labels these figures "schematic" because the top is not drawn. The element, leakage and bias-unit benches read devices inside the cores, and run on schematic copies of them. The table compares the CI sign-off run of the revision before the dummy ring, whose layout this one replaced, with the CI sign-off run of the revision before the cores were drawn, whose cores were schematic with estimated wire loads of 2 to 5 fF. Figures are tt / ss / ff.
+Every bench of the sign-off that simulates the top takes the extracted cores, with the bias network and the buffers still schematic. The sign-off report labels these figures "schematic" because the top is not drawn. The element, leakage and bias-unit benches read devices inside the cores, and run on schematic copies of them. The table compares this revision's sign-off run, on the redrawn cores, with the CI sign-off run of the revision before the cores were drawn, whose cores were schematic with estimated wire loads of 2 to 5 fF. The two columns differ in netlist as well as in wiring, since Qfb, its cascode, the element, its tie and the bias network have changed since, so the table shows where the block stands and not the wiring's share alone. Figures are tt / ss / ff.
 
 .. list-table::
    :header-rows: 1
 
    * - row
-     - schematic cores
-     - extracted cores
+     - schematic cores, first circuit
+     - extracted cores, this revision
    * - transient gain at 1 nA, mV/dec
      - 709.5 / 651.5 / 726.6
-     - 754.0 / 687.7 / 777.0
+     - 769.9 / 700.1 / 790.8
    * - bandwidth at 1 nA, kHz
      - 33.9 / 33.2 / 32.7
-     - 26.8 / 26.5 / 25.6
+     - 27.0 / 26.8 / 25.6
    * - overshoot at 100 nA, %
      - 0.31 / 0.35 / 0.29
-     - 0.74 / 0.77 / 0.78
+     - 0.75 / 0.79 / 0.71
    * - overshoot at 1 nA, %
      - 3.04 / 1.68 / 3.38
-     - 0.73 / 0.27 / 0.66
+     - 1.20 / 0.65 / 0.98
    * - static gain, mV/dec
      - 81.0 / 78.5 / 95.3
-     - 80.8 / 78.3 / 95.0
+     - 83.0 / 79.0 / 91.5
    * - spread at 1 nA, sigma of 30 samples, mV
      - 8.74 / 8.56 / 9.52
-     - 8.80 / 8.57 / 9.96
+     - 7.22 / 6.46 / 7.46
    * - transient gain at 100 nA, mV/dec
      - 782.7 / 706.2 / 856.2
-     - 821.9 / 738.4 / 903.1
+     - 807.9 / 719.8 / 880.2
    * - supply ripple at the outputs, V/V
      - 0.027 / 0.052 / 0.038
-     - 0.053 / 0.075 / 0.066
+     - 0.071 / 0.047 / 0.078
    * - tenfold step on channel 1, other outputs, mV
      - 0.44 / 0.39 / 0.48
-     - 0.57 / 0.56 / 0.64
+     - 0.54 / 0.47 / 0.59
    * - input noise at 1 nA, %
      - 0.64 / 0.64 / 0.64
-     - 0.58 / 0.59 / 0.57
+     - 0.56 / 0.57 / 0.56
    * - start-up at 1 nA, us
      - 47.3 / 78.5 / 24.3
-     - 52.2 / 490.6 / 490.6
+     - 48.6 / 490.6 / 23.6
 
-The plate capacitance on ``vf`` raises the divider ratio, and with it the transient gain, by 5 to 7 %. The parasitic load on ``vo`` and ``vf`` lowers the bandwidth by about a fifth and damps the loop. The supply ripple doubles through the couplings of ``vf`` and ``vo`` to the bias lines, and stays under a third of its limit. The start-up figure now reaches the release of ``adapt_n`` at 490 us after the ramp at ss, and at ff at 1 nA: the charge that Mdn's gate injects at the release moves ``vo`` by 20 to 30 mV for a moment, faster than the buffer follows within 10 mV, and leaves a step of 4 to 12 mV that relaxes with the element's adaptation time (see Operating point).
-
-The rows above were not rerun as a whole on this layout, whose core netlists also changed (Qfb, its cascode and the element). The bandwidth bench (``signoff sim signoff/beckon_lux.toml ac_1n --corner CORNER --samples 0``) reads 26.8 / 26.7 / 25.5 kHz at 1 nA on this layout (tt / ss / ff), against the 20 kHz of its row.
+The plate capacitance on ``vf`` raises the divider ratio, and with it the transient gain. The parasitic load on ``vo`` and ``vf`` lowers the bandwidth by about a fifth and damps the loop. At ss the start-up figure reaches the release of ``adapt_n`` at 490 us after the ramp, because the charge that Mdn's gate injects at the release moves ``vo`` for a moment faster than the buffer follows within 10 mV (see Operating point).
 
 Release step on this layout
 ---------------------------
 
-The startup bench (``signoff sim signoff/beckon_lux.toml startup --corner CORNER --samples 0``) measures the output step that the release of ``adapt_n`` leaves, and the time the bias takes to lock. It was run on this layout at every corner, on the earlier layout redrawn with the same core netlists at tt, and with the cores as schematics at tt and ss (``--schematic``), each with the schematic bias network and buffers. The release-step row allows at most 3 mV.
+The start-up benches measure the output step that the release of ``adapt_n`` leaves, at most 3 mV by their rows. The table gives them on the schematic cores (``signoff sim`` with ``--schematic``) and on this layout (the sign-off run), both with this revision's netlists and the schematic bias network and buffers. It also gives the runs that led to this layout, made with the core netlists before Mdn and its tie were shortened (Mdn 0.15/0.3 um, tie 0.6/0.13 um): the earlier floorplan read 3.46 mV at tt at 1 nA, and the first version of this layout 3.50 mV at ss.
 
 .. list-table::
    :header-rows: 1
 
    * - cores
-     - release step, tt / ss / ff, mV
-     - start-up at 1 nA, tt / ss / ff, us
-   * - schematic
-     - 0.40 / 1.05 / not run
-     - 43.0 / 74.0 / not run
-   * - extracted, earlier layout
-     - 3.46 / not run / not run
-     - 48.0 / not run / not run
-   * - extracted, this layout
-     - 0.68 / 1.64 / 0.94
-     - 49.4 / 490.6 / 24.1
-
-The bench at 100 nA (``startup_100n``) gives the same comparison for its own release-step row, which this layout meets with 0.1 mV to spare at ss.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cores
+     - release step at 1 nA, tt / ss / ff, mV
      - release step at 100 nA, tt / ss / ff, mV
    * - schematic
-     - 1.13 / 1.71 / not run
+     - 0.35 / 0.58 / 0.76
+     - 0.62 / 0.89 / 0.55
    * - extracted, this layout
-     - 1.75 / 2.90 / 0.93
+     - 0.62 / 1.16 / 0.91
+     - 1.42 / 2.04 / 0.89
 
 Scratch runs on copies of the schematic at ss, each with one capacitor added, show where the wiring's share comes from. 1.4 fF between ``vo`` and Mdn's gate raised the step from 1.05 to 2.60 mV, 0.08 fF between ``vf`` and Mdn's gate raised it to 1.49 mV, and 107 fF from ``vf`` to vss left it at 1.05 mV. This fits the edge on Mdn's gate kicking ``vo`` while the switch is still turning off, so that the open switch holds part of the kick on ``vf``. At 100 nA and ss the same runs gave 2.66 mV per fF between ``vo`` and Mdn's gate, 2.1 mV per fF between ``vo`` and ``adapt_n``, and 6.4 mV per fF between ``vf`` and Mdn's gate. The layout therefore joins the tie's source to its well tap on Metal1 and places the tie next to the pull-down, so that no ``vo`` lead runs beside the leads to ``gate``, lets ``adapt_n`` cross the slice only below the nMOS row, clear of ``vo``'s spine, and lifts Mdn's gate contact and takes its lead to the right, clear of ``vf``.

@@ -65,7 +65,7 @@ The buffer follows its input within 10 mV from 0 V to 1.134 V at tt, to 1.063 V 
 Bias units
 ----------
 
-``bias_units`` runs on schematic copies of the cores and prints every unit current against its intended value and, for every current source and cascode, its drain-source voltage less the saturation voltage that the kit's model reports. The figures below are from ``signoff sim signoff/beckon_lux.toml bias_units --samples 0`` at each corner on this revision, in mV. Msks, the sink under the follower that drives ``vsink``, runs in triode on purpose and is left out of the row ``bias_saturation``. Channel sources show the least of the four channels.
+``bias_units`` runs on schematic copies of the cores and prints every unit current against its intended value and, for every current source and cascode, its drain-source voltage less the saturation voltage that the kit's model reports. The figures below are from the sign-off run of this revision, in mV. Msks, the sink under the follower that drives ``vsink``, runs in triode on purpose and is left out of the row ``bias_saturation``. Channel sources show the least of the four channels.
 
 .. list-table::
    :header-rows: 1
@@ -75,33 +75,33 @@ Bias units
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - Qp (``qp``)
-     - 216.8
-     - 27.2
-     - 480.4
+     - 217.5
+     - 27.6
+     - 481.2
    * - Qcas (``qcas``)
-     - 252.3
-     - 186.5
-     - 338.7
+     - 297.4
+     - 214.6
+     - 372.7
    * - Qsink (``qsink``)
-     - 411.5
-     - 635.8
-     - 136.5
+     - 365.6
+     - 607.3
+     - 101.7
    * - level-shift source Msrc (``shift``)
-     - 346.5
-     - 130.2
-     - 648.9
+     - 346.3
+     - 130.1
+     - 648.5
    * - buffer tail (``tail``)
-     - 228.2
-     - 368.1
-     - 55.1
+     - 188.4
+     - 343.5
+     - 25.0
    * - buffer output sink (``osink``)
-     - 399.7
-     - 625.3
-     - 122.5
+     - 353.9
+     - 596.9
+     - 87.7
    * - buffer mirror (``mirror``)
-     - 208.4
-     - 284.8
-     - 108.0
+     - 207.7
+     - 284.5
+     - 107.3
    * - load reference Mn1 (``load_ref``)
      - 144.9
      - 182.8
@@ -147,7 +147,7 @@ Bias units
      - -77.8
      - -216.3
 
-The worst unit current is 5.09 % high at tt, 8.63 % at ss and 7.38 % at ff. Qp sits 125 mV under vdd at ss, so its gm/gds falls from above 800 at tt to about 150 there.
+The worst unit current is 5.35 % off at tt, 8.63 % at ss and 5.74 % at ff. Qp sits 125 mV under vdd at ss, so its gm/gds falls from above 800 at tt to about 150 there.
 
 Two methods for the open state
 ------------------------------
@@ -266,33 +266,33 @@ The start-up benches ramp the supply and the bench current in 10 us with ``adapt
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - start-up at 1 nA, us (row ``startup``, at most 5000)
-     - 52.2
+     - 48.6
      - 490.6
-     - 490.6
+     - 23.6
    * - start-up at 100 nA, us (row ``startup_100n``, at most 5000)
-     - 490.6
-     - 490.6
-     - 44.3
+     - 66.0
+     - 490.7
+     - 40.0
    * - move before the release at 1 nA, mV (row ``startup_release``, at most 2)
-     - 0.13
-     - 0.10
-     - 0.14
+     - 0.04
+     - 0.03
+     - 0.05
    * - move before the release at 100 nA, mV (row ``startup_release_100n``, at most 2)
-     - 0.11
-     - 0.09
-     - 0.16
-   * - step at the release at 1 nA, mV
-     - 4.61
-     - 8.35
-     - 3.71
-   * - step at the release at 100 nA, mV
-     - 8.88
-     - 11.85
-     - 5.24
+     - 0.03
+     - 0.02
+     - 0.04
+   * - step at the release at 1 nA, mV (row ``release_step``, at most 3)
+     - 0.62
+     - 1.16
+     - 0.91
+   * - step at the release at 100 nA, mV (row ``release_step_100n``, at most 3)
+     - 1.42
+     - 2.04
+     - 0.89
 
-The step at the release comes from the charge that Mdn's gate swing injects into vf and, through the extracted couplings, into vo. It relaxes with the element's adaptation time. The drawn cores predate the present Mdn (0.15/0.13 um) and its tie (0.15/0.13 um), which halve Mdn's channel charge and draw less charge from vo while Mdn turns off. On the schematic cores of this revision the step reads 0.38 / 0.67 / 0.53 mV at 1 nA and 0.78 / 0.94 / 0.59 mV at 100 nA (``signoff sim`` of ``startup`` and ``startup_100n`` with ``--schematic``), and the rows ``release_step`` and ``release_step_100n`` stay open until the layout is redrawn to this netlist. For a moment the release moves vo by 20 to 30 mV, faster than the buffer follows within 10 mV, so at ss, and at ff at 1 nA, the start-up figure reaches the release at 490 us after the ramp.
+The step at the release comes from the charge that Mdn's gate swing injects into vf and, through the extracted couplings, into vo. It relaxes with the element's adaptation time. Mdn (0.15/0.13 um) and its tie (0.15/0.13 um) are as small as the kit allows, which halves Mdn's channel charge and draws less charge from vo while Mdn turns off, and the redrawn cores keep vf and vo clear of the gate drive. On the schematic cores the step reads 0.35 / 0.58 / 0.76 mV at 1 nA and 0.62 / 0.89 / 0.55 mV at 100 nA (``signoff sim`` of ``startup`` and ``startup_100n`` with ``--schematic`` on this revision), so the wiring adds 0.1 to 1.2 mV. For a moment the release moves vo by tens of millivolts, faster than the buffer follows within 10 mV, so at ss the start-up figure reaches the release at 490 us after the ramp.
 
-The ``adapt_pulse`` bench shows how long a pulse on ``adapt_n`` must be to re-adapt the channels in operation. It starts from the open state with every channel at 10 nA, moves channel 1 to 100 nA and the others to 1 nA at 50 us, and holds ``adapt_n`` low from 100 us for 2 to 400 us, one transient for each low time. The longest pulse must bring every output within 3 mV of the operating point with the switch closed at the new light. The minimum low time is the shortest from which every output, 50 us after the release, lies within 3 mV of where the longest pulse leaves it. The step is the largest move of an output over the 50 us after the longest pulse's release. These figures are from ``signoff sim signoff/beckon_lux.toml adapt_pulse`` of this revision at each corner, on the schematic cores and on the drawn cores, whose layout predates the present Mdn and tie.
+The ``adapt_pulse`` bench shows how long a pulse on ``adapt_n`` must be to re-adapt the channels in operation. It starts from the open state with every channel at 10 nA, moves channel 1 to 100 nA and the others to 1 nA at 50 us, and holds ``adapt_n`` low from 100 us for 2 to 400 us, one transient for each low time. The longest pulse must bring every output within 3 mV of the operating point with the switch closed at the new light. The minimum low time is the shortest from which every output, 50 us after the release, lies within 3 mV of where the longest pulse leaves it. The step is the largest move of an output over the 50 us after the longest pulse's release. The figures of the drawn cores are from the sign-off run of this revision, and those of the schematic cores from ``signoff sim signoff/beckon_lux.toml adapt_pulse --schematic`` at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -301,28 +301,24 @@ The ``adapt_pulse`` bench shows how long a pulse on ``adapt_n`` must be to re-ad
      - tt_1p20V_27C
      - ss_1p14V_0C
      - ff_1p32V_70C
+   * - minimum low time, us (drawn cores)
+     - 50
+     - 40
+     - 100
    * - minimum low time, us (schematic cores)
      - 30
      - 30
-     - 40
-   * - largest distance after a 20 us pulse, mV (schematic cores)
-     - 11.9
-     - 11.0
-     - 3.0
-   * - largest distance after a 30 us pulse, mV (schematic cores)
-     - 2.1
-     - 1.2
-     - 4.4
-   * - step at the release, mV (row ``release_step_operation``, at most 3, schematic cores)
-     - 0.73
-     - 0.94
-     - 0.59
-   * - step at the release, mV (drawn cores)
-     - 8.66
-     - 11.68
-     - 4.96
+     - 100
+   * - step at the release, mV (row ``release_step_operation``, at most 3, drawn cores)
+     - 1.38
+     - 2.03
+     - 0.87
+   * - step at the release, mV (schematic cores)
+     - 0.63
+     - 0.86
+     - 0.74
 
-At ff the distance does not fall steadily with the low time (3.0 mV after 20 us, 4.4 mV after 30 us), so the minimum low time is taken as the shortest from which every longer pulse re-adapts. After the release, each output drifts by its open-state offset over the element's adaptation time.
+The distance does not always fall steadily with the low time, so the minimum low time is taken as the shortest from which every longer pulse re-adapts. After the release, each output drifts by its open-state offset over the element's adaptation time.
 
 The flash bench, which no row uses, runs 3 s from the open state. Channels 1 and 2 see 1 nA rise to 10 nA for 1 ms, and channels 3 and 4 see 10 nA fall to 1 nA. Recovery counts from the end of the flash until every output stays within 10 mV of its level before the flash. These figures are from ``make flash`` of this revision (``signoff sim`` of the ``flash`` bench at each corner).
 

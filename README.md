@@ -77,13 +77,13 @@ The bounding box of the four cores (`core4_area`) is 6915.7 um2, against at most
 
 The drawn cores alone are signed off by `signoff run signoff/core4.toml`, which also requires zero DRC errors and an LVS match. The datasheet in doc/ repeats these tables beside the pins, the power-up sequence, the adapted levels, the rule margins, the extracted capacitance, the light range, the model's long records and the main curves. The layout, its rule margins, its extracted capacitance and how the rows moved from the schematic cores are on the Layout of the four cores page in doc/.
 
-The loop's damping is set by ratio. The bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. The open-state offset of each feedback gate against its amplifier output, the leakage that sets it, the saturation margins and the start-up and flash figures are on the Operating point page in doc/. Every bias unit is copied at its own density and near its own drain level: the buffers' units are 1u/4u copies of a reference whose drain a follower holds near the adapted output, and Qsink's reference drain sits beside `vo`. The worst unit reads 5.1 / 8.6 / 7.4 % (tt / ss / ff) against its 10 % row, and every current source keeps its drain above its saturation voltage, by 27 mV at the least (Qp at ss).
+The loop's damping is set by ratio. The bias network draws the amplifier's 10 nA from the bench current through whole pMOS units, so the quality factor at 1 nA follows from the capacitance ratio and not from the process. The open-state offset of each feedback gate against its amplifier output, the leakage that sets it, the saturation margins and the start-up and flash figures are on the Operating point page in doc/. Every bias unit is copied at its own density and near its own drain level: the buffers' units are 1u/4u copies of a reference whose drain a follower holds near the adapted output, and Qsink's reference drain sits beside `vo`. The worst unit reads 5.3 / 8.6 / 5.7 % (tt / ss / ff) against its 10 % row, and every current source keeps its drain above its saturation voltage, by 25 mV at the least (a buffer's tail at ff).
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (fast and hot at 1.14 V, slow transistors with bcs passives, fast transistors with wcs passives at both supplies). Every row holds there except the bias-unit row, which misses at the crossings as at the sign-off corners (Crossings of the ranges, in doc/).
 
 ## Release
 
-`signoff run --release` allows nothing open, so the models configuration (`signoff/beckon_lux.toml`) cannot pass it while rows stay in `signoff/pending`. It was not run on this revision. Three rows of the project's own are open, `release_step`, `release_step_100n` and `release_step_operation`, which hold the step that the release of `adapt_n` leaves on the outputs to 3 mV, so that a change detector after the channel does not fire on it. The drawn cores predate the present Mdn and its tie, and the start-up benches read 4.6 to 11.9 mV on them (`startup` and `startup_100n` through `signoff sim` at the three corners, extracted cores). On the schematic cores of this revision the three rows read 0.38 to 0.94 mV at every corner, and they stay open until the layout is redrawn to this netlist. Nothing of the specification is unbuilt.
+`signoff run --release` allows nothing open. With `signoff/pending` empty, every row of the specification and of the project's own is met on this revision at the three corners, the three rows that hold the step that the release of `adapt_n` leaves on the outputs to 3 mV among them (`release_step`, `release_step_100n` and `release_step_operation`), so that a change detector after the channel does not fire on it. Nothing of the specification is unbuilt.
 
 ## Bias network
 
@@ -95,9 +95,9 @@ Three benches of the project's own cover the network. `bias_units` prints every 
 
 Hold `adapt_n` low for at least 400 us after the supply and the bench current are up, then take it to vdd. While it is low, Mdn, one of the element's two devices, conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. The amplifier slews the divider with nanoamperes, so at ss 0 C and 100 nA a much shorter pulse releases the switch on a moving output. The start-up benches release `adapt_n` 490 us after a 10 us ramp.
 
-In operation, a shorter pulse re-adapts the channels after a change of light: hold `adapt_n` low for at least 50 us. After channel 1 goes from 10 nA to 100 nA and the others to 1 nA, a pulse of at least 30 us (tt and ss) or 40 us (ff) brings every output within 3 mV of the level that the closed switch sets (`adapt_pulse`, schematic cores). A pulse of 20 us leaves up to 12 mV. After the release, each output then drifts by its open-state offset (Operating point, in doc/) over the element's adaptation time.
+In operation, a shorter pulse re-adapts the channels after a change of light: hold `adapt_n` low for at least 100 us. After channel 1 goes from 10 nA to 100 nA and the others to 1 nA, a pulse of at least 50 us (tt), 40 us (ss) or 100 us (ff) brings every output within 3 mV of the level that a 400 us pulse leaves (`adapt_pulse` in the sign-off run, extracted cores). After the release, each output then drifts by its open-state offset (Operating point, in doc/) over the element's adaptation time.
 
-At the release, the charge from Mdn's gate swing leaves a step on every output, which relaxes with the element's adaptation time. On the schematic cores it reads 0.38 to 0.94 mV at power-up and 0.59 to 0.94 mV in operation, at every corner. The rows `release_step`, `release_step_100n` and `release_step_operation` hold it to 3 mV and are open in `signoff/pending` until the layout is redrawn, because the drawn cores read 3.7 to 11.9 mV. Count the channel ready from the release. The datasheet gives the step at every corner, and the Operating point page in doc/ the recovery after a flash (`make flash`).
+At the release, the charge from Mdn's gate swing leaves a step on every output, which relaxes with the element's adaptation time. On the extracted cores it reads 0.62 to 2.04 mV at power-up and 0.87 to 2.03 mV in operation over the three corners (sign-off run), against the 3 mV of the rows `release_step`, `release_step_100n` and `release_step_operation`. Count the channel ready from the release. The datasheet gives the step at every corner, and the Operating point page in doc/ the recovery after a flash (`make flash`).
 
 ## Using it
 
