@@ -26,7 +26,7 @@ Vl4 light4 0 1
 * allow Newton 400 iterations, which the open state needs at ss 0 C for some netlists
 .option gmin=1e-14 method=gear reltol=1e-4 itl1=400
 .control
-tran 10u 4 0 100u
+tran 10u 8 0 100u
 let vo1 = v(xdut.vo1)
 write large_step.raw vo1 out1 out2 out3 out4 light1 light2 light3 light4
 .endc

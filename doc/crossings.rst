@@ -37,9 +37,9 @@ The sign-off corners pair slow transistors with the cold end and low supply, and
      - 1.26 V
      - 40 C
 
-Every block works at every crossing, and every row that a bench carries is met except ``bias_unit_error`` and ``release_step``, which are open at the sign-off corners as well and stay in ``signoff/pending``. The bias units read 11.0 % at the supply crossing and 11.4 % at ``ss_bcs_1p14V_0C``, and 18.6 % and 18.3 % at the two wcs crossings, where the higher resistor string lifts the rail and Qsink carries 18.6 % too much. The release step at 1 nA reads 3.2 to 9.0 mV at the crossings against the 3 mV of ``release_step``. The crossing of the element's adaptation time with the supply is a sign-off row of its own (``adaptation_time_crossing``), and reads 1.16 ms at the supply crossing. The tightest saturation margin is Qcas at ``ss_bcs_1p14V_0C``, 13.6 mV above 4 VT at the top of the 1 to 100 nA window.
+Every block works at every crossing, and every row that a bench carries is met except ``bias_unit_error`` at three of them. The bias units read 5.0 % at the supply crossing and 7.2 % in the middle of the ranges, but 14.3 % at ``ss_bcs_1p14V_0C`` and 11.9 % and 11.3 % at the two wcs crossings. There the resistor string moves the cascode gate of the load reference, so Mn1 sits at another drain voltage than the reference diode and carries 8.5 % too little (bcs) or 9.3 % too much (wcs), and every unit copies it. The row holds at the sign-off corners, where the passives follow the transistors. The release step at 1 nA reads 0.71 to 1.13 mV at the crossings against the 3 mV of ``release_step``. The crossing of the element's adaptation time with the supply is a sign-off row of its own (``adaptation_time_crossing``), and reads 0.65 ms at the supply crossing against at least 0.5 ms. The tightest saturation margin of the channel is Qcas at ``ss_bcs_1p14V_0C``, 40.1 mV above 4 VT at the top of the 1 to 100 nA window, and the least margin of a bias source is 29.7 mV (``bias_units``).
 
-The bandwidth at 1 nA is lowest at the crossings, not at the sign-off corners: 23.1 kHz at ``ff_wcs_1p14V_70C`` and 24.3 kHz in the middle of the ranges with ss transistors, against 25.6 kHz at the lowest sign-off corner and the 20 kHz of ``bandwidth_1n``. The datasheet states the lower figure.
+The bandwidth at 1 nA is lowest at the crossings, not at the sign-off corners: 23.3 kHz at ``ff_wcs_1p14V_70C`` and 23.6 kHz at ``ff_wcs_1p32V_70C``, against 25.6 kHz at the lowest sign-off corner and the 20 kHz of ``bandwidth_1n``. The datasheet states the lower figure.
 
 The table below is written by ``crossings/run.py`` from the last ``make crossings`` run of this revision (extracted cores with the schematic bias network and buffers, no mismatch, fast-adapt switch open and settled). The element and bias-unit benches run on schematic copies of the cores.
 

@@ -199,7 +199,7 @@ Away from 1 nA the model scales Qfb's source conductance with the photocurrent, 
    :start-after: .. generated model begins
    :end-before: .. generated model ends
 
-The bandwidth at 1 nA is lowest at the crossings of the ranges, not at the sign-off corners. ``make crossings``, on the extracted cores with the schematic bias network and buffers, reads 23.1 kHz with ff transistors and wcs passives at 70 C and 1.14 V, and 24.3 kHz with ss transistors at 1.26 V and 40 C, against 25.6 kHz at the lowest sign-off corner (Crossings of the ranges). Take 23.1 kHz as the part's bandwidth at 1 nA.
+The bandwidth at 1 nA is lowest at the crossings of the ranges, not at the sign-off corners. ``make crossings``, on the extracted cores with the schematic bias network and buffers, reads 23.3 kHz with ff transistors and wcs passives at 70 C and 1.14 V, 23.6 kHz at 1.32 V, and 24.7 kHz with ss transistors at 1.26 V and 40 C, against 25.6 kHz at the lowest sign-off corner (Crossings of the ranges). Take 23.3 kHz as the part's bandwidth at 1 nA.
 
 Light range
 -----------
@@ -208,13 +208,13 @@ The rows are specified from 1 nA to 100 nA. Outside that window the records of t
 
 At low light two things bound the range. The overshoot grows as the input node slows, and below the lowest level of the range it is over its limit at every corner. The transient gain falls because a step of the photocurrent moves Qfb's current only by the fraction I/(I + I_dark), where I_dark is the current that Qfb carries without light, and at ff 70 C, where the dark current is largest, the gain at 100 pA is closest to its floor.
 
-At high light the transient gain rises, for two reasons. Qfb leaves weak inversion, so its g_m/I falls. Its drain is the source of a cascode whose gate sits a fixed shift above ``vp``, so the drain falls by about VT for every neper of current, and once Qfb's drain-source voltage nears its saturation voltage the drain's own pull on the current adds to the gate's. The model carries both causes and the dark current: EKV's interpolation gives Qfb's g_m and reverse current at its inversion level, and the cascode's inversion level gives the drain voltage. Its bench reads Qfb and the cascode at 1 nA and 1 uA on schematic copies of the cores. Against the ``step_level`` bench on the schematic cores at tt, the model reads 589, 697, 734, 761 and 855 mV/dec at 0.2, 1, 10, 100 and 1000 nA where the transistors read 598, 707, 738, 756 and 861 (within 1.5 %), and the dark current is 47 pA (``signoff sim --schematic`` of the ``step_level`` bench, and of the ``model`` bench in a copy whose probes name the schematic's nets, outside the sign-off). The model's records in this section were made before the model carried these causes and before Qfb was widened, and have not been run again.
+At high light the transient gain rises, for two reasons. Qfb leaves weak inversion, so its g_m/I falls. Its drain is the source of a cascode whose gate sits a fixed shift above ``vp``, so the drain falls by about VT for every neper of current, and once Qfb's drain-source voltage nears its saturation voltage the drain's own pull on the current adds to the gate's. The model carries both causes and the dark current: EKV's interpolation gives Qfb's g_m and reverse current at its inversion level, and the cascode's inversion level gives the drain voltage. Its bench reads Qfb and the cascode at 1 nA and 1 uA on schematic copies of the cores. Against the ``step_level`` bench on the schematic cores at tt, the model reads 589, 697, 734, 761 and 855 mV/dec at 0.2, 1, 10, 100 and 1000 nA where the transistors read 598, 707, 738, 756 and 861 (within 1.5 %), and the dark current is 47 pA (``signoff sim --schematic`` of the ``step_level`` bench, and of the ``model`` bench in a copy whose probes name the schematic's nets, outside the sign-off). In the records of the extracted cores (``make record-intensity`` and ``make record-model``), the model follows the transistors within 3 % from 0.2 nA to 1 uA at tt and ff, and within 3 % up to 100 nA at ss. At ss and 1 uA it reads 852 mV/dec against 766, 11.3 % over. There vo sits near 0.97 V and Qcas leaves saturation (schematic runs of the model bench), which lowers the amplifier's gain, and the model keeps the amplifier's gain at 1 nA.
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated light begins
    :end-before: .. generated light ends
 
-A thousandfold step is outside the specified range but happens when a beam is uncovered in a dark enclosure. The large-step record (``make record-large-step``, ``doc/records/large_step.csv``, extracted cores) steps channel 1 from 1 nA to 1 uA for 2 ms and back. While the light is high, ``vo1`` rises to 1.04 V at tt, 1.13 V at ss and 0.79 V at ff, and at ss the buffer clips it at 1.09 V. After the step back, out1 comes within 10 mV of its earlier level after 86 ms at tt, 1.1 s at ss and 3.8 ms at ff, and within 3 mV after 140 ms, 1.8 s and 6.4 ms. The recovery is logarithmic and is set by the element, so it is slowest where the element conducts least. The other outputs move by at most 1.8 mV at every corner.
+A thousandfold step is outside the specified range but happens when a beam is uncovered in a dark enclosure. The large-step record (``make record-large-step``, ``doc/records/large_step.csv``, extracted cores) steps channel 1 from 1 nA to 1 uA for 2 ms and back. While the light is high, ``vo1`` rises to 1.00 V at tt, 1.13 V at ss and 0.73 V at ff, and at ss the buffer clips it at 1.08 V. After the step back, out1 comes within 10 mV of its earlier level after 112 ms at tt, 3.1 s at ss and 2.2 ms at ff, and within 3 mV after 174 ms, 4.1 s and 3.6 ms. The recovery is logarithmic and is set by the element, so it is slowest where the element conducts least. The other outputs move by at most 0.94 mV at every corner.
 
 At low light the loop's quality factor rises as the photocurrent falls, because the amplifier current stays fixed while the input node slows. You can lower the amplifier current to damp the loop by feeding a current into ``vpr`` from a source at vdd. That current takes part of the 1 uA that the load diode carries, so every load unit and the amplifier current of every channel fall in proportion: the amplifier carries (1 uA - I_vpr)/100. The level shifts of the front ends are fed from ``vpr`` as well and fall with it. The rows from 1 nA up are signed off at the full current only, so lower it only where the light stays below that range. Less amplifier current also lowers the amplifier's gain, and the transient gain with it, most at ff 70 C (the table's last column), so feed only as much as the overshoot needs.
 

@@ -210,7 +210,7 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E3
      - A thousandfold step on channel 1 at ss 0 C rails ``vo1`` and clips the buffer, and out1 needs about 1.1 s to come back within 10 mV.
      - minor
-     - None in the circuit, since the step is outside the specified light range. The datasheet states the recovery at every corner.
+     - None in the circuit, since the step is outside the specified light range. The datasheet states the recovery at every corner, which the wider Qfb and shorter Mdn lengthened at ss to 3.1 s (record of this revision).
      - ``make record-large-step`` (Light range in the datasheet).
    * - E4
      - The release of ``adapt_n`` leaves a step of 4.6 to 11.9 mV on the outputs of the extracted cores, about 3 % contrast, which a change detector after the channel reads as an event.
@@ -250,5 +250,5 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E11
      - ss transistors at 1.26 V and 40 C give 24.3 kHz at 1 nA, below every sign-off corner.
      - minor
-     - None. That point is a crossing of its own, and the datasheet states the bandwidth as the lowest of the corners and the crossings.
+     - None. That point is a crossing of its own, and the datasheet states the bandwidth as the lowest of the corners and the crossings, 23.3 kHz at ``ff_wcs_1p14V_70C`` on the redrawn cores (``make crossings`` of this revision; 24.7 kHz at the ss point).
      - ``make crossings``.

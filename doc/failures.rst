@@ -119,7 +119,7 @@ Static sweep without an operating point in the dark at ss
    Cause: the static record solves a fresh operating point at each photocurrent. At ss 0 C, where the element conducts about 0.1 pS, ngspice found no operating point near 5 pA with gmin at 1e-14 S, with a transient fallback of 10 ns, 100 ns or 1 us alike, and with the default fallback of 10 us single points ran for minutes; with gmin at 1e-13 S the point near 1.1 pA still ran for more than five minutes. The ss column of the record stayed empty. Fix: the static sweep runs with gmin at 1e-13 S, which moves the static slope and the dark current at tt by 0.2 % or less (the same record run with both values), and stops at 3.2 pA, since the static slope halves above that at every corner (about 17 mV/dec between 4 and 8 pA at ss against 78 mV/dec from 1 to 100 nA, in the static record of the extracted cores, ``make record-static``). Points that ngspice reaches by its transient fallback are dropped from the record and listed in it.
 
 Thousandfold step stopped at its edge
-   Cause: the large-step record first drove channel 1 from 1 nA to 1 uA with a single pair of corners at each edge, and at ss 0 C ngspice came into the edge from a 100 us step and stopped with a timestep too small on the photodiode junction, with 1 us and 100 us edges alike and with trap integration or reltol 1e-3. A run with a 5 us maximum step finished. At tt the run then stopped inside the falling edge. Fix: the bench puts extra corners of equal level around both edges and through the first milliseconds of recovery, and corners on the falling edge itself, each a breakpoint, so the step shrinks gradually. The 4 s run at ss then takes about 35 s (``make record-large-step``).
+   Cause: the large-step record first drove channel 1 from 1 nA to 1 uA with a single pair of corners at each edge, and at ss 0 C ngspice came into the edge from a 100 us step and stopped with a timestep too small on the photodiode junction, with 1 us and 100 us edges alike and with trap integration or reltol 1e-3. A run with a 5 us maximum step finished. At tt the run then stopped inside the falling edge. Fix: the bench puts extra corners of equal level around both edges and through the first milliseconds of recovery, and corners on the falling edge itself, each a breakpoint, so the step shrinks gradually. The 4 s run at ss then takes about 35 s (``make record-large-step``). With the wider Qfb and the shorter Mdn, out1 at ss was still 3.6 mV off its level after 4 s, so the record printed no recovery to 3 mV there. The run is now 8 s, and reads 4.1 s.
 
 Transient gain rising with the light
    Cause: Qfb (1.2/0.33 um) sat under a 2/0.5 um cascode whose gate follows vp, so Qfb's drain fell by about VT for every neper of current, from 248 mV above vp at 1 nA to 53 mV at 1 uA, against a saturation voltage of 124 mV (tt). The drain's pull on Qfb's current then added to the gate's, and Qfb's gm/ID fell as it left weak inversion. ``step_1u`` read a gain at 1 uA of 1.95 times the gain at 1 nA at tt (schematic cores), and the model kept its 1 nA slope at every level, which read 22 % under the transistors at 1 uA even with the wider Qfb below. At ff 70 C the dark current of 138 pA lowers the gain at 1 nA by a further 12 %. Fix: Qfb 3.6/0.33 um in three fingers and its cascode 12/0.5 um in four. Qfb's inversion coefficient at 1 uA is 0.05 to 0.1, its gm/ID falls 10 to 14 % from 1 nA, and its drain ends 1 to 9 mV under its saturation voltage there instead of 71 to 77 mV. ``step_1u`` reads 1.220, 1.111 and 1.300 at tt, ss and ff (schematic cores, row ``gain_ratio_1u``, 0.7 to 1.3). The model carries the inversion level, the drain under the cascode and the dark current, and follows ``step_level`` within 1.5 % from 0.2 nA to 1 uA at tt (schematic cores).
@@ -161,7 +161,7 @@ Release step at ss on the first redraw
    Cause: the first redraw with the dummy ring left a release step of 3.50 mV at ss 0 C (``startup`` on the extracted cores, against 1.05 mV with schematic cores), above the 3 mV row, and with the first of the fixes below it still read 5.76 mV at 100 nA (``startup_100n``, against 1.71 mV). Scratch runs on copies of the schematic, each with one capacitor added, showed that at ss and 100 nA every fF between ``vo`` and Mdn's gate adds 2.66 mV, and every fF between ``vf`` and Mdn's gate 6.4 mV. The tie's leads to ``gate`` and ``vo`` ran side by side for 6.7 um, the line to Mdn's gate ran beside ``vo``'s track over the tie, and ``adapt_n`` passed over ``vf``'s stack and under ``vo``'s spine. Fix: the tie's source reaches ``vo`` through its well tap on Metal1, the tie sits next to the pull-down, ``gate`` takes the track nearest the nMOS row, ``vo`` runs between vss tracks, ``adapt_n`` crosses the slice only below the nMOS row, and Mdn's gate contact is lifted and led away from ``vf``. The coupling between ``vo`` and ``gate`` fell from 1.41 to 0.24 fF and that between ``vf`` and ``gate`` from 0.082 to 0.057 fF. The step reads 0.68 / 1.64 / 0.94 mV at 1 nA and 1.75 / 2.90 / 0.93 mV at 100 nA (tt / ss / ff).
 
 Start-up run crawling through the release at ff
-   Cause: on the redrawn cores with the 0.13 um Mdn, ``startup`` at ff 70 C had run for more than 20 minutes of the sign-off without reaching the end of its 20 ms transient, where it used to take well under a minute. ngspice's default truncation-error factor (trtol 7) let it take steps that it then rejected through the release edge. Fix: both start-up benches run with trtol 1, which takes smaller steps from the start. The same deck at ff finished in 18 s and read the lock time of the earlier run (490.6 us) and a release step of 1.15 mV.
+   Cause: on the redrawn cores with the 0.13 um Mdn, ``startup`` at ff 70 C ran for more than 20 minutes of the sign-off without reaching the end of its 20 ms transient, where it used to take well under a minute. ngspice crawled through the release edge with the default truncation error. A tighter truncation error (trtol 1) ran that deck in 18 s, but then the crossing at ff and 1.14 V crawled the same way, and adding a tighter charge tolerance (chgtol 1e-16) freed the crossing while the corner at 1.32 V crawled again. Fix: both start-up benches put 10 aF from every node to ground (cshunt), against a few tenths of a femtofarad on Mdn's gate, the smallest node that the release drives. All six start-up runs of the sign-off corners and the five crossing runs of ``startup`` then take 25 to 35 s, and the release steps of the sign-off corners read within 0.03 mV of the runs with trtol 1.
 
 Mismatch samples without an operating point at ss
    Cause: with the wider Qfb and the redrawn cores, three of the thirty mismatch samples of ``spread_1n`` at ss 0 C (samples 1, 12 and 13) found no operating point by Newton from zero, with 400, 1000 or 2000 iterations and with more gmin or source steps, and ngspice took its transient fallback, which the bench refuses. Gmin stepping from the start (noopiter) converged on those three, but then samples 18 and 23 failed in the same way, as did more gmin steps or a smaller gmin factor. Fix: the bench starts from gmin stepping and allows 1000 iterations a step, which converged on all five. Sample 1 reads an offset 0.09 mV apart from the same sample converged by Newton with 1000 iterations, within the bench's reltol of 1e-4 on a 0.71 V output.
