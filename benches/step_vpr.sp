@@ -26,8 +26,9 @@ Vl2 light2 light 0
 Vl3 light3 light 0
 Vl4 light4 light 0
 
-* allow Newton 400 iterations, which the open state needs at ss 0 C for some netlists
-.option gmin=1e-14 method=gear reltol=1e-4 itl1=400
+* start the open state from gmin stepping
+* At ss 0 C and 0.1 to 1 nA, Newton from zero fails on the open state for some currents into vpr.
+.option gmin=1e-14 method=gear reltol=1e-4 itl1=1000 noopiter
 .control
 op
 let load = @n.xdut.xbias.xmp2.nsg13_lv_pmos[ids]

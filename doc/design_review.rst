@@ -235,7 +235,7 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E8
      - Each ``vf`` runs between the full-width ``vpr`` and ``vcas`` lines, about 2 fF each.
      - minor
-     - ``vf`` routed on short tracks between vss tracks and taken straight up to the divider plate. Its coupling to ``vpr`` and ``vcas`` fell from about 2 fF to 0.03 fF or less, and the release step at tt from 3.46 to 0.68 mV, 1.64 mV at ss (``startup`` on the extracted cores). At 100 nA and ss the step is 2.90 mV, against 1.71 mV with schematic cores (``startup_100n``).
+     - ``vf`` routed on short tracks between vss tracks and taken straight up to the divider plate. Its coupling to ``vpr`` and ``vcas`` fell from about 2 fF to 0.03 fF or less, and the release step at tt from 3.46 to 0.68 mV with the element of that time (``startup`` on the extracted cores). With this revision's Mdn and tie the extracted cores read 0.62 / 1.16 / 0.91 mV at 1 nA and 1.42 / 2.04 / 0.89 mV at 100 nA (sign-off run).
      - ``make parasitics`` prints the capacitance on every ``vf`` and what couples into it from the nets that move.
    * - E9
      - No collector lies between neighbouring photodiodes, so carriers from deep absorption reach the next channel.
