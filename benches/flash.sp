@@ -16,7 +16,7 @@ Vl4 light4 0 pwl(0 10 200u 10 201u 1 1.2m 1 1.201m 10)
 * allow Newton 400 iterations, which the open state needs at ss 0 C for some netlists
 .option gmin=1e-14 method=gear reltol=1e-4 itl1=400
 .control
-tran 10u 3 0 100u
+tran 10u 8 0 100u
 write flash.raw out1 out2 out3 out4 light1 light2 light3 light4
 .endc
 .end

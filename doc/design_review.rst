@@ -215,7 +215,7 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E4
      - The release of ``adapt_n`` leaves a step of 4.6 to 11.9 mV on the outputs of the extracted cores, about 3 % contrast, which a change detector after the channel reads as an event.
      - serious
-     - Mdn is 0.15/0.13 um and its tie 0.15/0.13 um, which halves the channel charge and cuts the charge drawn from vo while Mdn turns off. On the schematic cores the step reads 0.35 / 0.58 / 0.76 mV at 1 nA and 0.62 / 0.89 / 0.55 mV at 100 nA at power-up (``signoff sim`` with ``--schematic``). Three rows of the project's own hold the step to 3 mV, at power-up at 1 nA and 100 nA and in operation after a change of light. The redrawn cores keep vf and vo away from the gate drive, and the extracted cores read 0.62 / 1.16 / 0.91 mV at 1 nA, 1.42 / 2.04 / 0.89 mV at 100 nA and 1.38 / 2.03 / 0.87 mV in operation (sign-off run). The attempts are in Design failures.
+     - Mdn is 0.15/0.13 um and its tie 0.15/0.13 um, which halves the channel charge and cuts the charge drawn from vo while Mdn turns off. On the schematic cores the step reads 0.35 / 0.58 / 0.76 mV at 1 nA and 0.62 / 0.89 / 0.55 mV at 100 nA at power-up (``signoff sim`` with ``--schematic``). Three rows of the project's own hold the step to 3 mV, at power-up at 1 nA and 100 nA and in operation after a change of light. The redrawn cores keep vf and vo away from the gate drive, and the extracted cores read 0.62 / 1.18 / 0.91 mV at 1 nA, 1.46 / 1.98 / 0.90 mV at 100 nA and 1.38 / 2.03 / 0.87 mV in operation (sign-off run). The attempts are in Design failures.
      - ``startup`` and ``startup_100n``: rows ``release_step`` and ``release_step_100n``. ``adapt_pulse``: row ``release_step_operation`` and the minimum low time in operation.
    * - E5
      - The transient gain rises from 754 mV/dec at 1 nA to about 1430 at 1 uA (tt), and the model keeps its 1 nA parameters.
@@ -235,7 +235,7 @@ The drawn receptor was reviewed against the specification once it met every row 
    * - E8
      - Each ``vf`` runs between the full-width ``vpr`` and ``vcas`` lines, about 2 fF each.
      - minor
-     - ``vf`` routed on short tracks between vss tracks and taken straight up to the divider plate. Its coupling to ``vpr`` and ``vcas`` fell from about 2 fF to 0.03 fF or less, and the release step at tt from 3.46 to 0.68 mV with the element of that time (``startup`` on the extracted cores). With this revision's Mdn and tie the extracted cores read 0.62 / 1.16 / 0.91 mV at 1 nA and 1.42 / 2.04 / 0.89 mV at 100 nA (sign-off run).
+     - ``vf`` routed on short tracks between vss tracks and taken straight up to the divider plate. Its coupling to ``vpr`` and ``vcas`` fell from about 2 fF to 0.03 fF or less, and the release step at tt from 3.46 to 0.68 mV with the element of that time (``startup`` on the extracted cores). With this revision's Mdn and tie the extracted cores read 0.62 / 1.18 / 0.91 mV at 1 nA and 1.46 / 1.98 / 0.90 mV at 100 nA (sign-off run).
      - ``make parasitics`` prints the capacitance on every ``vf`` and what couples into it from the nets that move.
    * - E9
      - No collector lies between neighbouring photodiodes, so carriers from deep absorption reach the next channel.

@@ -89,7 +89,7 @@ Fast-adapt pulse shorter than the amplifier's slew
    Cause: the start-up benches released adapt_n 90 us after the supply ramp. At ss 0 C and 100 nA the bias lines take about 50 us to come up, and the amplifier then slews its 1.1 pF of divider with about 8 nA, so vo was 835 mV at the release against 869 mV settled. It rose to 1063 mV, which took Qcas out of saturation, and needed about 0.25 s to come within 10 mV of its adapted level. The start-up row passed, because it judges vp and the buffers only. Fix: adapt_n is held low until 500 us in both start-up benches, and two rows require every vo to move less than 2 mV over the 50 us before the release. vo settles by 200 us at ss and 100 nA.
 
 Flash recovery judged against a level still moving
-   Cause: with the open state settled before the flash, recovery at ss 0 C takes about a second, and the 1 s flash run ended before it. Judged against the output's last sample, the bench read 661 ms of recovery and a shift of -10.4 mV that was only the unfinished recovery. Fix: recovery is judged against the level before the flash, and the run is 3 s with steps of at most 100 us. Recovery reads 1.03 s at ss, and the level at the end is within 0.2 mV of the level before the flash at every corner.
+   Cause: with the open state settled before the flash, recovery at ss 0 C takes about a second, and the 1 s flash run ended before it. Judged against the output's last sample, the bench read 661 ms of recovery and a shift of -10.4 mV that was only the unfinished recovery. Fix: recovery is judged against the level before the flash, and the run is 3 s with steps of at most 100 us. Recovery reads 1.03 s at ss, and the level at the end is within 0.2 mV of the level before the flash at every corner. With the wider Qfb and the shorter Mdn the bright flash at ss took 3.1 s and outran the run, which is now 8 s.
 
 Estimated wire loads against LVS
    Cause: the core's schematic carried three ideal capacitors as estimated wire loads, and LVS refuses ideal elements. Fix: the drawn cores' schematic has none, since the extracted netlist carries the real ones. The benches that run on schematic copies of the cores keep the estimates in their copies.

@@ -291,7 +291,7 @@ The start-up benches measure the output step that the release of ``adapt_n`` lea
      - 0.35 / 0.58 / 0.76
      - 0.62 / 0.89 / 0.55
    * - extracted, this layout
-     - 0.62 / 1.16 / 0.91
-     - 1.42 / 2.04 / 0.89
+     - 0.62 / 1.18 / 0.91
+     - 1.46 / 1.98 / 0.90
 
 Scratch runs on copies of the schematic at ss, each with one capacitor added, show where the wiring's share comes from. 1.4 fF between ``vo`` and Mdn's gate raised the step from 1.05 to 2.60 mV, 0.08 fF between ``vf`` and Mdn's gate raised it to 1.49 mV, and 107 fF from ``vf`` to vss left it at 1.05 mV. This fits the edge on Mdn's gate kicking ``vo`` while the switch is still turning off, so that the open switch holds part of the kick on ``vf``. At 100 nA and ss the same runs gave 2.66 mV per fF between ``vo`` and Mdn's gate, 2.1 mV per fF between ``vo`` and ``adapt_n``, and 6.4 mV per fF between ``vf`` and Mdn's gate. The layout therefore joins the tie's source to its well tap on Metal1 and places the tie next to the pull-down, so that no ``vo`` lead runs beside the leads to ``gate``, lets ``adapt_n`` cross the slice only below the nMOS row, clear of ``vo``'s spine, and lifts Mdn's gate contact and takes its lead to the right, clear of ``vf``.

@@ -16,48 +16,48 @@ The ``dc_sweep`` bench takes the open-switch operating point at 1 nA and sweeps 
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - photodiode node vp at 1 nA
-     - 387.6
-     - 483.8
-     - 280.6
+     - 388.2
+     - 484.0
+     - 281.2
    * - feedback gate vf at 1 nA
-     - 521.1
-     - 729.8
-     - 282.2
+     - 483.1
+     - 695.8
+     - 238.7
    * - amplifier output vo at 1 nA
-     - 517.9
-     - 732.1
-     - 258.2
+     - 474.9
+     - 702.6
+     - 225.6
    * - buffered output at 1 nA
-     - 517.8
-     - 731.9
-     - 258.1
+     - 474.8
+     - 702.4
+     - 225.6
    * - vo window, 1 to 100 nA
-     - 517.9 to 679.4
-     - 732.0 to 888.8
-     - 258.2 to 448.1
+     - 474.9 to 640.9
+     - 702.6 to 860.7
+     - 225.6 to 408.6
    * - input rail vrail
      - 233.4
      - 244.3
      - 225.8
    * - Qn drain-source less 4 VT, lowest over the sweep
-     - 540.6
-     - 677.2
-     - 375.3
+     - 538.9
+     - 676.4
+     - 373.5
    * - Qp source-drain less 4 VT
-     - 216.5
-     - 28.1
-     - 478.2
+     - 218.1
+     - 28.9
+     - 480.1
    * - Qcas source-drain less 4 VT
-     - 97.1
-     - 34.8
-     - 157.1
+     - 134.1
+     - 62.1
+     - 194.7
    * - Qsink drain-source less 4 VT
-     - 414.4
-     - 637.9
-     - 139.9
+     - 371.5
+     - 608.4
+     - 107.3
    * - largest follower error, 1 to 100 nA
-     - 0.14
-     - 0.25
+     - 0.13
+     - 0.21
      - 0.04
 
 The buffer follows its input within 10 mV from 0 V to 1.134 V at tt, to 1.063 V at ss and to 1.266 V at ff (``benches/buffer_follow.sp``, run by hand once per corner on the buffer with its 0.25 uA tail), so every window lies inside its range. ``buffer_loop`` reads the phase margin with its input at 0.25 V and at 0.90 V, which spans the windows of all three corners.
@@ -162,19 +162,19 @@ With the switch open, vf is held only by the element, which conducts 5 fA at ss 
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - operating point against the settled transient, largest of vo and vf, mV (at most 5)
-     - 0.007
-     - 0.198
-     - 0.0005
+     - 0.006
+     - 0.124
+     - 0.0002
    * - move over the last fifth of the transient, mV
-     - 0.004
-     - 0.003
-     - 0.0005
+     - 0.002
+     - 0.049
+     - 0.0003
    * - open-state offset vf - vo, mV
-     - +3.3
-     - -2.4
-     - +24.1
+     - +8.2
+     - -6.9
+     - +13.1
 
-The post step of every bench reads the ngspice log and refuses a run whose operating point ngspice reached by its transient fallback. For two mismatch samples at ss 0 C, Newton needs more than its default 100 iterations, so ``spread_1n`` and ``step_1n`` allow 400. On those two samples the KLU solver, a smaller pivot tolerance and 400 iterations agree within 0.1 mV on every output (scratch runs of the ``spread_1n`` sample decks).
+The post step of every bench reads the ngspice log and refuses a run whose operating point ngspice reached by its transient fallback. For some mismatch samples at ss 0 C, Newton from zero finds no operating point, so ``spread_1n`` starts from gmin stepping with 1000 iterations a step, and ``step_1n`` allows 400 iterations (Design failures, "Mismatch samples without an operating point at ss").
 
 Leakage into vf
 ---------------
@@ -222,7 +222,7 @@ Qfb's drain overlap and the element's well junctions dominate at ff 70 C. Qfb is
 Element and divider
 -------------------
 
-The ``element`` bench runs on a schematic copy of a core and reads the element's conductance at the adapted level of a core at 1 nA and the capacitance C2 plus Ce across it. The figures are from ``signoff sim signoff/beckon_lux.toml element --schematic`` at the three corners and at the crossing of this revision.
+The ``element`` bench runs on a schematic copy of a core and reads the element's conductance at the adapted level of a core at 1 nA and the capacitance C2 plus Ce across it. The figures at ss, ff and the crossing are from the sign-off run of this revision, and those at tt from ``signoff sim signoff/beckon_lux.toml element --schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -233,15 +233,15 @@ The ``element`` bench runs on a schematic copy of a core and reads the element's
      - ff_1p32V_70C
      - ff_1p32V_70C at 1.14 V
    * - adaptation time (C2 + Ce)/g, ms
-     - 36.7
-     - 725.1
-     - 1.04
-     - 0.551
+     - 43.2
+     - 849.6
+     - 1.21
+     - 0.645
    * - conductance g, pS
-     - 2.81
-     - 0.156
-     - 89.0
-     - 168.5
+     - 2.38
+     - 0.133
+     - 76.8
+     - 144.0
    * - C2 + Ce, fF
      - 103.0
      - 113.0
@@ -270,7 +270,7 @@ The start-up benches ramp the supply and the bench current in 10 us with ``adapt
      - 490.6
      - 23.6
    * - start-up at 100 nA, us (row ``startup_100n``, at most 5000)
-     - 66.0
+     - 66.1
      - 490.7
      - 40.0
    * - move before the release at 1 nA, mV (row ``startup_release``, at most 2)
@@ -283,14 +283,14 @@ The start-up benches ramp the supply and the bench current in 10 us with ``adapt
      - 0.04
    * - step at the release at 1 nA, mV (row ``release_step``, at most 3)
      - 0.62
-     - 1.16
+     - 1.18
      - 0.91
    * - step at the release at 100 nA, mV (row ``release_step_100n``, at most 3)
-     - 1.42
-     - 2.04
-     - 0.89
+     - 1.46
+     - 1.98
+     - 0.90
 
-The step at the release comes from the charge that Mdn's gate swing injects into vf and, through the extracted couplings, into vo. It relaxes with the element's adaptation time. Mdn (0.15/0.13 um) and its tie (0.15/0.13 um) are as small as the kit allows, which halves Mdn's channel charge and draws less charge from vo while Mdn turns off, and the redrawn cores keep vf and vo clear of the gate drive. On the schematic cores the step reads 0.35 / 0.58 / 0.76 mV at 1 nA and 0.62 / 0.89 / 0.55 mV at 100 nA (``signoff sim`` of ``startup`` and ``startup_100n`` with ``--schematic`` on this revision), so the wiring adds 0.1 to 1.2 mV. For a moment the release moves vo by tens of millivolts, faster than the buffer follows within 10 mV, so at ss the start-up figure reaches the release at 490 us after the ramp.
+The step at the release comes from the charge that Mdn's gate swing injects into vf and, through the extracted couplings, into vo. It relaxes with the element's adaptation time. Mdn (0.15/0.13 um) and its tie (0.15/0.13 um) are as small as the kit allows, which halves Mdn's channel charge and draws less charge from vo while Mdn turns off, and the redrawn cores keep vf and vo clear of the gate drive. On the schematic cores the step reads 0.35 / 0.58 / 0.76 mV at 1 nA and 0.62 / 0.89 / 0.55 mV at 100 nA (``signoff sim`` of ``startup`` and ``startup_100n`` with ``--schematic`` on this revision), so the wiring adds 0.15 to 1.1 mV. For a moment the release moves vo by tens of millivolts, faster than the buffer follows within 10 mV, so at ss the start-up figure reaches the release at 490 us after the ramp.
 
 The ``adapt_pulse`` bench shows how long a pulse on ``adapt_n`` must be to re-adapt the channels in operation. It starts from the open state with every channel at 10 nA, moves channel 1 to 100 nA and the others to 1 nA at 50 us, and holds ``adapt_n`` low from 100 us for 2 to 400 us, one transient for each low time. The longest pulse must bring every output within 3 mV of the operating point with the switch closed at the new light. The minimum low time is the shortest from which every output, 50 us after the release, lies within 3 mV of where the longest pulse leaves it. The step is the largest move of an output over the 50 us after the longest pulse's release. The figures of the drawn cores are from the sign-off run of this revision, and those of the schematic cores from ``signoff sim signoff/beckon_lux.toml adapt_pulse --schematic`` at each corner.
 
@@ -320,7 +320,7 @@ The ``adapt_pulse`` bench shows how long a pulse on ``adapt_n`` must be to re-ad
 
 The distance does not always fall steadily with the low time, so the minimum low time is taken as the shortest from which every longer pulse re-adapts. After the release, each output drifts by its open-state offset over the element's adaptation time.
 
-The flash bench, which no row uses, runs 3 s from the open state. Channels 1 and 2 see 1 nA rise to 10 nA for 1 ms, and channels 3 and 4 see 10 nA fall to 1 nA. Recovery counts from the end of the flash until every output stays within 10 mV of its level before the flash. These figures are from ``make flash`` of this revision (``signoff sim`` of the ``flash`` bench at each corner).
+The flash bench, which no row uses, runs 8 s from the open state. Channels 1 and 2 see 1 nA rise to 10 nA for 1 ms, and channels 3 and 4 see 10 nA fall to 1 nA. Recovery counts from the end of the flash until every output stays within 10 mV of its level before the flash. These figures are from ``make flash`` of this revision (``signoff sim`` of the ``flash`` bench at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -330,14 +330,14 @@ The flash bench, which no row uses, runs 3 s from the open state. Channels 1 and
      - ss_1p14V_0C
      - ff_1p32V_70C
    * - recovery after a bright flash, ms
-     - 85.8
-     - 1103
-     - 3.7
+     - 111.4
+     - 3136
+     - 2.1
    * - recovery after a dark flash, ms
-     - 53.1
-     - 528
-     - 3.9
+     - 49.5
+     - 517
+     - 2.1
    * - level at the end of the run against the level before the flash, mV
-     - -0.01
-     - -0.32
-     - 0.0006
+     - 0.007
+     - -0.09
+     - 0.0002

@@ -34,45 +34,50 @@ These tables are written by `make datasheet` from `build/signoff/beckon_lux/spec
 
 | row | limit | tt_1p20V_27C | ss_1p14V_0C | ff_1p32V_70C | source | status |
 |---|---|---|---|---|---|---|
-| transient gain at 1 nA, typical corner (`function_typ`) | at least 350 mV/dec, tt only | 754.0 |  |  | extracted cores | met |
-| transient gain at 1 nA (`transient_gain`) | at least 350 mV/dec | 754.0 | 687.7 | 777.0 | extracted cores | met |
-| adapted static gain, 1 to 100 nA (`static_gain`) | at most 130 mV/dec | 80.8 | 78.3 | 95.0 | extracted cores | met |
-| bandwidth at 1 nA (`bandwidth_1n`) | at least 20 kHz | 26.8 | 26.5 | 25.6 | extracted cores | met |
-| overshoot at 100 nA (`overshoot_100n`) | at most 25 % | 0.74 | 0.77 | 0.78 | extracted cores | met |
-| adapted-output spread at 1 nA, 30 samples (`offset_spread`) | sigma at most 15 mV | 8.80 | 8.57 | 9.96 | extracted cores | met |
-| buffer phase margin into 2 pF (`buffer_phase_margin`) | at least 55 deg | 71.4 | 74.3 | 68.6 | schematic | met |
-| supply current per channel (`supply_current`) | at most 20 uA, tt only | 5.68 |  |  | extracted cores | met |
-| overshoot at 1 nA (`receptor_stability_1n`) | at most 25 % | 0.73 | 0.27 | 0.66 | extracted cores | met |
-| start-up at 1 nA (`startup`) | at most 5000 us | 52.2 | 490.6 | 490.6 | extracted cores | met |
-| model bandwidth error at 1 nA (`model_bandwidth`) | at most 20 % | 1.08 | 1.16 | 0.83 | model | met |
-| transient gain spread at 1 nA, 16 samples (`gain_spread`) | sigma at most 2 %, tt only | 0.57 |  |  | extracted cores | met (stretch) |
-| input noise at 1 nA (`input_noise_1n`) | at most 1 % | 0.58 | 0.59 | 0.57 | extracted cores | met (stretch) |
+| transient gain at 1 nA, typical corner (`function_typ`) | at least 350 mV/dec, tt only | 769.9 |  |  | extracted cores | met |
+| transient gain at 1 nA (`transient_gain`) | at least 350 mV/dec | 769.9 | 700.1 | 790.8 | extracted cores | met |
+| adapted static gain, 1 to 100 nA (`static_gain`) | at most 130 mV/dec | 83.0 | 79.0 | 91.5 | extracted cores | met |
+| bandwidth at 1 nA (`bandwidth_1n`) | at least 20 kHz | 27.0 | 26.8 | 25.6 | extracted cores | met |
+| overshoot at 100 nA (`overshoot_100n`) | at most 25 % | 0.75 | 0.79 | 0.71 | extracted cores | met |
+| adapted-output spread at 1 nA, 30 samples (`offset_spread`) | sigma at most 15 mV | 7.22 | 6.46 | 7.46 | extracted cores | met |
+| buffer phase margin into 2 pF (`buffer_phase_margin`) | at least 55 deg | 78.6 | 80.4 | 76.7 | schematic | met |
+| supply current per channel (`supply_current`) | at most 20 uA, tt only | 5.37 |  |  | extracted cores | met |
+| overshoot at 1 nA (`receptor_stability_1n`) | at most 25 % | 1.20 | 0.65 | 0.98 | extracted cores | met |
+| start-up at 1 nA (`startup`) | at most 5000 us | 48.6 | 490.6 | 23.6 | extracted cores | met |
+| model bandwidth error at 1 nA (`model_bandwidth`) | at most 20 % | 2.34 | 2.44 | 1.30 | model | met |
+| transient gain spread at 1 nA, 16 samples (`gain_spread`) | sigma at most 2 %, tt only | 0.56 |  |  | extracted cores | met (stretch) |
+| input noise at 1 nA (`input_noise_1n`) | at most 1 % | 0.56 | 0.57 | 0.56 | extracted cores | met (stretch) |
 
 The rows of the project's own, from the same run:
 
 | row | limit | tt_1p20V_27C | ss_1p14V_0C | ff_1p32V_70C | source | status |
 |---|---|---|---|---|---|---|
-| start-up at 100 nA (`startup_100n`) | at most 5000 us | 490.6 | 490.6 | 44.3 | extracted cores | met |
-| follower error, 1 to 100 nA (`follow_100n`) | at most 9 mV | 0.14 | 0.25 | 0.042 | extracted cores | met |
-| transient gain at 100 nA (`gain_100n`) | at least 350 mV/dec | 821.9 | 738.4 | 903.1 | extracted cores | met |
-| adaptation time, lower bound (`adaptation_time_fast`) | at least 0.5 ms, ff only |  |  | 2.34 | schematic | met |
-| adaptation time, upper bound (`adaptation_time_slow`) | at most 1000 ms, ss only |  | 500.9 |  | schematic | met |
-| open state against a settled transient (`adapted_state`) | at most 5 mV | 0.0071 | 0.20 | 0.00053 | extracted cores | met |
-| supply ripple at the outputs, 1 and 10 kHz (`supply_ripple`) | at most 0.25 V/V | 0.053 | 0.075 | 0.066 | extracted cores | met |
-| tenfold step on channel 1, other outputs (`crosstalk_step`) | at most 3 mV | 0.57 | 0.56 | 0.64 | extracted cores | met |
-| worst bias unit error (`bias_unit_error`) | at most 10 % | 10.4 | 9.31 | 11.1 | schematic | missed at tt, ff, open in signoff/pending |
-| adaptation time at the fast, hot, low-supply crossing (`adaptation_time_crossing`) | at least 0.5 ms, ff only, at vdd = 1.14 V |  |  | 1.16 | schematic | met |
-| leakage into vf against g0 VT (`leakage_share`) | at most 100 % | 12.2 | 12.6 | 94.1 | schematic | met (stretch) |
-| move before the release at 1 nA (`startup_release`) | at most 2 mV | 0.13 | 0.099 | 0.14 | extracted cores | met |
-| move before the release at 100 nA (`startup_release_100n`) | at most 2 mV | 0.11 | 0.088 | 0.16 | extracted cores | met |
+| start-up at 100 nA (`startup_100n`) | at most 5000 us | 66.1 | 490.7 | 40.0 | extracted cores | met |
+| follower error, 1 to 100 nA (`follow_100n`) | at most 9 mV | 0.13 | 0.21 | 0.039 | extracted cores | met |
+| transient gain at 100 nA (`gain_100n`) | at least 350 mV/dec | 807.9 | 719.8 | 880.2 | extracted cores | met |
+| transient gain at 1 uA over that at 1 nA (`gain_ratio_1u`) | at least 0.7 and at most 1.3 | 1.20 | 1.09 | 1.26 | extracted cores | met |
+| adaptation time, lower bound (`adaptation_time_fast`) | at least 0.5 ms, ff only |  |  | 1.21 | schematic | met |
+| adaptation time, upper bound (`adaptation_time_slow`) | at most 1000 ms, ss only |  | 849.6 |  | schematic | met |
+| open state against a settled transient (`adapted_state`) | at most 5 mV | 0.0060 | 0.12 | 0.00024 | extracted cores | met |
+| supply ripple at the outputs, 1 and 10 kHz (`supply_ripple`) | at most 0.25 V/V | 0.071 | 0.047 | 0.078 | extracted cores | met |
+| tenfold step on channel 1, other outputs (`crosstalk_step`) | at most 3 mV | 0.54 | 0.47 | 0.59 | extracted cores | met |
+| worst bias unit error (`bias_unit_error`) | at most 10 % | 5.35 | 8.63 | 5.74 | schematic | met |
+| least margin of a bias source over its saturation voltage (`bias_saturation`) | at least 0 mV | 112.8 | 27.1 | 25.0 | schematic | met |
+| adaptation time at the fast, hot, low-supply crossing (`adaptation_time_crossing`) | at least 0.5 ms, ff only, at vdd = 1.14 V |  |  | 0.65 | schematic | met |
+| leakage into vf against g0 VT (`leakage_share`) | at most 100 % | 40.3 | 40.3 | 58.1 | schematic | met (stretch) |
+| move before the release at 1 nA (`startup_release`) | at most 2 mV | 0.038 | 0.027 | 0.046 | extracted cores | met |
+| move before the release at 100 nA (`startup_release_100n`) | at most 2 mV | 0.028 | 0.019 | 0.044 | extracted cores | met |
+| step at the release at 1 nA (`release_step`) | at most 3 mV | 0.62 | 1.18 | 0.91 | extracted cores | met |
+| step at the release at 100 nA (`release_step_100n`) | at most 3 mV | 1.46 | 1.98 | 0.90 | extracted cores | met |
+| step at the release in operation, after a change of light (`release_step_operation`) | at most 3 mV | 1.38 | 2.03 | 0.87 | extracted cores | met |
 
 The drawn cores alone, from `build/signoff/core4/spec/values.csv` (`signoff run signoff/core4.toml`):
 
 | row | limit | tt_1p20V_27C | ss_1p14V_0C | ff_1p32V_70C | source | status |
 |---|---|---|---|---|---|---|
-| tenfold step on channel 1, other outputs, drawn cores alone (`core4_crosstalk`) | at most 3 mV | 0.57 | 0.56 | 0.64 | extracted cores | met |
+| tenfold step on channel 1, other outputs, drawn cores alone (`core4_crosstalk`) | at most 3 mV | 0.54 | 0.47 | 0.59 | extracted cores | met |
 
-The bounding box of the four cores (`core4_area`) is 6915.7 um2, against at most 10800 um2 (met, drawn layout).
+The bounding box of the four cores (`core4_area`) is 10546.4 um2, against at most 10800 um2 (met, drawn layout).
 <!-- generated by make datasheet: end -->
 
 The drawn cores alone are signed off by `signoff run signoff/core4.toml`, which also requires zero DRC errors and an LVS match. The datasheet in doc/ repeats these tables beside the pins, the power-up sequence, the adapted levels, the rule margins, the extracted capacitance, the light range, the model's long records and the main curves. The layout, its rule margins, its extracted capacitance and how the rows moved from the schematic cores are on the Layout of the four cores page in doc/.
@@ -97,7 +102,7 @@ Hold `adapt_n` low for at least 400 us after the supply and the bench current ar
 
 In operation, a shorter pulse re-adapts the channels after a change of light: hold `adapt_n` low for at least 100 us. After channel 1 goes from 10 nA to 100 nA and the others to 1 nA, a pulse of at least 50 us (tt), 40 us (ss) or 100 us (ff) brings every output within 3 mV of the level that a 400 us pulse leaves (`adapt_pulse` in the sign-off run, extracted cores). After the release, each output then drifts by its open-state offset (Operating point, in doc/) over the element's adaptation time.
 
-At the release, the charge from Mdn's gate swing leaves a step on every output, which relaxes with the element's adaptation time. On the extracted cores it reads 0.62 to 2.04 mV at power-up and 0.87 to 2.03 mV in operation over the three corners (sign-off run), against the 3 mV of the rows `release_step`, `release_step_100n` and `release_step_operation`. Count the channel ready from the release. The datasheet gives the step at every corner, and the Operating point page in doc/ the recovery after a flash (`make flash`).
+At the release, the charge from Mdn's gate swing leaves a step on every output, which relaxes with the element's adaptation time. On the extracted cores it reads 0.62 to 1.98 mV at power-up and 0.87 to 2.03 mV in operation over the three corners (sign-off run), against the 3 mV of the rows `release_step`, `release_step_100n` and `release_step_operation`. Count the channel ready from the release. The datasheet gives the step at every corner, and the Operating point page in doc/ the recovery after a flash (`make flash`).
 
 ## Using it
 
