@@ -29,7 +29,7 @@ XC1r vss vf cap_cmim w=5.8u l=5.8u
 * adaptive element, antiparallel pMOS with wells on vdd
 * The wells' body effect is deepest at ff, where vo sits lowest, which narrows the corner spread of the conductance.
 XMup vf vf vo vdd sg13_lv_pmos w=0.25u l=0.3u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ conducts while vo is above vf; narrow, because its drain junction leaks from the well into vf
-XMdn vo gate vf vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ conducts while vf is above vo, and is the fast-adapt switch; minimum width and length, because the charge of its gate swing lands on vf at release; C2/g 0.55 ms at ff 70 C 1.14 V, 0.73 s at ss 0 C
+XMdn vo gate vf vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ conducts while vf is above vo, and is the fast-adapt switch; minimum width and length, because the charge of its gate swing lands on vf at release; C2/g 0.65 ms at ff 70 C 1.14 V, 0.85 s at ss 0 C
 
 * fast-adapt gate drive
 * Tie Mdn's gate to vo while adapt_n is high and pull it down to adapt_n while adapt_n is low, so no

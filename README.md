@@ -88,7 +88,7 @@ Each block's shortest bench was also run at the crossings of the specification's
 
 ## Release
 
-`signoff run --release` allows nothing open. With `signoff/pending` empty, every row of the specification and of the project's own is met on this revision at the three corners, the three rows that hold the step that the release of `adapt_n` leaves on the outputs to 3 mV among them (`release_step`, `release_step_100n` and `release_step_operation`), so that a change detector after the channel does not fire on it. Nothing of the specification is unbuilt.
+`signoff run --release` allows nothing open, and it passes on this revision (`SIGNOFF PASS beckon_lux`, run once by hand after the sign-off run, outside CI). Every row of the specification and of the project's own is met at the three corners, the three rows that hold the step that the release of `adapt_n` leaves on the outputs to 3 mV among them (`release_step`, `release_step_100n` and `release_step_operation`), so that a change detector after the channel does not fire on it. Nothing of the specification is unbuilt. One figure outside the sign-off stays in `signoff/pending`: the model's transient gain at ss and 1 uA reads 11.3 % over the transistors in the records, against the 10 % within which it is to follow them.
 
 ## Bias network
 
