@@ -208,7 +208,7 @@ The rows are specified from 1 nA to 100 nA. Outside that window the records of t
 
 At low light two things bound the range. The overshoot grows as the input node slows, and below the lowest level of the range it is over its limit at every corner. The transient gain falls because a step of the photocurrent moves Qfb's current only by the fraction I/(I + I_dark), where I_dark is the current that Qfb carries without light, and at ff 70 C, where the dark current is largest, the gain at 100 pA is closest to its floor.
 
-At high light the transient gain rises, for two reasons. Qfb leaves weak inversion, so its g_m/I falls. Its drain is the source of a cascode whose gate sits a fixed shift above ``vp``, so the drain falls by about VT for every neper of current, and once Qfb's drain-source voltage nears its saturation voltage the drain's own pull on the current adds to the gate's. The model carries both causes and the dark current: EKV's interpolation gives Qfb's g_m and reverse current at its inversion level, and the cascode's inversion level gives the drain voltage. Its bench reads Qfb and the cascode at 1 nA and 1 uA on schematic copies of the cores. Against the ``step_level`` bench on the schematic cores at tt, the model reads 589, 697, 734, 761 and 855 mV/dec at 0.2, 1, 10, 100 and 1000 nA where the transistors read 598, 707, 738, 756 and 861 (within 1.5 %), and the dark current is 47 pA (``signoff sim --schematic`` of the ``step_level`` bench, and of the ``model`` bench in a copy whose probes name the schematic's nets, outside the sign-off). In the records of the extracted cores (``make record-intensity`` and ``make record-model``), the model follows the transistors within 3 % from 0.2 nA to 1 uA at tt and ff, and within 3 % up to 100 nA at ss. At ss and 1 uA it reads 852 mV/dec against 766, 11.3 % over. There vo sits near 0.97 V and Qcas leaves saturation (schematic runs of the model bench), which lowers the amplifier's gain, and the model keeps the amplifier's gain at 1 nA.
+At high light the transient gain rises, for two reasons. Qfb leaves weak inversion, so its g_m/I falls. Its drain is the source of a cascode whose gate sits a fixed shift above ``vp``, so the drain falls by about VT for every neper of current, and once Qfb's drain-source voltage nears its saturation voltage the drain's own pull on the current adds to the gate's. The model carries both causes and the dark current: EKV's interpolation gives Qfb's g_m and reverse current at its inversion level, and the cascode's inversion level gives the drain voltage. Its bench reads Qfb and the cascode at 1 nA and 1 uA on schematic copies of the cores. Against the ``step_level`` bench on the schematic cores at tt, the model reads 589, 697, 734, 761 and 855 mV/dec at 0.2, 1, 10, 100 and 1000 nA where the transistors read 598, 707, 738, 756 and 861 (within 1.5 %), and the dark current is 47 pA (``signoff sim --schematic`` of the ``step_level`` bench, and of the ``model`` bench in a copy whose probes name the schematic's nets, outside the sign-off). In the records of the extracted cores (``make record-intensity`` and ``make record-model``), the model follows the transistors within 3 % from 0.2 nA to 1 uA at tt, within 3 % from 0.5 nA to 1 uA at ff and 5.5 % over at 0.2 nA there, and within 3 % up to 100 nA at ss. At ss and 1 uA it reads 852 mV/dec against 766, 11.3 % over. There vo sits near 0.97 V and Qcas leaves saturation (schematic runs of the model bench), which lowers the amplifier's gain, and the model keeps the amplifier's gain at 1 nA.
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated light begins
