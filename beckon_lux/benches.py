@@ -593,7 +593,6 @@ def leakage(plots, temperature):
 BENCHES["leakage"] = leakage
 
 
-PULSE_WINDOW = 50e-6
 PULSE_LIMIT = 3e-3
 
 
@@ -626,9 +625,9 @@ def adapt_pulse(plots, temperature):
     for number, run in enumerate(runs, start=1):
         time = check_time(run.real("time"))
         low, release = low_time_and_release(time, run.real("adapt_n"), f"adapt_n of run {number}")
-        if release + PULSE_WINDOW > time[-1]:
-            raise MeasurementError(f"run {number} ends less than {PULSE_WINDOW * 1e6:g} us after the release")
-        outputs = np.array([np.interp([release, release + PULSE_WINDOW], time, run.real(f"out{k}")) for k in CHANNELS])
+        if release + RELEASE_WINDOW > time[-1]:
+            raise MeasurementError(f"run {number} ends less than {RELEASE_WINDOW * 1e6:g} us after the release")
+        outputs = np.array([np.interp([release, release + RELEASE_WINDOW], time, run.real(f"out{k}")) for k in CHANNELS])
         readings.append((low, outputs[:, 0], outputs[:, 1]))
     readings.sort(key=lambda reading: reading[0])
     lows = [low for low, _, _ in readings]
