@@ -166,3 +166,6 @@ Start-up run crawling through the release at ff
 Mismatch samples without an operating point at ss
    Cause: with the wider Qfb and the redrawn cores, three of the thirty mismatch samples of ``spread_1n`` at ss 0 C (samples 1, 12 and 13) found no operating point by Newton from zero, with 400, 1000 or 2000 iterations and with more gmin or source steps, and ngspice took its transient fallback, which the bench refuses. Gmin stepping from the start (noopiter) converged on those three, but then samples 18 and 23 failed in the same way, as did more gmin steps or a smaller gmin factor. Fix: the bench starts from gmin stepping and allows 1000 iterations a step, which converged on all five. Sample 1 reads an offset 0.09 mV apart from the same sample converged by Newton with 1000 iterations, within the bench's reltol of 1e-4 on a 0.71 V output.
 
+
+Record points without an operating point at ss
+   Cause: on the redrawn cores with the wider Qfb, the open state at ss 0 C took ngspice's transient fallback in the intensity record at 100 pA and in three points of the vpr record, which the records refuse. Fix: ``step_level`` and ``step_vpr`` start the open state from gmin stepping with 1000 iterations a step, as ``spread_1n`` does. The intensity record then ran every point, and the vpr record still misses two of its 45 points at ss, which it lists. The static record at ss found no operating point at eight of its points even by the fallback, with the bench's own options and with gmin stepping, so its ss column is blank on this revision and the record says so.
