@@ -168,4 +168,4 @@ Mismatch samples without an operating point at ss
 
 
 Record points without an operating point at ss
-   Cause: on the redrawn cores with the wider Qfb, the open state at ss 0 C took ngspice's transient fallback in the intensity record at 100 pA and in three points of the vpr record, which the records refuse. Fix: ``step_level`` and ``step_vpr`` start the open state from gmin stepping with 1000 iterations a step, as ``spread_1n`` does. The intensity record then ran every point, and the vpr record still misses two of its 45 points at ss, which it lists. The static record at ss found no operating point at eight of its points even by the fallback, with the bench's own options and with gmin stepping, so its ss column is blank on this revision and the record says so.
+   Cause: on the redrawn cores with the wider Qfb, the open state at ss 0 C took ngspice's transient fallback in the intensity record at 100 pA and in three points of the vpr record, which the records refuse. Fix: ``step_level`` and ``step_vpr`` start the open state from gmin stepping with 1000 iterations a step, as ``spread_1n`` does. The intensity record then ran every point, and the vpr record still misses two of its 45 points at ss, which it lists. The static record at ss found no operating point at eight of its points even by the fallback with the bench's own options, and at five with gmin stepping in a scratch copy of the deck, so the bench keeps its options, its ss column is blank on this revision, and the record says so.
