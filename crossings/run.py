@@ -14,6 +14,9 @@ CROSSINGS = [
     ("ff_wcs_1p32V_70C", None, "ff transistors, wcs passives, 70 C, 1.32 V"),
     ("ff_wcs_1p14V_70C", None, "ff transistors, wcs passives, 70 C, 1.14 V"),
     ("ss_1p14V_0C", "vdd=1.26 temp=40", "ss transistors, wcs passives, 40 C, 1.26 V"),
+    ("ss_1p14V_70C", "vdd=1.32", "ss transistors, wcs passives, 70 C, 1.32 V"),
+    ("ff_1p32V_70C", "temp=0", "ff transistors, bcs passives, 0 C, 1.32 V"),
+    ("ff_1p32V_70C", "vdd=1.14 temp=0", "ff transistors, bcs passives, 0 C, 1.14 V"),
 ]
 BENCHES = {
     "bias_units": "bias network",
@@ -24,14 +27,17 @@ BENCHES = {
     "step_1n": "receptor channel",
     "dc_sweep": "receptor channel",
     "startup": "receptor channel",
+    "spread_1n": "receptor channel",
 }
+# mismatch samples a bench draws at each crossing; the others run without mismatch
+SAMPLES = {"spread_1n": 30}
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w.]+)(?: [^:]*)?: (?P<figures>\w+=.*)$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+?)(?:: (?P<text>.*))?$")
 
 
 def run_one(bench, corner, at):
     out = Path("build/crossings") / f"{bench}.{corner}.{at or 'corner'}".replace("=", "").replace(" ", ".")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(SAMPLES.get(bench, 0)), "--out", str(out)]
     for setting in (at or "").split():
         command += ["--at", setting]
     result = subprocess.run(command, capture_output=True, text=True)
