@@ -456,7 +456,7 @@ RAIL_BAND = (1e3, 10e3)
 # current sources whose margin over the saturation voltage is printed
 CHANNEL_SOURCES = ("qp", "qcas", "qsink", "shift", "tail", "osink", "mirror")
 SHARED_SOURCES = ("load_ref", "load_cascode", "sink_load", "sink_cascode", "sink_ref", "buffer_load", "buffer_ref",
-                  "rail_follower", "rail_cascode", "rail_sink", "follower_sink")
+                  "rail_follower", "rail_cascode", "rail_sink", "follower_sink", "well_sink")
 # The follower's sink only pulls vsink down and runs in triode by design, so it stays out of the worst
 TRIODE_SOURCES = ("follower_sink",)
 
@@ -474,7 +474,7 @@ def saturation_margins(plots):
 
 def bias_units(plots, temperature):
     check_adapted(plots)
-    names = [f"{unit}{k}" for unit in BIAS_UNITS for k in CHANNELS] + list(BIAS_REFERENCES) + ["vrail"]
+    names = [f"{unit}{k}" for unit in BIAS_UNITS for k in CHANNELS] + list(BIAS_REFERENCES) + ["vrail", "well_sink"]
     operating = pick_plot(plots, names, single_point=True)
     intended = {f"{unit}{k}": value for unit, value in BIAS_UNITS.items() for k in CHANNELS}
     intended.update(BIAS_REFERENCES)
@@ -502,6 +502,7 @@ def bias_units(plots, temperature):
     if np.any(drive == 0):
         raise MeasurementError("vsup carries no AC drive")
     figures.append(("vrail_mv", 1e3 * operating.real("vrail")[0]))
+    figures.append(("well_sink_na", 1e9 * abs(operating.real("well_sink")[0])))
     figures.append(("rail_zout_kohm", 1e-3 * np.max(np.abs(impedance.vector("zrail")))))
     figures.append(("rail_supply_vv", np.max(np.abs(rejection.vector("psr_rail")[band]) / drive)))
     return figures
@@ -540,7 +541,8 @@ def measure(bench, plots, temperature=None):
 
 
 LEAKAGE_DEVICES = ["fb_ige", "up_ide", "up_ise", "up_ige", "up_ijd", "up_ijs",
-                   "dn_ide", "dn_ise", "dn_ijd", "dn_ijs", "dn_igd", "dn_igs"]
+                   "dn_ide", "dn_ise", "dn_ijd", "dn_ijs", "dn_igd", "dn_igs",
+                   "sw_ide", "sw_ise", "sw_ijd", "sw_ijs", "sw_igd", "sw_igs"]
 BALANCE_SHARE = 0.02
 BALANCE_FLOOR = 2e-15
 
@@ -559,18 +561,19 @@ def leakage(plots, temperature):
         raise MeasurementError(f"the element's conductance reads {conductance:g} S, it must be positive")
 
     # Pick the labels of the terminals on vf. PSP swaps source and drain while the channel
-    # runs backwards, which for both element devices is while vf lies above vo.
+    # runs backwards, which for the element devices and the switch is while vf lies above vo.
     side = "s" if value("vf1") > value("vo1") else "d"
 
     # Take every current as positive into vf. PSP reports pMOS terminal totals with the
     # sign turned, and their gate and junction parts as currents into the device.
     qfb_gate = -value("fb_ige")
-    switch_gate = -value(f"dn_ig{side}")
-    junction = -(value(f"up_ij{side}") + value(f"dn_ij{side}"))
-    leak = qfb_gate + switch_gate + junction
+    switch_gate = -value(f"sw_ig{side}")
+    element_gate = -value(f"dn_ig{side}")
+    junction = -(value(f"up_ij{side}") + value(f"dn_ij{side}") + value(f"sw_ij{side}"))
+    leak = qfb_gate + switch_gate + element_gate + junction
 
     # Check that the device currents balance at vf, which also checks the signs taken
-    terms = [qfb_gate, value(f"up_i{side}e") + value("up_ige"), value(f"dn_i{side}e")]
+    terms = [qfb_gate, value(f"up_i{side}e") + value("up_ige"), value(f"dn_i{side}e"), value(f"sw_i{side}e")]
     residual = sum(terms)
     if abs(residual) > max(BALANCE_FLOOR, BALANCE_SHARE * sum(abs(term) for term in terms)):
         raise MeasurementError(f"the currents into vf do not balance: {1e15 * residual:.3f} fA is left")
@@ -583,6 +586,7 @@ def leakage(plots, temperature):
         ("leak_share_pct", 100 * abs(leak) / element),
         ("qfb_gate_fa", 1e15 * qfb_gate),
         ("switch_gate_fa", 1e15 * switch_gate),
+        ("element_gate_fa", 1e15 * element_gate),
         ("junction_fa", 1e15 * junction),
         ("offset_mv", max(offsets, key=abs)),
     ]

@@ -40,8 +40,8 @@ Rsup vsup vdd 1
 Rrefshunt irefin vdd 100meg
 Rref irefin iref 1k
 Radapt adapt_in adapt_n 1k
-Xbias iref nbias vpr vcas vsink vrail vdd 0 bias
-Xcores pd1 pd2 pd3 pd4 vo1 vo2 vo3 vo4 vrail vpr vcas vsink adapt_n vdd 0 core4
+Xbias iref nbias vpr vcas vsink vrail vwell vdd 0 bias
+Xcores pd1 pd2 pd3 pd4 vo1 vo2 vo3 vo4 vrail vpr vcas vsink vwell adapt_n vdd 0 core4
 Xbuf1 vo1 out1 out1 nbias vdd 0 buffer
 Xbuf2 vo2 out2 out2 nbias vdd 0 buffer
 Xbuf3 vo3 out3 out3 nbias vdd 0 buffer
@@ -158,7 +158,7 @@ def schematic_deck(setup, level, point):
     text += ("* a lone divider at the extracted channel's levels, with its switch open\n"
              "Vopen open 0 {vdd}\n"
              f"Vdivo divo 0 dc {number(point['vo1'])} ac 1\nVdivf divf 0 dc {number(point['vf1'])} ac 0\n"
-             "Xlone divo divf open vdd 0 divider\n"
+             "Xlone divo divf open xdut.xcores.xcore1.shift xdut.vwell vdd 0 divider\n"
              "* two lone unit cells, as C2\n"
              f"Vpair pairtop 0 dc 0 ac 1\nVpairb pairbottom 0 dc 0\n"
              f"XCpa pairtop pairbottom cap_cmim {UNIT_CELL}\nXCpb pairtop pairbottom cap_cmim {UNIT_CELL}\n"

@@ -56,7 +56,8 @@ let sink_ref = @n.xdut.xbias.xmnsk.nsg13_lv_nmos[ids]
 let buffer_ref = @n.xdut.xbias.xmbr.nsg13_lv_nmos[ids]
 let rail_follower = @n.xdut.xbias.xmrf.nsg13_lv_nmos[ids]
 let rail_sink = @n.xdut.xbias.xmrs.nsg13_lv_nmos[ids]
-write bias_units.raw vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4 vrail qp1 qp2 qp3 qp4 qsink1 qsink2 qsink3 qsink4 qn1 qn2 qn3 qn4 tail1 tail2 tail3 tail4 osink1 osink2 osink3 osink4 reference load_ref sink_ref buffer_ref rail_follower rail_sink
+let well_sink = @n.xdut.xbias.xmws.nsg13_lv_nmos[ids]
+write bias_units.raw vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4 vrail qp1 qp2 qp3 qp4 qsink1 qsink2 qsink3 qsink4 qn1 qn2 qn3 qn4 tail1 tail2 tail3 tail4 osink1 osink2 osink3 osink4 reference load_ref sink_ref buffer_ref rail_follower rail_sink well_sink
 set appendwrite
 
 * gather the drain and saturation voltages of every current source
@@ -114,6 +115,8 @@ let rail_sink_vds = @n.xdut.xbias.xmrs.nsg13_lv_nmos[vds]
 let rail_sink_vdss = @n.xdut.xbias.xmrs.nsg13_lv_nmos[vdss]
 let follower_sink_vds = @n.xdut.xbias.xmsks.nsg13_lv_nmos[vds]
 let follower_sink_vdss = @n.xdut.xbias.xmsks.nsg13_lv_nmos[vdss]
+let well_sink_vds = @n.xdut.xbias.xmws.nsg13_lv_nmos[vds]
+let well_sink_vdss = @n.xdut.xbias.xmws.nsg13_lv_nmos[vdss]
 let tail1_vds = @n.xdut.xbuf1.xm5.nsg13_lv_nmos[vds]
 let tail1_vdss = @n.xdut.xbuf1.xm5.nsg13_lv_nmos[vdss]
 let osink1_vds = @n.xdut.xbuf1.xm7a.nsg13_lv_nmos[vds]
@@ -138,7 +141,7 @@ let osink4_vds = @n.xdut.xbuf4.xm7a.nsg13_lv_nmos[vds]
 let osink4_vdss = @n.xdut.xbuf4.xm7a.nsg13_lv_nmos[vdss]
 let mirror4_vds = @n.xdut.xbuf4.xm4.nsg13_lv_pmos[vds]
 let mirror4_vdss = @n.xdut.xbuf4.xm4.nsg13_lv_pmos[vdss]
-write bias_units.raw qp1_vds qp1_vdss qcas1_vds qcas1_vdss qsink1_vds qsink1_vdss shift1_vds shift1_vdss qp2_vds qp2_vdss qcas2_vds qcas2_vdss qsink2_vds qsink2_vdss shift2_vds shift2_vdss qp3_vds qp3_vdss qcas3_vds qcas3_vdss qsink3_vds qsink3_vdss shift3_vds shift3_vdss qp4_vds qp4_vdss qcas4_vds qcas4_vdss qsink4_vds qsink4_vdss shift4_vds shift4_vdss load_ref_vds load_ref_vdss load_cascode_vds load_cascode_vdss sink_load_vds sink_load_vdss sink_cascode_vds sink_cascode_vdss sink_ref_vds sink_ref_vdss buffer_load_vds buffer_load_vdss buffer_ref_vds buffer_ref_vdss rail_follower_vds rail_follower_vdss rail_cascode_vds rail_cascode_vdss rail_sink_vds rail_sink_vdss follower_sink_vds follower_sink_vdss tail1_vds tail1_vdss osink1_vds osink1_vdss mirror1_vds mirror1_vdss tail2_vds tail2_vdss osink2_vds osink2_vdss mirror2_vds mirror2_vdss tail3_vds tail3_vdss osink3_vds osink3_vdss mirror3_vds mirror3_vdss tail4_vds tail4_vdss osink4_vds osink4_vdss mirror4_vds mirror4_vdss
+write bias_units.raw qp1_vds qp1_vdss qcas1_vds qcas1_vdss qsink1_vds qsink1_vdss shift1_vds shift1_vdss qp2_vds qp2_vdss qcas2_vds qcas2_vdss qsink2_vds qsink2_vdss shift2_vds shift2_vdss qp3_vds qp3_vdss qcas3_vds qcas3_vdss qsink3_vds qsink3_vdss shift3_vds shift3_vdss qp4_vds qp4_vdss qcas4_vds qcas4_vdss qsink4_vds qsink4_vdss shift4_vds shift4_vdss load_ref_vds load_ref_vdss load_cascode_vds load_cascode_vdss sink_load_vds sink_load_vdss sink_cascode_vds sink_cascode_vdss sink_ref_vds sink_ref_vdss buffer_load_vds buffer_load_vdss buffer_ref_vds buffer_ref_vdss rail_follower_vds rail_follower_vdss rail_cascode_vds rail_cascode_vdss rail_sink_vds rail_sink_vdss follower_sink_vds follower_sink_vdss well_sink_vds well_sink_vdss tail1_vds tail1_vdss osink1_vds osink1_vdss mirror1_vds mirror1_vdss tail2_vds tail2_vdss osink2_vds osink2_vdss mirror2_vds mirror2_vdss tail3_vds tail3_vdss osink3_vds osink3_vdss mirror3_vds mirror3_vdss tail4_vds tail4_vdss osink4_vds osink4_vdss mirror4_vds mirror4_vdss
 set appendwrite
 
 * rail impedance, 1 A into the rail

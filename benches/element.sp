@@ -4,22 +4,24 @@ element: adaptation time and divider ratio at the adapted level of a core at 1 n
 * core at 1 nA with its bias, fast-adapt switch closed, sets the level
 Vsup vdd 0 {vdd}
 Iref vdd iref 1u
-Xbias iref nbias vpr vcas vsink vrail vdd 0 bias
+Xbias iref nbias vpr vcas vsink vrail vwell vdd 0 bias
 Vclose adapt_on 0 0
-Xcore vp vo vrail vpr vcas vsink adapt_on vdd 0 core_schematic
+Xcore vp vo vrail vpr vcas vsink vwell adapt_on vdd 0 core_schematic
 Iph vp 0 1n
 
 * a second divider held at that level, vo2 driven for AC and vf2 held by a source
+* The open switches' gates rest on the core's own level shift.
 Vopen adapt_off 0 {vdd}
 Eo level 0 vo 0 1
+Eshift shift 0 xcore.shift 0 1
 Vo2 vo2 level dc 0 ac 1
 Vf2 vf2 level dc 0
-Xdiv2 vo2 vf2 adapt_off vdd 0 divider
+Xdiv2 vo2 vf2 adapt_off shift vwell vdd 0 divider
 
 * a third divider loaded by a feedback gate, for the divider ratio
 Vo3 vo3 level dc 0 ac 1
-Xdiv3 vo3 vf3 adapt_off vdd 0 divider
-Xfront3 vdd vf3 vp3 vpr 0 frontend
+Xdiv3 vo3 vf3 adapt_off shift3 vwell vdd 0 divider
+Xfront3 vdd vf3 vp3 vpr shift3 0 frontend
 Iph3 vp3 0 1n
 
 * the element conducts picosiemens, so gmin is lowered

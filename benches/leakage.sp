@@ -14,9 +14,10 @@ Vl4 light4 0 1
 
 * a second divider at channel 1's level, for the element's zero-bias conductance
 Elevel level 0 xdut.vo1 0 1
+Eshift shift 0 xdut.xcores.xcore1.shift 0 1
 Vrepo repo level dc 0 ac 1
 Vrepf repf level dc 0
-Xrep repo repf vdd vdd 0 divider
+Xrep repo repf vdd shift xdut.vwell vdd 0 divider
 
 * The element holds vf with femtoamperes, so abstol is lowered with gmin.
 .option gmin=1e-14 abstol=1e-15 itl1=400
@@ -44,7 +45,13 @@ let dn_ijd = @n.xdut.xcores.xcore1.xdiv.xmdn.nsg13_lv_pmos[ijd]
 let dn_ijs = @n.xdut.xcores.xcore1.xdiv.xmdn.nsg13_lv_pmos[ijs]
 let dn_igd = @n.xdut.xcores.xcore1.xdiv.xmdn.nsg13_lv_pmos[igd]
 let dn_igs = @n.xdut.xcores.xcore1.xdiv.xmdn.nsg13_lv_pmos[igs]
-write leakage.raw vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4 fb_ige up_ide up_ise up_ige up_ijd up_ijs dn_ide dn_ise dn_ijd dn_ijs dn_igd dn_igs
+let sw_ide = @n.xdut.xcores.xcore1.xdiv.xmsw.nsg13_lv_pmos[ide]
+let sw_ise = @n.xdut.xcores.xcore1.xdiv.xmsw.nsg13_lv_pmos[ise]
+let sw_ijd = @n.xdut.xcores.xcore1.xdiv.xmsw.nsg13_lv_pmos[ijd]
+let sw_ijs = @n.xdut.xcores.xcore1.xdiv.xmsw.nsg13_lv_pmos[ijs]
+let sw_igd = @n.xdut.xcores.xcore1.xdiv.xmsw.nsg13_lv_pmos[igd]
+let sw_igs = @n.xdut.xcores.xcore1.xdiv.xmsw.nsg13_lv_pmos[igs]
+write leakage.raw vo1 vo2 vo3 vo4 vf1 vf2 vf3 vf4 fb_ige up_ide up_ise up_ige up_ijd up_ijs dn_ide dn_ise dn_ijd dn_ijs dn_igd dn_igs sw_ide sw_ise sw_ijd sw_ijs sw_igd sw_igs
 
 * read the element's zero-bias conductance as the real part of its admittance at 1 kHz
 set appendwrite

@@ -1,6 +1,6 @@
 * Shared bias network
 
-.subckt bias iref nbias vpr vcas vsink vrail vdd vss
+.subckt bias iref nbias vpr vcas vsink vrail vwell vdd vss
 
 * reference string
 * The bench current runs down one string of rppd into the reference diode, so every tap sits a
@@ -41,6 +41,12 @@ XMrf rdrain vgate vrail vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=1
 XMrc vdd iref rdrain vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=28u pd=28u $ cascode, drain of Mrf near 0.5 V
 XMrs vrail nref vss vss sg13_lv_nmos w=10u l=1u ng=5 as=3.4p ad=3.4p ps=15u pd=15u $ five reference fingers, drain near nref
 
+* element well
+* A diode of load units near their own density puts vwell a load unit's gate-source voltage under
+* vdd. vwell moves only by n VT ln of the sink's error, so the sink, like Mbs, is left uncascoded.
+XMwd vwell vwell vdd vdd sg13_lv_pmos w=10u l=4u ng=10 as=3.4p ad=3.4p ps=26.8u pd=26.8u $ ten 1u/4u fingers at 13 to 18 nA each
+XMws vwell nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one buffer unit with its drain 0.5 to 0.9 V above the units it copies, 0.13 to 0.18 uA
+
 * decoupling
 XCpr vpr vdd cap_cmim w=10u l=10u
 XCcs vcas vss cap_cmim w=10u l=10u
@@ -49,5 +55,6 @@ XCbd bdrain vss cap_cmim w=10u l=10u
 XCsf vsink vss cap_cmim w=5u l=5u
 XCrl vrail vss cap_cmim w=20u l=20u
 XCg vgate vss cap_cmim w=10u l=10u
+XCw vwell vdd cap_cmim w=5u l=5u
 
 .ends bias

@@ -1,12 +1,12 @@
 * Receptor front end
 
-.subckt frontend vdd vf vp vpr vss
+.subckt frontend vdd vf vp vpr shift vss
 
 * photodiode junction
 XD1 vss vp dantenna w=11u l=11u $ 11 x 11 um n+ to substrate, about 100 fF at the adapted vp
 
 * feedback transistor
-XMfb drain vf vp vss sg13_lv_nmos w=3.6u l=0.33u ng=3 as=1.224p ad=1.224p ps=7.88u pd=7.88u $ IC 0.05 to 0.1 at 1 uA, so gm/ID falls 10 to 14 % from 1 nA; its drain overlap tunnels 0.66 pA into vf at ff
+XMfb drain vf vp vss sg13_lv_nmos w=3.6u l=0.25u ng=3 as=1.224p ad=1.224p ps=7.88u pd=7.88u $ short, for the width at the least gate area, so the contrast gain at 1 uA stays within 1.3 times that at 1 nA at ss 70 C; its gate tunnels 0.6 pA into vf at ff 70 C
 
 * drain cascode
 * Hold Qfb's drain a few tenths of a volt above vp instead of on vdd. Its drain overlap then

@@ -63,9 +63,9 @@ CHANNELS = {
     "n_gate": (8.4, ["adapt_n", "adapt", "vsink", "shift", "vp", "vss", "vf", "vss"]),
     "n_diff": (17.4, ["gate", "vss", "vo", "vss", "drain", "vp", "vdd", "fold", "vrail", "adapt", "adapt_n", "shift"]),
     "p_diff": (24.8, ["adapt", "shift", "fold", "vdd", "vss", "vo", "vss", "vf", "vss"]),
-    "p_gate": (32.1, ["vss", "vf", "vss", "gate", "vpr", "vcas", "adapt_n"]),
+    "p_gate": (32.1, ["vss", "vf", "vss", "vo", "vss", "gate", "vpr", "vcas", "adapt_n", "vwell"]),
 }
-GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "adapt_n"]
+GLOBAL = ["vdd", "vss", "vrail", "vpr", "vcas", "vsink", "vwell", "adapt_n"]
 # adapt_n crosses the slice only below the nMOS row, so its edge at the release does not
 # pass under vo's spine; its other tracks reach only their own pins.
 CROSSING = {"adapt_n": "n_gate"}
@@ -159,9 +159,9 @@ def transistor(cell, instance, x, y, left, right, gate, gate_up, notes=pins, gat
     return x + outline(bounds(device, ACTIV))[2]
 
 
-def tap(cell, x, y, net, side):
+def tap(cell, x, y, net, side, channel=None):
     cell.add(gdstk.Reference(devices["ntap"], (x, y)))
-    pins.append((side + "_diff", net, x + TAP / 2, y + TAP / 2))
+    pins.append((channel or side + "_diff", net, x + TAP / 2, y + TAP / 2))
     return x + TAP
 
 
@@ -204,7 +204,7 @@ tie_x = x
 x = transistor(slice_cell, "XMtie", x, NROW_Y, "gate", None, "adapt", False) + DEVICE_GAP
 source = bounds(devices[cell_name(*SIZES["XMtie"])], M1)[-1]
 box(slice_cell, M1, tie_x + source[0][0], NROW_Y + 0.1, x + TAP / 2, NROW_Y + 0.5)
-x = tap(slice_cell, x, NROW_Y, "vo", "n")
+x = tap(slice_cell, x, NROW_Y, "shift", "n")
 well(slice_cell, start, x, NROW_Y, TAP)
 x += 2 * WELL_MARGIN + WELL_SPACE
 start = x
@@ -214,17 +214,36 @@ well(slice_cell, start, x, NROW_Y, TAP)
 if x + WELL_GAP > right_group("n", NROW_Y, [("XMsink", "vss", "vo", "vsink")], False):
     sys.exit("core4: the nMOS row does not fit its slice")
 
-# place the pMOS row in the vdd well
-x = EDGE
+# place the element and the switch in their well on vwell
+# The pMOS row holds two wells on different nets, so the vdd well stops at the slice's right edge
+# and the element well starts the well space inside its left edge. The well tap sits inside the
+# element well, because its buried layer needs 2.2 um to a well on another net.
+P_LEFT = WELL_SPACE + WELL_MARGIN
+P_RIGHT = WELL_MARGIN
+x = P_LEFT
 row_ends["p"] = {"first": ("XMup", x, PROW_Y, True)}
 x = transistor(slice_cell, "XMup", x, PROW_Y, "vo", "vf", "vf", True) + DEVICE_GAP
-x = transistor(slice_cell, "XMdn", x, PROW_Y, "vf", "vo", "gate", True, gate_gap=0.6, gate_jog=1.0) + DEVICE_GAP
+x = transistor(slice_cell, "XMdn", x, PROW_Y, "vf", "vo", "vo", True) + DEVICE_GAP
+x = tap(slice_cell, x, PROW_Y, "vwell", "p", channel="p_gate") + DEVICE_GAP
+x = transistor(slice_cell, "XMsw", x, PROW_Y, "vf", "vo", "gate", True, gate_gap=0.6, gate_jog=1.0)
+well(slice_cell, P_LEFT, x, PROW_Y, TAP)
+x += 2 * WELL_MARGIN + WELL_SPACE
+
+# place the rest of the pMOS row in the vdd well, its tap in the middle so every device is within reach
+start = x
 x = transistor(slice_cell, "XMinp", x, PROW_Y, "vdd", "adapt", "adapt_n", True) + DEVICE_GAP
-x = tap(slice_cell, x, PROW_Y, "vdd", "p") + DEVICE_GAP
 x = transistor(slice_cell, "XMcas", x, PROW_Y, "fold", "vo", "vcas", True)
-if x + DEVICE_GAP > right_group("p", PROW_Y, [("XMsrc", "vdd", "shift", "vpr"), ("XMp", "vdd", "fold", "vpr")], True):
+right = [("XMsrc", "vdd", "shift", "vpr"), ("XMp", "vdd", "fold", "vpr")]
+right_x = CORE_W - P_RIGHT - sum(width_of(d[0]) for d in right) - DEVICE_GAP * (len(right) - 1)
+tap_x = right_x - DEVICE_GAP - TAP
+if x + DEVICE_GAP > tap_x:
     sys.exit("core4: the pMOS row does not fit its slice")
-well(slice_cell, WELL_MARGIN, CORE_W - WELL_MARGIN, PROW_Y, TAP)
+tap(slice_cell, tap_x, PROW_Y, "vdd", "p")
+x = right_x
+for instance, left, right_net, gate in right:
+    row_ends["p"]["last"] = (instance, x, PROW_Y, True)
+    x = transistor(slice_cell, instance, x, PROW_Y, left, right_net, gate, True) + DEVICE_GAP
+well(slice_cell, start, CORE_W - P_RIGHT, PROW_Y, TAP)
 
 # stop on a device of the netlists that no row places, since LVS would only report it as missing
 unplaced = sorted(set(SIZES) - placed)
@@ -413,10 +432,12 @@ for row in range(ARRAY_ROWS):
     top.add(gdstk.Reference(devices["cmim_5p8"], (mx, my)))
     dummy_mim(top, mx, my, (snap(mx + MIM / 2), snap(my + MIM / 2)))
 
-# repeat each row's edge devices beyond the outer cores, nMOS on vss and pMOS on vdd
+# repeat each row's edge devices beyond the outer cores, nMOS on vss and pMOS on vwell
+# Both pMOS dummies sit in wells on vwell: the left one joins the first core's element well, and
+# the right one keeps the well space from the last core's vdd well, as a next core's would.
 def end_dummy(instance, x, y, gate_up):
     device = devices[cell_name(*SIZES[instance])]
-    net = "vdd" if gate_up else "vss"
+    net = "vwell" if gate_up else "vss"
     transistor(top, instance, x, y, net, net, net, gate_up, notes=[])
     strips = bounds(device, M1)
     x0, x1 = x + strips[0][0][0], x + strips[-1][1][0]
@@ -424,21 +445,21 @@ def end_dummy(instance, x, y, gate_up):
         box(top, M1, x0, RING - 0.1, x1, y + strips[-1][1][1])
         return
     py1 = outline(bounds(device, POLY))[3]
-    track = RING + track_y[("p_diff", "vdd")]
-    box(top, M1, x0, track - VIA / 2 - VIA_END, x1, y + py1 + GATE_GAP + STUB / 2)
+    track = RING + track_y[("p_gate", "vwell")]
+    box(top, M1, x0, y + strips[0][0][1], x1, track + VIA / 2 + VIA_END)
     square(top, V1, (x0 + x1) / 2, track, VIA)
     edge = core_x[0] if x < core_x[0] else core_x[-1] + CORE_W
     box(top, M2, min(edge, x0), track - WIRE / 2, max(edge, x1), track + WIRE / 2)
 
     if x < core_x[0]:
-        box(top, NWELL, x0 - 0.31 - WELL_MARGIN, y - WELL_MARGIN, edge, y + TAP + WELL_MARGIN)
+        box(top, NWELL, x0 - 0.31 - WELL_MARGIN, y - WELL_MARGIN, edge + P_LEFT, y + TAP + WELL_MARGIN)
         return
 
-    # tie the well beyond the right dummy, so the last core's pMOS stays within the latch-up distance of a tap
+    # tie the well beyond the right dummy, so the dummy's well is not left floating
     outer = x + width_of(instance) + DEVICE_GAP
     top.add(gdstk.Reference(devices["ntap"], (outer, y)))
     box(top, M1, x0, y + 0.1, outer + TAP / 2, y + TAP - 0.1)
-    box(top, NWELL, edge, y - WELL_MARGIN, outer + TAP + WELL_MARGIN, y + TAP + WELL_MARGIN)
+    box(top, NWELL, edge + WELL_SPACE, y - WELL_MARGIN, outer + TAP + WELL_MARGIN, y + TAP + WELL_MARGIN)
 
 
 for row in ("n", "p"):
@@ -519,7 +540,7 @@ for i, cx in enumerate(core_x, 1):
     label(f"vp{i}", M3, cx + SPINES["vp"], RING + 40.0)
     label(f"vo{i}", M3, cx + SPINES["vo"], RING + 40.0)
 for net, channel in (("vrail", "n_diff"), ("vpr", "p_gate"), ("vcas", "p_gate"), ("vsink", "n_gate"),
-                     ("adapt_n", "n_gate"), ("vdd", "n_diff")):
+                     ("vwell", "p_gate"), ("adapt_n", "n_gate"), ("vdd", "n_diff")):
     label(net, M2, core_x[0] + WIRE, RING + track_y[(channel, net)])
 label("vss", M1, width / 2, RING / 2)
 

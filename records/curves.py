@@ -15,8 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from beckon_lux.errors import MeasurementError  # noqa: E402
 from beckon_lux.records import read_table as read_record_table  # noqa: E402
 
-CORNERS = ["tt_1p20V_27C", "ss_1p14V_0C", "ff_1p32V_70C"]
-COLOURS = {"tt_1p20V_27C": "tab:blue", "ss_1p14V_0C": "tab:green", "ff_1p32V_70C": "tab:red"}
+CORNERS = ["tt_1p20V_27C", "ss_1p14V_0C", "ss_1p14V_70C", "ff_1p32V_70C"]
+COLOURS = {"tt_1p20V_27C": "tab:blue", "ss_1p14V_0C": "tab:green", "ss_1p14V_70C": "tab:orange", "ff_1p32V_70C": "tab:red"}
 GAIN_FLOOR = 350
 OVERSHOOT_CEILING = 25
 SIZE = (6.4, 4.0)

@@ -22,7 +22,7 @@ from beckon_lux.records import (GAIN_FLOOR, OVERSHOOT_CEILING, holding_range, ho
                                 read_figures, read_run_log, static_points)
 
 CONFIG = "records/beckon_lux.toml"
-CORNERS = ["tt_1p20V_27C", "ss_1p14V_0C", "ff_1p32V_70C"]
+CORNERS = ["tt_1p20V_27C", "ss_1p14V_0C", "ss_1p14V_70C", "ff_1p32V_70C"]
 TYPICAL = CORNERS[0]
 BUILD = Path("build/records")
 RECORDS = Path("doc/records")

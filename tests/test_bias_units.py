@@ -28,6 +28,7 @@ def bias_plots(scale=None, rail=0.23, impedance=5e3, rejection=0.003, margins=No
     for reference, value in BIAS_REFERENCES.items():
         vectors[reference] = [value * scale.get(reference, 1.0)]
     vectors["v(vrail)"] = [rail]
+    vectors["well_sink"] = [0.14e-6]
     frequency = np.logspace(3, 5, 21) + 0j
     zrail = impedance / (1 + 1j * frequency / 1e6)
     supply = np.full(frequency.size, 2.0 + 0j)
@@ -46,6 +47,7 @@ def test_exact_units(tmp_path):
     assert figures["vrail_mv"] == pytest.approx(230.0)
     assert figures["rail_zout_kohm"] == pytest.approx(5.0, rel=1e-3)
     assert figures["rail_supply_vv"] == pytest.approx(0.003, rel=1e-9)
+    assert figures["well_sink_na"] == pytest.approx(140.0)
 
 
 @pytest.mark.parametrize("scale, worst", [({"qp1": 1.2, "tail4": 0.9}, 20.0), ({"qp1": 1.05, "tail4": 0.7}, 30.0)])

@@ -12,17 +12,20 @@ THERMAL_27C = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
 def device_currents(side, sign):
-    # Qfb injects 10 fA, the switch gate 2 fA and the two junctions 3 and 4 fA, 19 fA in all.
-    # The other side's labels carry large values, so a wrong pick shows.
+    # Qfb injects 10 fA, the switch gate 2 fA, the element's gate 1 fA and the three junctions
+    # 3, 4 and 5 fA, 25 fA in all. The other side's labels carry large values, so a wrong pick shows.
     other = "d" if side == "s" else "s"
     currents = {
         "fb_ige": -10,
-        f"dn_ig{side}": -2, f"dn_ig{other}": 50,
+        f"sw_ig{side}": -2, f"sw_ig{other}": 50,
+        f"dn_ig{side}": -1, f"dn_ig{other}": 70,
         f"up_ij{side}": -3, f"up_ij{other}": -100,
         f"dn_ij{side}": -4, f"dn_ij{other}": -100,
+        f"sw_ij{side}": -5, f"sw_ij{other}": -100,
         f"up_i{side}e": 5, f"up_i{other}e": 300,
         "up_ige": 0,
-        f"dn_i{side}e": -15, f"dn_i{other}e": 300,
+        f"dn_i{side}e": -10, f"dn_i{other}e": 300,
+        f"sw_i{side}e": -5, f"sw_i{other}e": 300,
     }
     return {name: [sign * FEMTO * value] for name, value in currents.items()}
 
@@ -50,9 +53,10 @@ def test_injectors_and_element_current(tmp_path, offsets, sign):
     assert figures["element_fa"] == pytest.approx(1e15 * CONDUCTANCE * THERMAL_27C)
     assert figures["qfb_gate_fa"] == pytest.approx(10 * sign)
     assert figures["switch_gate_fa"] == pytest.approx(2 * sign)
-    assert figures["junction_fa"] == pytest.approx(7 * sign)
-    assert figures["leak_fa"] == pytest.approx(19 * sign)
-    assert figures["leak_share_pct"] == pytest.approx(100 * 19 / (1e15 * CONDUCTANCE * THERMAL_27C))
+    assert figures["element_gate_fa"] == pytest.approx(1 * sign)
+    assert figures["junction_fa"] == pytest.approx(12 * sign)
+    assert figures["leak_fa"] == pytest.approx(25 * sign)
+    assert figures["leak_share_pct"] == pytest.approx(100 * 25 / (1e15 * CONDUCTANCE * THERMAL_27C))
 
 
 @pytest.mark.parametrize("offsets, worst", [
