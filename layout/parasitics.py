@@ -79,7 +79,7 @@ def figures(pairs, net, channel):
 
 
 def moving_nets(channel):
-    return [("vo", f"vo{channel}"), ("vpr", "vpr"), ("vcas", "vcas"), ("shift", f"xcore{channel}_xfront_shift"),
+    return [("vo", f"vo{channel}"), ("vpr", "vpr"), ("vcas", "vcas"), ("shift", f"xcore{channel}_shift"),
             ("gate", f"xcore{channel}_xdiv_gate"), ("adapt", f"xcore{channel}_xdiv_adapt"), ("adapt_n", "adapt_n")]
 
 
@@ -87,6 +87,12 @@ def vf_couplings(pairs, channel):
     found = couplings(pairs, f"xcore{channel}_vf")
     if not found:
         raise ParasiticsError(f"the net xcore{channel}_vf has no wiring capacitor")
+
+    # A moving net that the netlist does not hold at all is a renamed net, not a zero coupling
+    nets = {net for pair in pairs for net in pair}
+    for name, net in moving_nets(channel):
+        if net not in nets:
+            raise ParasiticsError(f"the net {net} is not in the extracted netlist")
     return [(f"to_{name}_ff", 1e15 * found.get(net, 0.0)) for name, net in moving_nets(channel)]
 
 

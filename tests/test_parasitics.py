@@ -52,9 +52,12 @@ def test_moving_nets_into_vf(tmp_path, order):
         "Cw1 vo1 xcore1_vf 2f",
         "Cw2 xcore1_vf vo2 0.3f",
         "Cw3 vpr xcore1_vf 0.02f",
-        "Cw4 xcore1_vf xcore1_xfront_shift 60a",
-        "Cw5 xcore2_vf xcore2_xfront_shift 0.4f",
+        "Cw4 xcore1_vf xcore1_shift 60a",
+        "Cw5 xcore2_vf xcore2_shift 0.4f",
         "Cw6 xcore1_vf adapt_n 0.075f",
+        "Cw7 vcas vss 1f",
+        "Cw8 xcore1_xdiv_gate vss 0.5f",
+        "Cw9 xcore1_xdiv_adapt vss 0.5f",
     ][::order]
     found = dict(parasitics.vf_couplings(parasitics.read_netlist(write_netlist(tmp_path, lines)), 1))
     print(found)
@@ -64,6 +67,15 @@ def test_moving_nets_into_vf(tmp_path, order):
     assert found["to_adapt_n_ff"] == pytest.approx(0.075)
     assert found["to_vcas_ff"] == 0.0
     assert found["to_gate_ff"] == 0.0
+
+
+def test_renamed_moving_net_fails(tmp_path):
+    # The level-shift net under its name of an older hierarchy is not in the netlist
+    lines = ["Cw0 xcore1_vf vss 80f", "Cw1 vo1 xcore1_vf 2f", "Cw2 vpr vss 1f", "Cw3 vcas vss 1f", "Cw4 adapt_n vss 1f",
+             "Cw5 xcore1_vf xcore1_xfront_shift 60a", "Cw6 xcore1_xdiv_gate vss 0.5f", "Cw7 xcore1_xdiv_adapt vss 0.5f"]
+    pairs = parasitics.read_netlist(write_netlist(tmp_path, lines))
+    with pytest.raises(parasitics.ParasiticsError, match="xcore1_shift"):
+        parasitics.vf_couplings(pairs, 1)
 
 
 def test_shared_nets_are_no_channel():
