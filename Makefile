@@ -35,7 +35,7 @@ bench: venv
 
 # run the flash-recovery bench, which no row uses, at every corner
 flash: venv
-	for corner in tt_1p20V_27C ss_1p14V_0C ff_1p32V_70C; do \
+	for corner in tt_1p20V_27C ss_1p14V_0C ss_1p14V_70C ff_1p32V_70C; do \
 		signoff sim $(CONFIG) flash --corner $$corner --samples 0 || exit 1; \
 	done
 

@@ -22,6 +22,7 @@ BENCHES = {
     "bias_units": "bias network",
     "buffer_loop": "buffer",
     "element": "divider and element",
+    "leakage": "divider and element",
     "settle": "adapted state",
     "ac_1n": "receptor channel",
     "step_1n": "receptor channel",
