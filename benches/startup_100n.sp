@@ -13,8 +13,8 @@ Vl2 light2 0 100
 Vl3 light3 0 100
 Vl4 light4 0 100
 
-* Put 10 aF on every node, since without it ngspice crawls through the release at ff on the drawn cores
-.option gmin=1e-14 method=gear reltol=1e-4 cshunt=1e-17
+* Put 100 aF on every node, since without it ngspice crawls through the release at ff, and with 10 aF through the supply ramp at ff with wcs passives, on the drawn cores
+.option gmin=1e-14 method=gear reltol=1e-4 cshunt=1e-16
 .control
 tran 2u 20m uic
 let vo1 = v(xdut.vo1)

@@ -17,8 +17,9 @@ Block diagram
              photodiode  +--[Qfb + cascode]--vf--[C1 to vss]   |
                                     |                          |
                                     +--[C2]--------------------+
-                                    +--[element, Mdn = switch]-+   adapt_n
-      iref -> [bias network] -> vpr, vcas, vsink, vrail, nbias (shared by four channels)
+                                    +--[element, vwell]--------+
+                                    +--[switch Msw]------------+   adapt_n
+      iref -> [bias network] -> vpr, vcas, vsink, vrail, vwell, nbias (shared by four channels)
 
 A photocurrent step moves the photodiode node ``vp``. The amplifier, a folded cascode whose input Qn sits on the rail ``vrail``, drives ``vo``, and the divider of C1 and C2 moves the gate ``vf`` of the feedback transistor Qfb until ``vp`` is clamped again. The transient gain is A_div times the static gain, with A_div = (C1 + C2 + Ce + Cf)/(C2 + Ce), where Ce is the element's own capacitance across C2 and Cf the rest of the capacitance on ``vf``. The adaptive element moves charge slowly between ``vo`` and ``vf``, so a steady photocurrent is seen only at the static gain. The amplifier carries 10 nA, drawn from the bench current through whole pMOS bias units, so the loop's damping at 1 nA follows from ratios of capacitance and current and not from the process.
 
@@ -44,11 +45,11 @@ The receptor of Delbrück and Mead was drawn in a 2 um process. Carrying it to 1
      - cap_cmim unit cells 5.8 um wide. C2 is two cells from ``vo`` to ``vf``, C1 eighteen cells from ``vf`` to vss, and ``vf`` is on the bottom plate of every cell.
      - The original used poly and metal plates. The kit's MIM model puts a series resistor on the top plate, which leaves a node of femtoamperes unresolved, so ``vf`` takes the bottom plate. In the layout that plate lies over a Metal4 plane on vss, which shields ``vf`` from every lower wire.
    * - adaptive element
-     - Two antiparallel pMOS with their wells on vdd, Mup 0.25/0.3 um and Mdn 0.15/0.13 um. No native or zero-threshold device is used.
-     - The original element is a MOS transistor in an isolated well whose parasitic bipolar carries the current in one direction. In this process that bipolar branch is too weak, so the second pMOS carries the current when ``vf`` is above ``vo``. The wells on vdd lower the conductance about tenfold by body effect, most at ff where ``vo`` sits lowest, which narrows the spread of the adaptation time over the corners and keeps every well off ``vf``.
+     - Two antiparallel diode-connected pMOS of one geometry, Mup and Mdn, 0.3/0.6 um, in a well on the shared line ``vwell``. The bias network holds ``vwell`` a pMOS load unit's gate-source voltage under vdd with a diode of ten load units. No native or zero-threshold device is used.
+     - The original element is a MOS transistor in an isolated well whose parasitic bipolar carries the current in one direction. In this process that bipolar branch is too weak, so the second pMOS carries the current when ``vf`` is above ``vo``. The body effect of the well lowers the conductance most at ff, where ``vo`` sits lowest, which narrows the spread of the adaptation time over the corners and keeps every well off ``vf``. A well on vdd did that too, but at slow transistors and 70 C the junction leakage of the element's ``vf`` diffusions then outgrew the element's own current, and the adapted level of each channel followed the threshold of a minimum device. ``vwell`` sits lower where the pMOS threshold is high, so the element conducts more at slow corners, and its ``vf`` junctions see less reverse bias there.
    * - fast-adapt switch
-     - Mdn is also the switch. An inverter from ``adapt_n`` pulls its gate low to close it, and ties the gate to ``vo`` in normal operation.
-     - A slow element leaves the output far from its adapted level for seconds after power-up, so a switch sets the adapted state. With a separate switch on ``vf``, the leakage into ``vf`` reached several times the element's own current, so the switch was merged into the element. Mdn's junctions and gate still leak into ``vf`` (see Adaptation and leakage), and its gate swing at the release of ``adapt_n`` leaves a small step on every output. Mdn and the pMOS tie that holds its gate at ``vo`` are of minimum size, so the release leaves little of that charge on ``vf``.
+     - Msw, a minimum pMOS (0.15/0.13 um) between ``vo`` and ``vf`` in the element's well. An inverter from ``adapt_n`` pulls its gate low to close it, and a pMOS tie rests the gate on the front end's level-shift node ``shift``, 0.2 to 0.3 V above ``vf`` at 1 nA, in normal operation.
+     - A slow element leaves the output far from its adapted level for seconds after power-up, so a switch sets the adapted state. Resting the open gate above ``vf`` keeps the switch from adding to the element's conductance, which the adaptation-time floor at ff 70 C would not allow. Its gate swing at the release of ``adapt_n`` leaves a small step on every output, so it and its tie are of minimum size, and the tie draws the gate charge from ``shift`` and not from ``vo``. ``shift`` does not follow the light, so from about 1 uA ``vf`` reaches it and the open switch conducts as a third element device, which shortens the adaptation time there (see Light range).
 
 Pins
 ----
@@ -86,7 +87,7 @@ Pins
      - digital
      - input
      - vss or vdd
-     - Low: fast adaptation, with Mdn closed and each feedback gate tied to its amplifier output. High (vdd): normal operation.
+     - Low: fast adaptation, with the switch Msw closed and each feedback gate tied to its amplifier output. High (vdd): normal operation.
    * - vdd
      - supply
      - input
@@ -117,7 +118,7 @@ Operating conditions
    * - photocurrent of each channel
      - 1 to 100 nA specified (see Light range)
 
-The sign-off corners are tt_1p20V_27C, ss_1p14V_0C with wcs passives and ff_1p32V_70C with bcs passives. Every bench starts from the state that the part is used in, with the supply and the bench current up, ``adapt_n`` high and the element settled. The adapted levels below come from the ``dc_sweep`` bench, which sweeps every photocurrent from 1 nA to 100 nA. The row ``follow_100n`` holds every output to its amplifier output over the sweep.
+The sign-off corners are tt_1p20V_27C, ss_1p14V_0C and ss_1p14V_70C with wcs passives, and ff_1p32V_70C with bcs passives. Every bench starts from the state that the part is used in, with the supply and the bench current up, ``adapt_n`` high and the element settled. The adapted levels below come from the ``dc_sweep`` bench, which sweeps every photocurrent from 1 nA to 100 nA. The row ``follow_100n`` holds every output to its amplifier output over the sweep.
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated levels begins
@@ -126,11 +127,11 @@ The sign-off corners are tt_1p20V_27C, ss_1p14V_0C with wcs passives and ff_1p32
 Power-up
 --------
 
-Bring up vdd and the bench current with ``adapt_n`` low, and hold ``adapt_n`` low for at least 400 us after both are up. Then take ``adapt_n`` to vdd. While it is low, Mdn conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. At ss 0 C and 100 nA the amplifier slews its output to the adapted level for a large part of that time, and a shorter pulse releases the switch on a moving output. The start-up benches ramp the supply and the bench current in 10 us and release ``adapt_n`` 490 us after the ramp with an edge of 1 us.
+Bring up vdd and the bench current with ``adapt_n`` low, and hold ``adapt_n`` low for at least 400 us after both are up. Then take ``adapt_n`` to vdd. While it is low, the switch Msw conducts fully and ties each feedback gate to its amplifier output, so every channel starts adapted. At ss 0 C and 100 nA the amplifier slews its output to the adapted level for a large part of that time, and a shorter pulse releases the switch on a moving output. The start-up benches ramp the supply and the bench current in 10 us and release ``adapt_n`` 490 us after the ramp with an edge of 1 us.
 
-At the release, the charge from Mdn's gate swing moves every output for a moment and leaves a step that relaxes with the element's adaptation time. Count the channel ready from the release. The start-up figure counts from the end of the ramp until every ``vp`` holds within 10 mV of its final value and every output follows its amplifier output within 10 mV. The move before the release is read over the 50 us before ``adapt_n`` starts to rise, and the step over the 50 us after.
+At the release, the charge from Msw's gate swing moves every output for a moment and leaves a step that relaxes with the element's adaptation time. Count the channel ready from the release. The start-up figure counts from the end of the ramp until every ``vp`` holds within 10 mV of its final value and every output follows its amplifier output within 10 mV. The move before the release is read over the 50 us before ``adapt_n`` starts to rise, and the step over the 50 us after.
 
-In operation, a shorter pulse on ``adapt_n`` re-adapts the channels after a change of light. Hold it low for at least 100 us. The ``adapt_pulse`` bench moves channel 1 from 10 nA to 100 nA and the others to 1 nA, and finds the shortest pulse after which every output lies within 3 mV of its level after a 400 us pulse: 50 / 40 / 100 us at tt / ss / ff on the extracted cores (sign-off run). The step that the release leaves there is 1.38 / 2.03 / 0.87 mV (row ``release_step_operation``, at most 3 mV).
+In operation, a shorter pulse on ``adapt_n`` re-adapts the channels after a change of light. Hold it low for at least 100 us. The ``adapt_pulse`` bench moves channel 1 from 10 nA to 100 nA and the others to 1 nA, and finds the shortest pulse after which every output lies within 3 mV of its level after a 400 us pulse: 30 / 30 / 40 / 100 us at tt / ss 0 C / ss 70 C / ff on the extracted cores (sign-off run). The step that the release leaves there is 1.70 / 2.29 / 1.62 / 1.28 mV (row ``release_step_operation``, at most 3 mV).
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated power-up begins
@@ -199,22 +200,24 @@ Away from 1 nA the model scales Qfb's source conductance with the photocurrent, 
    :start-after: .. generated model begins
    :end-before: .. generated model ends
 
-The bandwidth at 1 nA is lowest at the crossings of the ranges, not at the sign-off corners. ``make crossings``, on the extracted cores with the schematic bias network and buffers, reads 23.3 kHz with ff transistors and wcs passives at 70 C and 1.14 V, 23.6 kHz at 1.32 V, and 24.7 kHz with ss transistors at 1.26 V and 40 C, against 25.6 kHz at the lowest sign-off corner (Crossings of the ranges). Take 23.3 kHz as the part's bandwidth at 1 nA.
+The bandwidth at 1 nA is lowest at the sign-off corner ss_1p14V_70C, 22.9 kHz on the extracted cores. ``make crossings``, on the extracted cores with the schematic bias network and buffers, reads 23.4 kHz with ss transistors at 70 C and 1.32 V, 24.1 kHz with ff transistors and wcs passives at 70 C and 1.14 V, and 25.4 kHz with ss transistors at 1.26 V and 40 C (Crossings of the ranges). Take 22.9 kHz as the part's bandwidth at 1 nA.
 
 Light range
 -----------
 
-The rows are specified from 1 nA to 100 nA. Outside that window the records of the long runs give the photocurrent where the transient gain and overshoot rows still hold, the dark current below which the output stops following the logarithm, and what ``vpr`` does at low light. The transistor records (``make record-intensity``, ``make record-static``, ``make record-vpr``) run the extracted cores at the three corners, outside the sign-off; the model's records (``make record-model``) evaluate the model with the parameters that its bench measures at 1 nA on the extracted cores at each corner.
+The rows are specified from 1 nA to 100 nA. Outside that window the records of the long runs give the photocurrent where the transient gain and overshoot rows still hold, the dark current below which the output stops following the logarithm, and what ``vpr`` does at low light. The transistor records (``make record-intensity``, ``make record-static``, ``make record-vpr``) run the extracted cores at the four corners, outside the sign-off; the model's records (``make record-model``) evaluate the model with the parameters that its bench measures at 1 nA on the extracted cores at each corner.
 
 At low light two things bound the range. The overshoot grows as the input node slows, and below the lowest level of the range it is over its limit at every corner. The transient gain falls because a step of the photocurrent moves Qfb's current only by the fraction I/(I + I_dark), where I_dark is the current that Qfb carries without light, and at ff 70 C, where the dark current is largest, the gain at 100 pA is closest to its floor.
 
-At high light the transient gain rises, for two reasons. Qfb leaves weak inversion, so its g_m/I falls. Its drain is the source of a cascode whose gate sits a fixed shift above ``vp``, so the drain falls by about VT for every neper of current, and once Qfb's drain-source voltage nears its saturation voltage the drain's own pull on the current adds to the gate's. The model carries both causes and the dark current: EKV's interpolation gives Qfb's g_m and reverse current at its inversion level, and the cascode's inversion level gives the drain voltage. Its bench reads Qfb and the cascode at 1 nA and 1 uA on schematic copies of the cores. Against the ``step_level`` bench on the schematic cores at tt, the model reads 589, 697, 734, 761 and 855 mV/dec at 0.2, 1, 10, 100 and 1000 nA where the transistors read 598, 707, 738, 756 and 861 (within 1.5 %), and the dark current is 47 pA (``signoff sim --schematic`` of the ``step_level`` bench, and of the ``model`` bench in a copy whose probes name the schematic's nets, outside the sign-off). In the records of the extracted cores (``make record-intensity`` and ``make record-model``), the model follows the transistors within 3 % from 0.2 nA to 1 uA at tt, within 3 % from 0.5 nA to 1 uA at ff and 5.5 % over at 0.2 nA there, and within 3 % up to 100 nA at ss. At ss and 1 uA it reads 852 mV/dec against 766, 11.3 % over. There vo sits near 0.97 V and Qcas leaves saturation (schematic runs of the model bench), which lowers the amplifier's gain, and the model keeps the amplifier's gain at 1 nA.
+At high light the transient gain rises, for two reasons. Qfb leaves weak inversion, so its g_m/I falls. Its drain is the source of a cascode whose gate sits a fixed shift above ``vp``, so the drain falls by about VT for every neper of current, and once Qfb's drain-source voltage nears its saturation voltage the drain's own pull on the current adds to the gate's. The model carries both causes and the dark current: EKV's interpolation gives Qfb's g_m and reverse current at its inversion level, and the cascode's inversion level gives the drain voltage. Its bench reads Qfb and the cascode at 1 nA and 1 uA on schematic copies of the cores. In the records of the extracted cores (``make record-intensity`` and ``make record-model``), the model follows the transistors within 2.5 % from 0.2 nA to 1 uA at tt and ss 0 C, within 4.5 % at ss 70 C, and within 5 % from 0.2 nA to 100 nA at ff, where it reads 9.3 % over at 1 uA (1000 against 915 mV/dec), and 14.6 % over at 100 pA. At ss 0 C and 1 uA, where the earlier revision read 11.3 % over, it reads 3.8 % over (845.6 against 815.0 mV/dec).
+
+From about 1 uA the open fast-adapt switch joins the element. Its gate rests on the level shift, which does not follow the light, so once ``vf`` reaches that level the switch conducts and the adaptation time falls. At 10 uA it is about 9 us at ff 70 C, too short for a step to be read. The gain ratio at 1 uA holds at every corner with the switch conducting (row ``gain_ratio_1u``).
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated light begins
    :end-before: .. generated light ends
 
-A thousandfold step is outside the specified range but happens when a beam is uncovered in a dark enclosure. The large-step record (``make record-large-step``, ``doc/records/large_step.csv``, extracted cores) steps channel 1 from 1 nA to 1 uA for 2 ms and back. While the light is high, ``vo1`` rises to 1.00 V at tt, 1.13 V at ss and 0.73 V at ff, and at ss the buffer clips it at 1.08 V. After the step back, out1 comes within 10 mV of its earlier level after 112 ms at tt, 3.1 s at ss and 2.2 ms at ff, and within 3 mV after 174 ms, 4.1 s and 3.6 ms. The recovery is logarithmic and is set by the element, so it is slowest where the element conducts least. The other outputs move by at most 0.94 mV at every corner.
+A thousandfold step is outside the specified range but happens when a beam is uncovered in a dark enclosure. The large-step record (``make record-large-step``, ``doc/records/large_step.csv``, extracted cores) steps channel 1 from 1 nA to 1 uA for 2 ms and back. While the light is high, ``vo1`` rises to 0.96 V at tt, 1.12 V at ss 0 C, 1.01 V at ss 70 C and 0.70 V at ff, and at ss 0 C the buffer clips it at 1.08 V. After the step back, out1 comes within 10 mV of its earlier level after 23 ms at tt, 128 ms at ss 0 C, 7.6 ms at ss 70 C and 2.3 ms at ff, and within 3 mV after 38, 209, 12 and 3.8 ms. The recovery is logarithmic and is set by the element, so it is slowest where the element conducts least. The other outputs move by at most 0.95 mV at every corner.
 
 At low light the loop's quality factor rises as the photocurrent falls, because the amplifier current stays fixed while the input node slows. You can lower the amplifier current to damp the loop by feeding a current into ``vpr`` from a source at vdd. That current takes part of the 1 uA that the load diode carries, so every load unit and the amplifier current of every channel fall in proportion: the amplifier carries (1 uA - I_vpr)/100. The level shifts of the front ends are fed from ``vpr`` as well and fall with it. The rows from 1 nA up are signed off at the full current only, so lower it only where the light stays below that range. Less amplifier current also lowers the amplifier's gain, and the transient gain with it, most at ff 70 C (the table's last column), so feed only as much as the overshoot needs.
 
@@ -230,7 +233,7 @@ The four cores are drawn side by side by ``layout/core4.py``, with dummies at th
    :start-after: .. generated size begins
    :end-before: .. generated size ends
 
-``make density`` prints the metal coverage of the block's bounding box, read from the drawn layout. On the layout of this revision the block alone covers 91.2 % of its area with Metal4, 70.9 % with Metal5 and 83.3 % with TopMetal2, against the kit's global maxima of 60 % and 70 %, because the Metal4 plane and the shield metals above it cover the cores. The lower metals are below the kit's global minimum of 35 %. The kit's density rules apply to the finished chip, so you must fill and check the surrounding tile with the block placed. Antenna rules are not run on the block either, and the sign-off's DRC runs the kit's deck without its antenna and density rules. Check both on the finished tile.
+``make density`` prints the metal coverage of the block's bounding box, read from the drawn layout. On the layout of this revision the block alone covers 91.3 % of its area with Metal4, 69.8 % with Metal5 and 83.5 % with TopMetal2, against the kit's global maxima of 60 % and 70 %, because the Metal4 plane and the shield metals above it cover the cores. The lower metals are below the kit's global minimum of 35 %. The kit's density rules apply to the finished chip, so you must fill and check the surrounding tile with the block placed. Antenna rules are not run on the block either, and the sign-off's DRC runs the kit's deck without its antenna and density rules. Check both on the finished tile.
 
 ``make rules`` measures two of the kit's rules on the drawn GDS. The kit's DRC in the sign-off remains the check, and the measured spaces stand in where its deck does not flag two wide lines side by side.
 

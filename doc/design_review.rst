@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, the first circuit was reviewed against the specification once it worked at typical, and the changes that repaired it were reviewed again before the design built on them. Each review worked concrete failing cases through the design. Each case below gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Figures are from the sign-off run of this revision (``signoff run signoff/beckon_lux.toml``), with the fast-adapt switch open and the element settled, on the extracted cores with the schematic bias network and buffers, and are given as tt / ss / ff unless a bench or corner is named. The element, leakage and bias-unit benches run on schematic copies of the cores.
+The plan was reviewed before any circuit work, the first circuit was reviewed against the specification once it worked at typical, and the changes that repaired it were reviewed again before the design built on them. Each review worked concrete failing cases through the design. Each case below gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Figures are from sign-off runs (``signoff run signoff/beckon_lux.toml``), with the fast-adapt switch open and the element settled, on the extracted cores with the schematic bias network and buffers. The element, leakage and bias-unit benches run on schematic copies of the cores. The cases of the first four reviews give the figures of the revision that closed them, as tt / ss / ff over the three corners of that time. The last two reviews give this revision's figures as tt / ss 0 C / ss 70 C / ff, and the datasheet gives this revision's figure of every row.
 
 Review of the plan
 ------------------
@@ -252,3 +252,110 @@ The drawn receptor was reviewed against the specification once it met every row 
      - minor
      - None. That point is a crossing of its own, and the datasheet states the bandwidth as the lowest of the corners and the crossings, 23.3 kHz at ``ff_wcs_1p14V_70C`` on the redrawn cores (``make crossings`` of this revision; 24.7 kHz at the ss point).
      - ``make crossings``.
+
+Review of the repaired receptor
+-------------------------------
+
+The repaired receptor was reviewed once it signed off at its three first corners. The review ran the benches at points between and beyond the locked corners, the supply ramp and dips, 100 mismatch samples, the operating point of every device from 1 nA to 1 uA, and the GDS with its extraction. It put slow transistors at 70 C among the locked corners. This revision takes up the cases that concern the element and that corner. The others stay open and are listed with the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - At ss 1.14 V 70 C the adapted-output spread reads 18.6 mV over 30 samples (extracted) against at most 15 mV. The element's ``vf`` junctions leak 303 fA into ``vf`` against a zero-bias element current of 86 fA, and the minimum Mdn that carries it turns its threshold mismatch into each channel's offset.
+     - serious
+     - The element is two matched 0.3/0.6 um pMOS in a well on ``vwell``, a load unit's gate-source voltage under vdd, and the fast-adapt switch is a separate minimum device whose open gate rests above ``vf``. The spread reads 8.70 / 8.49 / 9.16 / 9.42 mV, and the leakage share 12.7 / 0.7 / 31.1 / 75.2 %, which is now a binding row of the project's own (Design failures).
+     - ``spread_1n``: row ``offset_spread`` at the four corners. ``leakage``: row ``leakage_share``. ``make crossings`` runs ``spread_1n`` at every crossing.
+   * - G2
+     - The contrast-gain ratio at 1 uA and the bandwidth at 1 nA are worst at slow transistors and 70 C, which neither the corners nor the crossings covered.
+     - moderate
+     - ss 1.14 V 70 C is a sign-off corner, and the crossings add ss at 1.32 V 70 C and ff at 0 C on both supplies. Qfb is 3.6/0.25 um, so the gain ratio reads 1.18 / 1.15 / 1.26 / 1.17. The bandwidth reads 28.0 / 27.8 / 22.9 / 26.5 kHz, and 23.4 kHz at the lowest crossing, ss at 1.32 V 70 C.
+     - ``step_1u``: row ``gain_ratio_1u``. ``ac_1n``: row ``bandwidth_1n``. ``make crossings``.
+   * - G3
+     - A fixed 100 mV limit on ``vf`` - ``vo`` rejected the real adapted state at ss 1.32 V 70 C, where the offset was 131 mV.
+     - moderate
+     - The limit stays. The new element holds the offset at 3.3 / -0.2 / 8.8 / 20.1 mV at the corners and 32.5 mV at ss 1.32 V 70 C (``make crossings``), so every bench prints its figures there.
+     - ``leakage`` prints ``offset_mv``. ``settle``: row ``adapted_state``. ``make crossings``.
+   * - G4
+     - The release rows read the step 50 us after the release and miss a dip of 12 mV in its first microsecond at ss 0 C, which the tie caused by drawing the switch's gate charge from ``vo``.
+     - serious for change detection
+     - The tie now draws the gate charge from ``shift``. Scratch runs of the schematic cores read the largest move of any output over the 50 us after the release as 0.59 to 0.87 mV at 100 nA and 1 uA at the four corners. The rows still read the step at the end of the window, so the case stays open until they take the largest move.
+     - ``startup``, ``startup_100n`` and ``adapt_pulse`` (end point only). Open.
+   * - G5
+     - At ss 0 C and 1 uA, ``vo`` sits 64.5 mV above ``vf`` and Qcas and the buffer's input pair leave saturation.
+     - moderate
+     - Not taken up in this revision. The element's leakage offset at 1 uA is not printed yet.
+     - Open.
+   * - G6
+     - The two flash directions recover at different rates at ss 0 C (3.1 s and 0.52 s), because Mdn and Mup differ in geometry.
+     - moderate
+     - Mup and Mdn are one geometry, 0.3/0.6 um. After a bright flash the outputs recover within 10 mV in 23 / 128 / 7.5 / 2.2 ms and after a dark one in 13 / 60 / 4.5 / 1.8 ms (``make flash`` of this revision), so the two directions stay within a factor of about two. The re-adapt pulse is the remedy after a flash (Power-up in the datasheet).
+     - ``make flash`` at the four corners (see Operating point).
+   * - G7
+     - Five of the nine vss shield tracks are not drawn, because the layout script keys its tracks by channel and net.
+     - serious for the documents
+     - Not taken up in this revision. The Layout of the four cores page states which tracks are drawn.
+     - Open.
+   * - G8
+     - The element, leakage and bias-unit benches run on schematic copies with estimated wire loads, not the extracted ones.
+     - moderate
+     - Not taken up in this revision.
+     - Open.
+   * - G9
+     - ``vp`` couples 4.53 fF to vdd beside the full-width vdd track.
+     - minor
+     - Not taken up in this revision. The supply ripple row holds (0.25 V/V).
+     - ``ripple``: row ``supply_ripple``. Open.
+   * - G10
+     - Seven comments are contradicted by the operating point.
+     - minor
+     - Only the comments of the changed devices are rewritten in this revision.
+     - Open.
+   * - G11
+     - The spread bench fails about 5 % of samples numerically at ss 0 C over 100 samples.
+     - minor
+     - Not taken up in this revision. The 30 samples of the sign-off converge at every corner.
+     - Open.
+   * - G12
+     - Several documents quote figures of earlier runs.
+     - minor
+     - The documents this revision changes give the figures of its own runs.
+     - Open for the rest.
+
+Review of the changed element
+-----------------------------
+
+The element of G1 changed the architecture: a new shared line ``vwell`` from the bias network, the element's wells on it, and the fast-adapt switch parted from the element with its gate resting on the front end's ``shift``. A reader who had no part in the change reviewed the netlists against the specification before the layout was redrawn, with scratch runs of the schematic, and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - ``shift`` is set by ``vp`` and does not follow the light, while ``vf`` rises by n VT ln 10 a decade. At 1 uA ``shift`` lies only 5 to 42 mV above ``vf``, and 19 mV below it at ss 0 C with the 0.25 um Qfb, so the open switch adds 17 to 149 % to the element's conductance there. At ff 70 C and 1.14 V it costs each channel 47 to 173 mV/dec of gain at 1 uA (16 samples), and at 10 uA the adaptation time falls to 9.4 us.
+     - moderate
+     - A resting level a small follower's gate-source voltage above ``vo`` kept the gate 0.07 V or more above ``vf`` up to 10 uA at every corner and met every row on the schematic cores, but it needs two more devices and a ``vo`` track in each core's nMOS row, and was not taken. The gain ratio at 1 uA holds at every corner with the switch conducting, and the datasheet states where the open switch starts to conduct.
+     - ``step_1u``: row ``gain_ratio_1u`` at 1 uA. ``make record-intensity`` up to 1 uA.
+   * - H2
+     - At ss 1.32 V 70 C the leakage share reads 149 % in the review's runs (138.7 % in ``make crossings``) against at most 100 %, because ``vwell`` follows vdd and ``vo`` does not, so the higher supply raises the junctions' reverse bias and deepens the body effect.
+     - moderate
+     - None in this revision. The point is a crossing, not a locked corner, and the spread there reads 10.3 mV over 30 samples on the extracted cores (``make crossings``). The miss stays in the pending list. Referencing ``vwell`` to the output window instead of vdd would cost the floor of the adaptation time at ff and 1.32 V.
+     - ``make crossings``: ``leakage`` and ``spread_1n`` at ss 1.32 V 70 C, listed as a miss in Crossings of the ranges.
+   * - H3
+     - At ff 70 C the junction leakage into ``vf`` rose from 608 fA to 910 fA, because three devices of more width now sit on ``vf``.
+     - minor
+     - The comments and documents say that the lower reverse bias cuts the leakage at ss 70 C and not at ff. The leakage share at ff reads 75.2 %.
+     - ``leakage``: row ``leakage_share``.
+
+The same review found sound, in its own runs: forward bias of the element's junctions where ``vwell`` lies under ``vo`` at ss 0 C (up to 183 mV at 1 uA, with 0.7 fA out of ``vf``), the release of ``adapt_n`` at 100 nA and 1 uA, the start-up of ``vwell`` (within 5 mV 10 us after the ramp), supply ripple, crosstalk through ``vwell`` for a thousandfold step on one channel (under 0.01 mV on ``vwell``), the switch gate's leakage into ``vf``, and the adaptation time at the crossings. It did not run the extracted cores, the flash bench, noise, or the leakage share under mismatch.

@@ -169,3 +169,18 @@ Mismatch samples without an operating point at ss
 
 Record points without an operating point at ss
    Cause: on the redrawn cores with the wider Qfb, the open state at ss 0 C took ngspice's transient fallback in the intensity record at 100 pA and in three points of the vpr record, which the records refuse. Fix: ``step_level`` and ``step_vpr`` start the open state from gmin stepping with 1000 iterations a step, as ``spread_1n`` does. The intensity record then ran every point, and the vpr record still misses two of its 45 points at ss, which it lists. The static record at ss found no operating point at eight of its points even by the fallback with the bench's own options, and at five with gmin stepping in a scratch copy of the deck, so the bench keeps its options, its ss column is blank on this revision, and the record says so.
+
+Adapted spread at slow transistors and 70 C
+   Cause: with the element's wells on vdd, the p+ junctions of Mup's and Mdn's ``vf`` diffusions leaked 303 fA into ``vf`` at ss 1.14 V 70 C (``leakage``), against a zero-bias element current g0 VT of 86 fA. ``vf`` settled 89.6 mV above ``vo``, where the current of the minimum Mdn (0.15/0.13 um) is exponential in its threshold, so each channel's adapted level followed Mdn's threshold. ``spread_1n`` read 15.9 mV on the schematic cores and 18.6 mV on the extracted cores (30 samples) against at most 15 mV. Lone-device runs of lv pMOS at each corner showed that the kit's junction current on a diffusion scales with the device's width and its reverse bias, not with the diffusion's area, and that a diode-connected lv pMOS in a vdd well carries at most about 0.7 times its own ``vf`` junction's leakage at zero bias at ss 70 C, whatever its width and length. No sizing of an element on vdd could therefore bring the leakage under the element's current there. Fix: the element's well moves to ``vwell``, a load unit's gate-source voltage under vdd, which lowers both the body effect and the junctions' reverse bias where the pMOS threshold is high. Mup and Mdn are one geometry, 0.3/0.6 um, and the fast-adapt switch is a separate minimum device whose open gate rests on ``shift``, above ``vf``, so it adds no conductance at ff, where the adaptation-time floor leaves no room. The spread reads 8.70 / 8.49 / 9.16 / 9.42 mV and the leakage share 12.7 / 0.7 / 31.1 / 75.2 % at tt / ss 0 C / ss 70 C / ff (sign-off run, extracted cores for the spread).
+
+Contrast gain at 1 uA at slow transistors and 70 C
+   Cause: with the new element and Qfb at 3.6/0.33 um, ``step_1u`` read a gain ratio of 1.314 at ss 70 C on the schematic cores, against at most 1.3, because Qfb leaves weak inversion at 1 uA most where it is slow and hot. A 4.8/0.33 um Qfb read 1.280 but took the leakage share at ff 70 C to 104 %, since its gate tunnels into ``vf`` in proportion to its area. Fix: Qfb 3.6/0.25 um, the same width on less gate area, which reads 1.282 on the schematic cores and 1.261 on the extracted cores at ss 70 C, with the leakage share at ff 70 C at 75.2 % (sign-off run).
+
+Cascoded sink for the element well
+   Cause: the one-unit sink that feeds ``vwell``'s diode has its drain 0.5 to 0.9 V above the units it copies. With a cascode on ``vcas`` its current read 11.8 % under the unit's 0.125 uA at ss 0 C and 9.3 % over at ff (``bias_units``, schematic), and with a copy of the buffer reference's follower as its cascode 16.6 % under at ss 0 C, because that puts its drain at the follower's source and not at the reference's drain. Fix: the sink is left uncascoded, like the follower's sink Mbs, and is printed (``well_sink_na``, 131 to 175 nA) but not held to the unit row, because ``vwell`` moves only by n VT ln of its error, about 7 mV for 25 %.
+
+Element well beside the vdd well
+   Cause: the first draw of the element's own well put its tap at the well's right end and kept half the well space at each edge of the slice. The kit's deck flagged the tap's buried layer 2.16 um from the vdd well (NBL.d, 2.2 um to a well on another net), the left end dummy's well inside the substrate ring's 0.24 um (NW.f), and the switch's gate lead beside the tap on Metal1 (M1.b). Fix: the tap sits between Mdn and the switch inside the element well, the vdd well runs to the slice's right edge and the element well starts the full well space inside its left edge, so the left dummy clears the ring. The block grows from 158.4 to 160.7 um, 10699 um2 against at most 10800 (``core4_area``).
+
+Start-up runs crawling after the supply ramp
+   Cause: on the redrawn cores with the new element, ``startup`` at the crossing of ff transistors with wcs passives ran for more than ten minutes of CPU without passing 9.2 us at 1.32 V, and at 1.14 V past 11 us, where the earlier cores had taken 25 to 35 s. The step fell to about 0.1 ns and the photodiode nodes chattered by 46 uV from one step to the next, and ngspice with the trapezoidal method stopped on a timestep too small at the internal node of the photodiode junction's area diode. 100 aF on every node (cshunt 1e-16) ran the 1.32 V crossing in 14 s. At 1.14 V it still crawled, and so did runs with 1 fF on every node, trtol 1, chgtol 1e-16, gmin 1e-12, abstol 1e-11, vntol 1e-5, reltol 1e-3, a resistor of 1 Tohm on every node, first-order integration, and a supply ramp with rounded corners. Fix: both start-up benches put 100 aF on every node, which moves the release steps at the sign-off corners by at most 0.07 mV and leaves the start-up times within 0.1 us of the runs with 10 aF. The start-up run at ff, wcs passives and 1.14 V is not run, and the crossing table and the pending list say so.
