@@ -180,8 +180,8 @@ EDGE = DEVICE_GAP / 2
 row_ends = {}
 
 
-def right_group(row, y, devices_right, gate_up):
-    x = CORE_W - EDGE - sum(width_of(d[0]) for d in devices_right) - DEVICE_GAP * (len(devices_right) - 1)
+def right_group(row, y, devices_right, gate_up, edge=EDGE):
+    x = CORE_W - edge - sum(width_of(d[0]) for d in devices_right) - DEVICE_GAP * (len(devices_right) - 1)
     start = x
     for instance, left, right, gate in devices_right:
         row_ends.setdefault(row, {})["last"] = (instance, x, y, gate_up)
@@ -229,20 +229,16 @@ x = transistor(slice_cell, "XMsw", x, PROW_Y, "vf", "vo", "gate", True, gate_gap
 well(slice_cell, P_LEFT, x, PROW_Y, TAP)
 x += 2 * WELL_MARGIN + WELL_SPACE
 
-# place the rest of the pMOS row in the vdd well, its tap in the middle so every device is within reach
+# place the rest of the pMOS row in the vdd well, its tap beside the right group so that every
+# device of the well lies within the latch-up distance of it
 start = x
 x = transistor(slice_cell, "XMinp", x, PROW_Y, "vdd", "adapt", "adapt_n", True) + DEVICE_GAP
 x = transistor(slice_cell, "XMcas", x, PROW_Y, "fold", "vo", "vcas", True)
-right = [("XMsrc", "vdd", "shift", "vpr"), ("XMp", "vdd", "fold", "vpr")]
-right_x = CORE_W - P_RIGHT - sum(width_of(d[0]) for d in right) - DEVICE_GAP * (len(right) - 1)
+right_x = right_group("p", PROW_Y, [("XMsrc", "vdd", "shift", "vpr"), ("XMp", "vdd", "fold", "vpr")], True, edge=P_RIGHT)
 tap_x = right_x - DEVICE_GAP - TAP
 if x + DEVICE_GAP > tap_x:
     sys.exit("core4: the pMOS row does not fit its slice")
 tap(slice_cell, tap_x, PROW_Y, "vdd", "p")
-x = right_x
-for instance, left, right_net, gate in right:
-    row_ends["p"]["last"] = (instance, x, PROW_Y, True)
-    x = transistor(slice_cell, instance, x, PROW_Y, left, right_net, gate, True) + DEVICE_GAP
 well(slice_cell, start, CORE_W - P_RIGHT, PROW_Y, TAP)
 
 # stop on a device of the netlists that no row places, since LVS would only report it as missing
