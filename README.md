@@ -117,7 +117,7 @@ Run the tests and the whole sign-off, as CI does:
 
     make test
 
-CI (`.ci/run`) installs what it needs, remakes the gm/ID tables, and runs `make test`. It also builds the layout, runs both sign-off configurations, and prints the rule margins and the extracted capacitance. On a clean clone with an empty HOME it took 309 s on this machine's 8 cores.
+CI (`.ci/run`) installs what it needs, remakes the gm/ID tables, and runs `make test`. It also builds the layout, runs both sign-off configurations, and prints the rule margins and the extracted capacitance. On a clean clone with an empty HOME it took 270 s on this machine's 8 cores.
 
 `make layout` draws the four cores into `build/layout/core4.gds`, `make rules` prints the margins of two kit rules on it, `make density` prints its metal coverage against the kit's global density window, `make parasitics` extracts it and prints the capacitance on every vf and vo, `make bench BENCH=ac_1n CORNER=ss_1p14V_0C` runs one bench at one corner, `make gmid` remakes the gm/ID tables, `make flash` runs the flash-recovery bench at the four corners, and `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the crossing table in doc/. `make records` runs the long records outside the sign-off into `doc/records/`: the gain and overshoot against the photocurrent from 100 pA to 1 uA (`make record-intensity`), the static transfer and the dark current (`make record-static`), the noise spectra at tt (`make record-noise`), the damping against the current fed into `vpr` (`make record-vpr`), the frequency response (`make record-ac`) and the 30 mismatch samples (`make record-spread`), all on the extracted cores and, but for the noise, at the four corners, the model's curves and its long mismatch record (`make record-model`), a bias unit's current against its drain voltage on schematic devices (`make record-units`), and the recovery after a thousandfold step on channel 1 at the four corners (`make record-large-step`). `make curves` draws the datasheet's curves in `doc/img/` from those records alone. `make datasheet` redraws those curves and reads the last sign-off run, with the rule margins, the extracted capacitance and the records in doc/records/, and rewrites the tables of the datasheet and the results above. Run `make signoff` first, as it does not repeat the sign-off. Each target makes its own Python environment in `build/venv` on first use.
 
