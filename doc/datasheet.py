@@ -45,6 +45,7 @@ LABELS = {
     "bias_unit_error": "worst bias unit error",
     "bias_saturation": "least margin of a bias source over its saturation voltage",
     "adaptation_time_crossing": "adaptation time at the fast, hot, low-supply crossing",
+    "adaptation_time_slow_crossing": "adaptation time at the slow, cold, high-supply crossing",
     "leakage_share": "leakage into vf against g0 VT",
     "startup_release": "move before the release at 1 nA",
     "startup_release_100n": "move before the release at 100 nA",
@@ -125,6 +126,8 @@ class Config:
     corners: list
     rows: list
     benches: set
+    # each corner's table (process, vdd, temp) by name
+    conditions: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -139,6 +142,19 @@ class Value:
 
 def short(corner):
     return corner.split("_")[0]
+
+
+def corner_text(corner, corners, conditions, at):
+    """The corner's process, with its temperature and supply where another corner shares that process"""
+    process = short(corner)
+    if [short(other) for other in corners].count(process) == 1:
+        return process
+    table = conditions.get(corner, {})
+    if "temp" not in table or "vdd" not in table:
+        return corner
+    # a supply set by the row itself is printed with the row's other settings
+    supply = "" if "vdd" in at else f" at {table['vdd']:g} V"
+    return f"{process} {table['temp']:g} C{supply}"
 
 
 def number(text, where):
@@ -210,14 +226,15 @@ def read_config(path, root=ROOT):
         tables.append((load_toml(Path(root) / main["include"]), False))
     tables.append((main, bool(tables)))
 
-    corners, rows = [], []
+    corners, rows, conditions = [], [], {}
     for table, own in tables:
         corners += [corner["name"] for corner in table.get("corner", [])]
+        conditions.update({corner["name"]: corner for corner in table.get("corner", [])})
         rows += spec_rows(table, benches, own)
     if not corners:
         raise DatasheetError(f"{path} names no corner")
     name = main.get("name", path.stem)
-    return Config(name, corners, rows, benches)
+    return Config(name, corners, rows, benches, conditions)
 
 
 def read_pending(path):
@@ -356,7 +373,7 @@ def source(spec, row, value):
 # Judgement of a row
 
 
-def limit_text(row, corners):
+def limit_text(row, corners, conditions):
     bound = []
     if row.minimum is not None:
         bound.append(f"at least {row.minimum:g} {row.unit}".rstrip())
@@ -367,7 +384,7 @@ def limit_text(row, corners):
         text = f"{row.statistic} {text}"
     chosen = row_corners(row, corners)
     if None not in chosen and set(chosen) != set(corners):
-        text += ", " + " and ".join(short(corner) for corner in chosen) + " only"
+        text += ", " + " and ".join(corner_text(corner, corners, conditions, row.at) for corner in chosen) + " only"
     if row.at:
         text += f", at {at_text(row.at)}"
     return text
@@ -379,13 +396,14 @@ def meets(row, value):
 
 
 def status_text(row, found, pending, config):
-    key = f"{config}:spec:{row.name}"
+    key = f"{config.name}:spec:{row.name}"
     measured = {corner: value for corner, value in found.items() if value is not None}
     if not measured:
         text = "not measured"
     else:
         missed = [corner for corner, value in measured.items() if not meets(row, value.value)]
-        text = "missed at " + ", ".join(short(corner) if corner else "its one place" for corner in missed) if missed else "met"
+        text = "missed at " + ", ".join(corner_text(corner, config.corners, config.conditions, row.at) if corner else "its one place"
+                                        for corner in missed) if missed else "met"
     if row.stretch:
         text += " (stretch)"
     if key in pending:
@@ -416,8 +434,8 @@ def judge(config, values, values_path, spec, pending):
         measured = [value for value in found.values() if value is not None]
         origin = source(spec, row, measured[0] if measured else None)
         cells = {corner: (value.value if value else None) for corner, value in found.items()}
-        lines.append(Line(row, cells, limit_text(row, config.corners), origin,
-                          status_text(row, found, pending, config.name)))
+        lines.append(Line(row, cells, limit_text(row, config.corners, config.conditions), origin,
+                          status_text(row, found, pending, config)))
     return lines
 
 

@@ -28,9 +28,10 @@ XC1r vss vf cap_cmim w=5.8u l=5.8u
 
 * adaptive element, antiparallel pMOS of one geometry in a well on vwell
 * vwell sits a load unit's gate-source voltage under vdd, so the body effect falls where the
-* element's threshold is high (ss, cold) and stays deep at ff. At ss 70 C the lower reverse bias
-* also cuts the junction leakage into vf; at ff 70 C the wider devices leak more than before.
-XMup vf vf vo vwell sg13_lv_pmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ conducts while vo is above vf; L 0.6 for a narrow corner spread, C2/g 0.58 ms at ff 70 C 1.14 V and 62 ms at ss 0 C
+* element's threshold is high (ss, cold) and stays deep at ff. vo does not follow vdd, so the body
+* effect deepens on a higher supply, and at ss 0 C the element conducts least at 1.32 V. At ss 70 C
+* the lower reverse bias also cuts the junction leakage into vf; at ff 70 C the wider devices leak more than before.
+XMup vf vf vo vwell sg13_lv_pmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ conducts while vo is above vf; L 0.6 for a narrow corner spread, C2/g 0.58 ms at ff 70 C 1.14 V, 62 ms at ss 0 C 1.14 V and 199 ms at 1.32 V
 XMdn vo vo vf vwell sg13_lv_pmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ conducts while vf is above vo and carries the leakage into vf; 0.18 um2 for a small threshold sigma
 
 * fast-adapt switch

@@ -229,6 +229,23 @@ def test_rows_land_in_their_corners(tmp_path, order):
     assert lines["input_noise_1n"].status == "met (stretch)"
 
 
+def test_limit_names_temperature_and_supply_where_a_process_repeats():
+    corners = ["tt_1p20V_27C", "ss_1p14V_0C", "ss_1p14V_70C", "ff_1p32V_70C"]
+    conditions = {"ss_1p14V_0C": {"process": "ss", "vdd": 1.14, "temp": 0},
+                  "ss_1p14V_70C": {"process": "ss", "vdd": 1.14, "temp": 70}}
+    slow = datasheet.Row(name="slow", bench="element", figure="tau_ms", unit="ms", about="", maximum=1000,
+                         corners=["ss_1p14V_0C"])
+    assert datasheet.limit_text(slow, corners, conditions) == "at most 1000 ms, ss 0 C at 1.14 V only"
+    # a supply that the row sets itself is printed once, after the corner
+    slow.at = {"vdd": 1.32}
+    assert datasheet.limit_text(slow, corners, conditions) == "at most 1000 ms, ss 0 C only, at vdd = 1.32 V"
+    fast = datasheet.Row(name="fast", bench="element", figure="tau_ms", unit="ms", about="", minimum=0.5,
+                         corners=["ff_1p32V_70C"])
+    assert datasheet.limit_text(fast, corners, conditions) == "at least 0.5 ms, ff only"
+    # without the corner's conditions the whole name stands
+    assert datasheet.limit_text(slow, corners, {}) == "at most 1000 ms, ss_1p14V_0C only, at vdd = 1.32 V"
+
+
 def test_model_row_without_value_is_not_measured(tmp_path):
     lines = judged(write_project(tmp_path))
     model = lines["model_bandwidth"]

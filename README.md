@@ -58,13 +58,14 @@ The rows of the project's own, from the same run:
 | transient gain at 100 nA (`gain_100n`) | at least 350 mV/dec | 822.8 | 728.1 | 868.3 | 891.9 | extracted cores | met |
 | transient gain at 1 uA over that at 1 nA (`gain_ratio_1u`) | at least 0.7 and at most 1.3 | 1.18 | 1.15 | 1.26 | 1.17 | extracted cores | met |
 | adaptation time, lower bound (`adaptation_time_fast`) | at least 0.5 ms, ff only |  |  |  | 1.23 | schematic | met |
-| adaptation time, upper bound (`adaptation_time_slow`) | at most 1000 ms, ss only |  | 62.3 |  |  | schematic | met |
+| adaptation time, upper bound (`adaptation_time_slow`) | at most 1000 ms, ss 0 C at 1.14 V only |  | 62.3 |  |  | schematic | met |
 | open state against a settled transient (`adapted_state`) | at most 5 mV | 0.013 | 0.028 | 0.0015 | 0.00042 | extracted cores | met |
 | supply ripple at the outputs, 1 and 10 kHz (`supply_ripple`) | at most 0.25 V/V | 0.080 | 0.050 | 0.076 | 0.086 | extracted cores | met |
 | tenfold step on channel 1, other outputs (`crosstalk_step`) | at most 3 mV | 0.55 | 0.48 | 0.56 | 0.59 | extracted cores | met |
 | worst bias unit error (`bias_unit_error`) | at most 10 % | 4.27 | 8.63 | 4.52 | 5.74 | schematic | met |
 | least margin of a bias source over its saturation voltage (`bias_saturation`) | at least 0 mV | 112.8 | 27.1 | 105.3 | 31.8 | schematic | met |
 | adaptation time at the fast, hot, low-supply crossing (`adaptation_time_crossing`) | at least 0.5 ms, ff only, at vdd = 1.14 V |  |  |  | 0.58 | schematic | met |
+| adaptation time at the slow, cold, high-supply crossing (`adaptation_time_slow_crossing`) | at most 1000 ms, ss 0 C only, at vdd = 1.32 V |  | 199.4 |  |  | schematic | met |
 | leakage into vf against g0 VT (`leakage_share`) | at most 100 % | 12.7 | 0.71 | 31.1 | 75.2 | schematic | met |
 | move before the release at 1 nA (`startup_release`) | at most 2 mV | 0.030 | 0.019 | 0.027 | 0.038 | extracted cores | met |
 | move before the release at 100 nA (`startup_release_100n`) | at most 2 mV | 0.021 | 0.014 | 0.019 | 0.034 | extracted cores | met |
@@ -93,9 +94,9 @@ Each block's shortest bench was also run at the crossings of the specification's
 
 ## Bias network
 
-The bench current runs down a string of rppd into the reference diode, and every bias line is taken from that string or mirrored from the reference, so no line is set by a device whose drain follows vdd. The load gate `vpr` is a pMOS diode of eighty 1u/4u fingers fed by a cascoded copy of the reference, so each load unit carries 12.5 nA. The sink gate `vsink` copies one load unit and its cascode into five sink units. The cascode gate `vcas` is a tap of the string, which places the fold node from ground. The input rail `vrail` is an nMOS source follower at 5 uA whose gate is another tap, with its drain cascoded and its sink mirrored from the reference. The element's well `vwell` is the one line that follows vdd on purpose: a diode of ten load units, fed by one buffer unit, holds it a load unit's gate-source voltage under vdd, so the element's body effect is deep at ff and shallow at ss. The datasheet gives the rail's level, source impedance and supply rejection at every corner.
+The bench current runs down a string of rppd into the reference diode, and every bias line is taken from that string or mirrored from the reference, so no line is set by a device whose drain follows vdd. The load gate `vpr` is a pMOS diode of eighty 1u/4u fingers fed by a cascoded copy of the reference, so each load unit carries 12.5 nA. The sink gate `vsink` copies one load unit and its cascode into five sink units. The cascode gate `vcas` is a tap of the string, which places the fold node from ground. The input rail `vrail` is an nMOS source follower at 5 uA whose gate is another tap, with its drain cascoded and its sink mirrored from the reference. The element's well `vwell` is the one line that follows vdd on purpose: a diode of ten load units, fed by one buffer unit, holds it a load unit's gate-source voltage under vdd, so the element's body effect is deep at ff, shallow at ss on the lowest supply, and deeper on a higher supply, where the element conducts less. The datasheet gives the rail's level, source impedance and supply rejection at every corner.
 
-Three benches of the project's own cover the network. `bias_units` prints every unit current at the adapted operating point at 1 nA against its intended value, and the rail's figures. `ripple` drives the supply source `vsup` with an AC magnitude of 1, which stands in for a small sine (10 mV reads as 10 mV times the printed V/V), and reads every output at 1 kHz and 10 kHz. `crosstalk` steps channel 1 alone from 1 nA to 10 nA and back, and compares the other outputs with a second run of the same deck without the step.
+Three benches of the project's own cover the network. `bias_units` prints every unit current at the adapted operating point at 1 nA against its intended value, and the rail's figures. `ripple` drives the supply source `vsup` with an AC magnitude of 1, which stands in for a small sine (10 mV reads as 10 mV times the printed V/V), and reads every output at 1 kHz and 10 kHz. Its figures assume the fixture's bench current, an ideal source from vdd with 100 Mohm from `irefin` to vdd; a stiffer source gives more ripple at the outputs (the datasheet, Supply ripple and crosstalk). `crosstalk` steps channel 1 alone from 1 nA to 10 nA and back, and compares the other outputs with a second run of the same deck without the step.
 
 ## Power-up and adaptation
 
