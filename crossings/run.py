@@ -79,6 +79,7 @@ def main():
             bench, corner, at, figures, rows, error = result
             print(f"crossings: {bench} at {corner} {at or ''}: {error or 'done'}", flush=True)
             results.append(result)
+    failed = sum(error is not None for *_, error in results)
 
     # Write the table
     lines = [
@@ -93,10 +94,10 @@ def main():
         "     - figures",
         "     - rows",
     ]
-    results += [(bench, corner, at, None, [], reason) for (bench, corner, at), reason in SKIPPED.items()]
     names = {corner + (f" at {at}" if at else ""): words for corner, at, words in CROSSINGS}
-    failed = 0
-    for bench, corner, at, figures, rows, error in results:
+    # a run left out prints its reason in place of figures
+    left_out = [(bench, corner, at, None, [], reason) for (bench, corner, at), reason in SKIPPED.items()]
+    for bench, corner, at, figures, rows, error in results + left_out:
         where = corner + (f" at {at}" if at else "")
         lines += [
             f"   * - {bench} ({BENCHES[bench]})",
@@ -104,9 +105,8 @@ def main():
             f"     - {figures.replace(', ', '; ') if figures else error}",
             f"     - {'; '.join(rows) if rows else 'no row'}",
         ]
-        failed += error is not None and (bench, corner, at) not in SKIPPED
     Path(options.table).write_text("\n".join(lines) + "\n")
-    print(f"crossings: {len(results) - failed - len(SKIPPED)} runs done, {failed} failed to run, "
+    print(f"crossings: {len(results) - failed} runs done, {failed} failed to run, "
           f"{len(SKIPPED)} not run, table in {options.table}")
     return 1 if failed else 0
 

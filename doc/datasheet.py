@@ -152,9 +152,10 @@ def corner_text(corner, corners, conditions, at):
     table = conditions.get(corner, {})
     if "temp" not in table or "vdd" not in table:
         return corner
-    # a supply set by the row itself is printed with the row's other settings
+    # a setting of the row itself is printed once, with the row's other settings
+    temperature = "" if "temp" in at else f" {table['temp']:g} C"
     supply = "" if "vdd" in at else f" at {table['vdd']:g} V"
-    return f"{process} {table['temp']:g} C{supply}"
+    return f"{process}{temperature}{supply}"
 
 
 def number(text, where):

@@ -159,7 +159,7 @@ The bias units meet their own 10 % row because each one is a 1u/4u copy whose re
 Supply ripple and crosstalk
 ---------------------------
 
-The ``ripple`` bench drives the supply with an AC magnitude of 1 and reads every output at 1 kHz and 10 kHz, with the switch open and the channels adapted at 1 nA. A ripple of 10 mV on vdd reaches an output as 10 mV times the printed V/V. The figures assume the benches' fixture, whose bench current is an ideal 1 uA source from vdd with 100 Mohm from ``irefin`` to vdd. That resistor carries part of the ripple into ``iref``, which cancels part of it at the outputs, so a stiffer bench-current source gives more ripple at the outputs. With the resistor moved to ground, the ``ripple`` bench read 0.098 / 0.060 / 0.098 / 0.105 V/V (tt / ss 0 C / ss 70 C / ff), and with no resistor 0.098 V/V at tt and 0.106 V/V at ff, still within ``supply_ripple`` (runs by hand on copies of the fixture, extracted cores of this revision). The ``crosstalk`` bench steps channel 1 alone from 1 nA to 10 nA and back, and reports the largest move of outputs 2 to 4 against a second run of the same deck without the step. The drawn cores alone carry the same row in their own sign-off. The rail figures show how well the shared input rail is held.
+The ``ripple`` bench drives the supply with an AC magnitude of 1 and reads every output at 1 kHz and 10 kHz, with the switch open and the channels adapted at 1 nA. A ripple of 10 mV on vdd reaches an output as 10 mV times the printed V/V. The figures assume the benches' fixture, whose bench current is an ideal 1 uA source from vdd with 100 Mohm from ``irefin`` to vdd. That resistor carries part of the ripple into ``iref``, which cancels part of it at the outputs, so a stiffer bench-current source gives more ripple at the outputs. With the resistor moved to ground, the ``ripple`` bench read 0.098 / 0.060 / 0.098 / 0.105 V/V (tt / ss 0 C / ss 70 C / ff), and with no resistor 0.098 V/V at tt and 0.106 V/V at ff, still within ``supply_ripple`` (the ``ripple`` bench run by hand with ``signoff sim`` at each corner on a copy of the fixture whose ``Rrefshunt`` goes to ground, or is removed; extracted cores of this revision). The ``crosstalk`` bench steps channel 1 alone from 1 nA to 10 nA and back, and reports the largest move of outputs 2 to 4 against a second run of the same deck without the step. The drawn cores alone carry the same row in their own sign-off. The rail figures show how well the shared input rail is held.
 
 .. include:: datasheet_tables.rst
    :start-after: .. generated ripple begins

@@ -359,3 +359,28 @@ The element of G1 changed the architecture: a new shared line ``vwell`` from the
      - ``leakage``: row ``leakage_share``.
 
 The same review found sound, in its own runs: forward bias of the element's junctions where ``vwell`` lies under ``vo`` at ss 0 C (up to 183 mV at 1 uA, with 0.7 fA out of ``vf``), the release of ``adapt_n`` at 100 nA and 1 uA, the start-up of ``vwell`` (within 5 mV 10 us after the ramp), supply ripple, crosstalk through ``vwell`` for a thousandfold step on one channel (under 0.01 mV on ``vwell``), the switch gate's leakage into ``vf``, and the adaptation time at the crossings. It did not run the extracted cores, the flash bench, noise, or the leakage share under mismatch.
+
+Reading of the documents against this revision
+----------------------------------------------
+
+The datasheet's statements on the adaptation time and the supply ripple were read against runs of this revision, and two would have led a user astray.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - I1
+     - The datasheet said that the ``element`` bench runs at ss because the element conducts least there, and the upper bound was held at ss 0 C on 1.14 V alone. ``vwell`` follows vdd and ``vo`` does not, so at ss 0 C on 1.32 V the element conducts 0.57 pS against 1.82 pS on 1.14 V, and the adaptation time reads 199.4 ms against 62.3 ms.
+     - moderate
+     - A row holds that point to the same 1000 ms, and the datasheet says where the element conducts least. The limit texts name a corner's temperature and supply where two corners share a process, so the upper bound reads "ss 0 C at 1.14 V only".
+     - ``element``: row ``adaptation_time_slow_crossing``, 199.4 ms (sign-off run, schematic). ``tests/test_datasheet.py`` for the limit texts.
+   * - I2
+     - The ripple figures come from the fixture's bench current, an ideal source from vdd with 100 Mohm from ``irefin`` to vdd, and that resistor cancels part of the ripple at the outputs. With the resistor to ground the outputs read 0.098 / 0.060 / 0.098 / 0.105 V/V, against 0.080 / 0.050 / 0.076 / 0.086 V/V with the fixture.
+     - minor
+     - The datasheet states the fixture's source beside the ripple table, with the figures of a stiffer source. Every figure stays within ``supply_ripple``.
+     - ``ripple``: row ``supply_ripple`` with the fixture. The stiffer sources were run by hand on copies of the fixture (Supply ripple and crosstalk, in the datasheet), not in CI.

@@ -244,6 +244,8 @@ def test_limit_names_temperature_and_supply_where_a_process_repeats():
     assert datasheet.limit_text(fast, corners, conditions) == "at least 0.5 ms, ff only"
     # without the corner's conditions the whole name stands
     assert datasheet.limit_text(slow, corners, {}) == "at most 1000 ms, ss_1p14V_0C only, at vdd = 1.32 V"
+    slow.at = {"temp": 40}
+    assert datasheet.limit_text(slow, corners, conditions) == "at most 1000 ms, ss at 1.14 V only, at temp = 40"
 
 
 def test_model_row_without_value_is_not_measured(tmp_path):
